@@ -1,0 +1,7 @@
+* Bench load: tile decoupling and the static load
+* The sink carries iload with no small-signal conductance near 1.2 V and fades out
+* below about 0.3 V, so a bench can start it at the input ramp.
+cload vout 0 200p
+bstatic vout 0 i = {iload} * (1 - exp(-max(v(vout), 0) / 0.1))
+vrefsource vref_source 0 {vref}
+rrefsource vref_source vref 1k

@@ -1,0 +1,10 @@
+* Capless 1.2 V LDO, top level
+.subckt ldo vdd vout vsense vref vss
+xbias vdd vss nbias pbias ptat_bias
+xstart vdd vss nbias pbias gate bias_startup
+xamp vdd vss vsense vref gate nbias error_amp
+xpass vdd gate pass_out pass_stage
+
+* wire-load estimate, pass device to the load point
+rwo pass_out vout 0.5
+.ends ldo
