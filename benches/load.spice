@@ -4,4 +4,5 @@
 cload vout 0 200p
 bstatic vout 0 i = {iload} * (1 - exp(-max(v(vout), 0) / 0.1))
 vrefsource vref_source 0 {vref}
-rrefsource vref_source vref 1k
+* the reference's own noise is not the regulator's
+rrefsource vref_source vref 1k noisy=0

@@ -1,0 +1,19 @@
+* ground_current: input current less load current, settled at 1 mA
+.include $ROOT/cells/ldo.spice
+.include $ROOT/benches/load.spice
+
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply vdd 0.1
+xdut vdd vout vout vref 0 ldo
+
+.control
+save vout vsupply#branch @bstatic[i]
+tran 50n 40u
+let input = -vsupply#branch
+let output = @bstatic[i]
+meas tran input_avg avg input from=38u to=40u
+meas tran output_avg avg output from=38u to=40u
+let iq_ua = 1e6 * (input_avg - output_avg)
+echo "iq_ua = $&iq_ua"
+.endc
+.end

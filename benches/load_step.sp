@@ -1,0 +1,21 @@
+* load_step: 1 to 10 mA and back with 1 us edges, from the settled operating point
+.include $ROOT/cells/ldo.spice
+.include $ROOT/benches/load.spice
+.param iload=1m
+
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply vdd 0.1
+xdut vdd vout vout vref 0 ldo
+
+* 9 mA increment, 14 us plateau, released well after the 2 us recovery window
+istep vout 0 pwl(0 0 30u 0 31u 9m 45u 9m 46u 0)
+
+.control
+save vout supply @istep[current]
+tran 10n 60u
+let step = @istep[current]
+set wr_singlescale
+set wr_vecnames
+wrdata load_step.txt vout supply step
+.endc
+.end

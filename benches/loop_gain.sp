@@ -1,0 +1,38 @@
+* loop_gain: loop broken at vsense, Middlebrook's voltage and current injection
+.include $ROOT/cells/ldo.spice
+.include $ROOT/benches/load.spice
+
+vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
+rsupply supply vdd 0.1
+xdut vdd vout vsense vref 0 ldo
+
+* injection at the sense point, both zero at DC
+vinject vsense vout dc 0 ac 0
+iinject 0 vsense dc 0 ac 0
+
+.include $ROOT/benches/operating_point.spice
+
+.control
+* current injection: share of the injected current that flows back into the output
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 1
+ac dec 40 1k 1g
+let current_ratio = i(vinject) / (1 - i(vinject))
+
+* voltage injection
+alter @vinject[acmag] = 1
+alter @iinject[acmag] = 0
+ac dec 40 1k 1g
+let voltage_ratio = -v(vout) / v(vsense)
+
+let loop = (voltage_ratio * ac1.current_ratio - 1) / (voltage_ratio + ac1.current_ratio + 2)
+let loop_db = db(loop)
+let loop_phase = 180 / PI * cph(loop)
+meas ac ugf_hz when loop_db=0 fall=1
+meas ac phase_at_ugf find loop_phase at=ugf_hz
+let pm_deg = 180 + phase_at_ugf
+let dc_gain_db = loop_db[0]
+echo "pm_deg = $&pm_deg"
+echo "dc_gain_db = $&dc_gain_db"
+.endc
+.end

@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+"""Time-domain figures of the LDO benches, read from the waveform each deck writes."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+VREF = 1.2
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waveform(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no waveform")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two samples")
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {' '.join(missing)} in {' '.join(header)}")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable sample ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows do not match the header")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite sample")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return time, {name: data[:, header.index(name)] for name in names}
+
+
+def window(time, start, stop):
+    selected = (time >= start) & (time < stop)
+    if np.count_nonzero(selected) < 2:
+        raise MeasureError(f"window {start:g} to {stop:g} s holds fewer than two samples")
+    return selected
+
+
+def ramp_end(time, supply, share=0.999):
+    """First time the input reaches its final value."""
+    final = supply[-1]
+    if final <= 0:
+        raise MeasureError("the input never rises")
+    return float(time[np.argmax(supply >= share * final)])
+
+
+def edges(time, current, share=0.5):
+    """Rising and falling crossings of half the step's height."""
+    level = current.min() + share * (current.max() - current.min())
+    if current.max() - current.min() <= 0:
+        raise MeasureError("the load step never moves")
+    above = current >= level
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    if rises.size != 1 or falls.size != 1 or falls[0] < rises[0]:
+        raise MeasureError("expected one rising and one falling load edge")
+    return rises[0], falls[0]
+
+
+def settle_time(time, signal, start, stop, band, final=None, tail=0.5e-6):
+    """Time from START until SIGNAL stays within BAND of its final value, inside [START, STOP).
+
+    The final value is the mean over the last TAIL seconds of the window unless given.
+    A signal that never leaves the band settles at once (0)."""
+    inside = window(time, start, stop)
+    t, v = time[inside], signal[inside]
+    if final is None:
+        final = float(np.mean(v[t >= stop - tail]))
+    outside = np.abs(v - final) > band
+    if not outside.any():
+        return 0.0
+    last = int(np.flatnonzero(outside)[-1])
+    if last == len(t) - 1:
+        return float(stop - start)
+    # interpolate the last exit from the band
+    error0, error1 = abs(v[last] - final) - band, abs(v[last + 1] - final) - band
+    crossing = t[last] + (t[last + 1] - t[last]) * error0 / (error0 - error1)
+    return float(crossing - start)
+
+
+def step_figures(time, vout, step):
+    """Droop, recovery and release overshoot of a load step and its release."""
+    rise, _ = edges(time, step)
+    rise_start = float(time[np.argmax(step > step.min() + 1e-3 * (step.max() - step.min()))])
+    fall_start = float(time[rise + np.argmax(step[rise:] < step.max() - 1e-3 * (step.max() - step.min()))])
+    before = window(time, rise_start - 1e-6, rise_start)
+    baseline = float(np.mean(vout[before]))
+    loaded = window(time, rise_start, fall_start)
+    droop = baseline - float(vout[loaded].min())
+    recovery = settle_time(time, vout, rise_start, fall_start, 0.01)
+    released = time >= fall_start
+    overshoot = float(vout[released].max()) - baseline
+    return {"droop_mv": 1e3 * droop, "settle_us": 1e6 * recovery, "release_mv": 1e3 * overshoot}
+
+
+def excursion(time, vout, start):
+    """Largest distance of the output from 1.2 V from START to the end."""
+    after = time >= start
+    if np.count_nonzero(after) < 2:
+        raise MeasureError("nothing after the start-up window")
+    return float(np.max(np.abs(vout[after] - VREF)))
+
+
+def lowest_in_ramp(time, vout, supply):
+    return float(vout[time <= ramp_end(time, supply)].min())
+
+
+# Benches
+
+STARTUP_WINDOW = 20e-6
+STARTUP_BAND = 0.02
+
+
+def function(path):
+    time, wave = read_waveform(path, ["vout", "supply", "step"])
+    settled = ramp_end(time, wave["supply"]) + STARTUP_WINDOW
+    return {"excursion_mv": 1e3 * excursion(time, wave["vout"], settled),
+            "ramp_min_v": lowest_in_ramp(time, wave["vout"], wave["supply"])}
+
+
+def load_step(path):
+    time, wave = read_waveform(path, ["vout", "step"])
+    return step_figures(time, wave["vout"], wave["step"])
+
+
+def dc_error(path):
+    time, wave = read_waveform(path, ["vout", "supply"])
+    end = window(time, time[-1] - 1e-6, time[-1] + 1e-12)
+    return {"error_mv": 1e3 * (float(np.mean(wave["vout"][end])) - VREF),
+            "ramp_min_v": lowest_in_ramp(time, wave["vout"], wave["supply"])}
+
+
+def startup(path):
+    time, wave = read_waveform(path, ["vout", "supply"])
+    ramp = ramp_end(time, wave["supply"])
+    final = float(np.mean(wave["vout"][window(time, time[-1] - 1e-6, time[-1] + 1e-12)]))
+    settle = settle_time(time, wave["vout"], ramp, time[-1] + 1e-12, STARTUP_BAND * final, final)
+    return {"settle_us": 1e6 * settle, "peak_v": float(wave["vout"].max()),
+            "ramp_min_v": lowest_in_ramp(time, wave["vout"], wave["supply"])}
+
+
+def bias_startup(path):
+    time, wave = read_waveform(path, ["i_ptat", "supply"])
+    ramp = ramp_end(time, wave["supply"])
+    current = wave["i_ptat"]
+    final = float(np.mean(current[window(time, time[-1] - 1e-6, time[-1] + 1e-12)]))
+    if final <= 0:
+        raise MeasureError("no PTAT current at the end")
+    settle = settle_time(time, current, ramp, time[-1] + 1e-12, STARTUP_BAND * final, final)
+    return {"settle_us": 1e6 * settle}
+
+
+BENCHES = {"function": function, "load_step": load_step, "dc_error": dc_error,
+           "startup": startup, "bias_startup": bias_startup}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[1]](folder / f"{argv[1]}.txt")
+    except MeasureError as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

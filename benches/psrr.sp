@@ -1,0 +1,16 @@
+* psrr: supply rejection at 100 kHz and 5 mA
+.include $ROOT/cells/ldo.spice
+.include $ROOT/benches/load.spice
+
+vsupply supply 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
+rsupply supply vdd 0.1
+xdut vdd vout vout vref 0 ldo
+
+.include $ROOT/benches/operating_point.spice
+
+.control
+ac lin 1 100k 100k
+let psrr_db = db(v(vdd) / v(vout))
+echo "psrr_db = $&psrr_db"
+.endc
+.end
