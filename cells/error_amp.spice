@@ -8,21 +8,24 @@ xmt3 tail nbias vss vss sg13_hv_nmos w=88u l=1u ng=8
 xmt4 tail nbias vss vss sg13_hv_nmos w=88u l=1u ng=8
 xmt5 tail nbias vss vss sg13_hv_nmos w=88u l=1u ng=8
 
-* pair, IC 0.1 at 12.5 uA: tt table L 1 um gives 0.030 uA/um, so 420 um a side in 4 units
-xmp1 mirror inp tail vss sg13_hv_nmos w=105u l=1u ng=10
-xmp2 mirror inp tail vss sg13_hv_nmos w=105u l=1u ng=10
-xmp3 mirror inp tail vss sg13_hv_nmos w=105u l=1u ng=10
-xmp4 mirror inp tail vss sg13_hv_nmos w=105u l=1u ng=10
-xmn1 out inn tail vss sg13_hv_nmos w=105u l=1u ng=10
-xmn2 out inn tail vss sg13_hv_nmos w=105u l=1u ng=10
-xmn3 out inn tail vss sg13_hv_nmos w=105u l=1u ng=10
-xmn4 out inn tail vss sg13_hv_nmos w=105u l=1u ng=10
+* Pair at L 2 um, because at L 1 um its gds alone holds the gain near 42 dB (tt table, gm/gds 151 at IC 0.1).
+* tt table, L 2 um, IC 0.1: 0.0148 uA/um and gm/gds 350, so 880 um a side for 12.5 uA, in 4 units
+xmp1 mirror inp tail vss sg13_hv_nmos w=220u l=2u ng=22
+xmp2 mirror inp tail vss sg13_hv_nmos w=220u l=2u ng=22
+xmp3 mirror inp tail vss sg13_hv_nmos w=220u l=2u ng=22
+xmp4 mirror inp tail vss sg13_hv_nmos w=220u l=2u ng=22
+xmn1 out inn tail vss sg13_hv_nmos w=220u l=2u ng=22
+xmn2 out inn tail vss sg13_hv_nmos w=220u l=2u ng=22
+xmn3 out inn tail vss sg13_hv_nmos w=220u l=2u ng=22
+xmn4 out inn tail vss sg13_hv_nmos w=220u l=2u ng=22
 
-* mirror at gm/ID 18: tt table L 1 um gives 0.070 uA/um, so 180 um a side in 2 units
-xml1 mirror mirror vdd vdd sg13_hv_pmos w=90u l=1u ng=9
-xml2 mirror mirror vdd vdd sg13_hv_pmos w=90u l=1u ng=9
-xmr1 out mirror vdd vdd sg13_hv_pmos w=90u l=1u ng=9
-xmr2 out mirror vdd vdd sg13_hv_pmos w=90u l=1u ng=9
+* Mirror at 0.040 uA/um (tt table, L 1 um, gm/ID 20, Vsg 0.625 V), so 320 um a side in 2 units.
+* At fast_hot it runs near 0.059 uA/um and gm/ID 15. Reaching 18 there (0.014 uA/um) would take 1350 um
+* a side and pull the mirror pole down to about 11 MHz, and the headroom holds without it.
+xml1 mirror mirror vdd vdd sg13_hv_pmos w=160u l=1u ng=16
+xml2 mirror mirror vdd vdd sg13_hv_pmos w=160u l=1u ng=16
+xmr1 out mirror vdd vdd sg13_hv_pmos w=160u l=1u ng=16
+xmr2 out mirror vdd vdd sg13_hv_pmos w=160u l=1u ng=16
 
 * wire-load estimates
 cw1 tail vss 10f
