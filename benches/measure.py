@@ -91,8 +91,10 @@ def settle_time(time, signal, start, stop, band, final=None, tail=0.5e-6):
 def step_figures(time, vout, step):
     """Droop, recovery and release overshoot of a load step and its release."""
     rise, _ = edges(time, step)
-    rise_start = float(time[np.argmax(step > step.min() + 1e-3 * (step.max() - step.min()))])
-    fall_start = float(time[rise + np.argmax(step[rise:] < step.max() - 1e-3 * (step.max() - step.min()))])
+    height = step.max() - step.min()
+    rise_start = float(time[np.argmax(step > step.min() + 1e-3 * height)])
+    top = rise + int(np.argmax(step[rise:] >= step.max() - 1e-3 * height))
+    fall_start = float(time[top + int(np.argmax(step[top:] < step.max() - 1e-3 * height))])
     before = window(time, rise_start - 1e-6, rise_start)
     baseline = float(np.mean(vout[before]))
     loaded = window(time, rise_start, fall_start)

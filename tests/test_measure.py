@@ -1,0 +1,159 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
+STEP = 10e-9
+
+
+def write(path, **columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    return path
+
+
+def ramp(time, start, stop, high):
+    return np.clip((time - start) / (stop - start), 0, 1) * high
+
+
+def load_step_wave(release=45e-6, droop=0.040, overshoot=0.030, tau=0.3e-6, end=60e-6):
+    """1.2 V output with a dip of DROOP at the end of the rising edge, decaying with TAU to 1.198 V,
+    and an overshoot at the end of the falling edge, decaying back to 1.2 V."""
+    time = np.arange(0, end, STEP)
+    step = ramp(time, 30e-6, 31e-6, 9e-3) - ramp(time, release, release + 1e-6, 9e-3)
+    vout = np.full_like(time, 1.2)
+    loaded = (time >= 31e-6) & (time < release)
+    vout[loaded] = 1.198 - (droop - 0.002) * np.exp(-(time[loaded] - 31e-6) / tau)
+    edge = (time >= 30e-6) & (time < 31e-6)
+    vout[edge] = 1.2 - droop * (time[edge] - 30e-6) / 1e-6
+    falling = (time >= release) & (time < release + 1e-6)
+    vout[falling] = 1.198 + (overshoot + 0.002) * (time[falling] - release) / 1e-6
+    released = time >= release + 1e-6
+    vout[released] = 1.2 + overshoot * np.exp(-(time[released] - release - 1e-6) / tau)
+    return time, vout, step
+
+
+def test_settle_time_of_an_exponential():
+    time = np.arange(0, 10e-6, STEP)
+    signal = 1.2 + 0.05 * np.exp(-time / 0.3e-6)
+    settle = measure.settle_time(time, signal, 0, 10e-6, 0.01, final=1.2)
+    assert settle == pytest.approx(0.3e-6 * np.log(5), rel=0.01)
+
+
+def test_settle_time_of_a_signal_already_inside():
+    time = np.arange(0, 5e-6, STEP)
+    assert measure.settle_time(time, np.full_like(time, 1.2), 0, 5e-6, 0.01) == 0.0
+
+
+def test_settle_time_of_a_signal_that_never_settles():
+    time = np.arange(0, 5e-6, STEP)
+    signal = 1.2 + 0.05 * np.sign(np.sin(2e6 * np.pi * time))
+    assert measure.settle_time(time, signal, 0, 5e-6, 0.01, final=1.2) == pytest.approx(5e-6, rel=1e-3)
+
+
+def test_load_step_figures():
+    time, vout, step = load_step_wave()
+    figures = measure.step_figures(time, vout, step)
+    assert figures["droop_mv"] == pytest.approx(40, abs=0.2)
+    assert figures["release_mv"] == pytest.approx(30, abs=0.2)
+    # from the start of the edge: 1 us of edge, then 38 mV decaying to 10 mV
+    expected = 1e6 * (1e-6 + 0.3e-6 * np.log(0.038 / 0.010))
+    assert figures["settle_us"] == pytest.approx(expected, rel=0.02)
+
+
+def test_recovery_window_closes_before_the_release():
+    short = measure.step_figures(*load_step_wave(release=45e-6))
+    long = measure.step_figures(*load_step_wave(release=55e-6, end=70e-6))
+    assert short["settle_us"] == pytest.approx(long["settle_us"], rel=1e-3)
+    # a large release overshoot must not enter the recovery figure
+    huge = measure.step_figures(*load_step_wave(overshoot=0.2))
+    assert huge["settle_us"] == pytest.approx(short["settle_us"], rel=1e-3)
+
+
+def test_droop_and_release_are_told_apart():
+    deep_droop = measure.step_figures(*load_step_wave(droop=0.060, overshoot=0.020))
+    deep_release = measure.step_figures(*load_step_wave(droop=0.020, overshoot=0.060))
+    assert deep_droop["droop_mv"] == pytest.approx(60, abs=0.3)
+    assert deep_droop["release_mv"] == pytest.approx(20, abs=0.3)
+    assert deep_release["droop_mv"] == pytest.approx(20, abs=0.3)
+    assert deep_release["release_mv"] == pytest.approx(60, abs=0.3)
+
+
+def test_a_step_that_falls_first_is_refused():
+    time, vout, step = load_step_wave()
+    with pytest.raises(measure.MeasureError):
+        measure.step_figures(time, vout, -step)
+
+
+@pytest.mark.parametrize("first, second", [(0.030, -0.050), (-0.050, 0.030)])
+def test_excursion_takes_the_larger_side_in_either_order(first, second):
+    time = np.arange(0, 20e-6, STEP)
+    vout = np.full_like(time, 1.2)
+    vout[(time > 5e-6) & (time < 6e-6)] += first
+    vout[(time > 12e-6) & (time < 13e-6)] += second
+    assert measure.excursion(time, vout, 0) == pytest.approx(0.050)
+    assert measure.excursion(time, vout, 10e-6) == pytest.approx(abs(second))
+
+
+@pytest.mark.parametrize("first, second", [(-0.03, -0.08), (-0.08, -0.03)])
+def test_lowest_in_ramp_takes_the_lower_dip_in_either_order(first, second):
+    time = np.arange(0, 20e-6, STEP)
+    supply = ramp(time, 0, 10e-6, 1.8)
+    vout = np.zeros_like(time)
+    vout[(time > 2e-6) & (time < 3e-6)] = first
+    vout[(time > 6e-6) & (time < 7e-6)] = second
+    vout[time > 15e-6] = -0.5
+    assert measure.lowest_in_ramp(time, vout, supply) == pytest.approx(-0.08)
+
+
+def test_ramp_end():
+    time = np.arange(0, 20e-6, STEP)
+    assert measure.ramp_end(time, ramp(time, 0, 10e-6, 1.8)) == pytest.approx(10e-6, abs=2 * STEP)
+
+
+def test_startup_from_a_file(tmp_path):
+    time = np.arange(0, 40e-6, STEP)
+    supply = ramp(time, 0, 10e-6, 1.8)
+    vout = np.where(time < 10e-6, 0.0, 1.2 + 0.2 * np.exp(-(time - 10e-6) / 1e-6))
+    figures = measure.startup(write(tmp_path / "startup.txt", time=time, vout=vout, supply=supply))
+    assert figures["peak_v"] == pytest.approx(1.4)
+    assert figures["settle_us"] == pytest.approx(np.log(0.2 / 0.024), rel=0.02)
+
+
+def test_dc_error_sign(tmp_path):
+    time = np.arange(0, 40e-6, STEP)
+    supply = ramp(time, 0, 10e-6, 1.62)
+    figures = measure.dc_error(write(tmp_path / "dc_error.txt", time=time, vout=np.full_like(time, 1.19),
+                                     supply=supply))
+    assert figures["error_mv"] == pytest.approx(-10)
+
+
+def test_missing_waveform_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "load_step"]) == 1
+
+
+def test_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "load_step.txt"
+    path.write_text("time vout step\n0 1.2 0\n1e-9 1.2 nan-ish\n2e-9 1.2 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load_step(path)
+
+
+def test_missing_column_fails(tmp_path):
+    time = np.arange(0, 1e-6, STEP)
+    path = write(tmp_path / "load_step.txt", time=time, vout=np.full_like(time, 1.2))
+    with pytest.raises(measure.MeasureError):
+        measure.load_step(path)
+
+
+def test_unknown_bench_fails():
+    assert measure.main(["measure.py", "nobench"]) == 2
