@@ -3,16 +3,21 @@ PYTHON ?= python3
 CONFIG := signoff/ldo.toml
 CORNER ?= tt
 
-.PHONY: all gmid test sim signoff
+.PHONY: all sim gmid test crossings
 
+# the whole LDO at the typical corner
 all: sim
 
 sim:
-	signoff sim $(CONFIG) function --corner $(CORNER)
+	signoff sim $(CONFIG) function load_step loop_gain ground_current --corner $(CORNER)
 
 gmid:
 	$(PYTHON) gmid/gmid.py
 
-test:
+test: gmid
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
+
+# runs outside CI at the crossings of the specification's ranges
+crossings:
+	signoff sim crossings/crossings.toml function error_amp_op pass_op --corner slow_hot,fast_cold_low,fast_hot_low,fs_hot,fs_cold_low,sf_hot_low,slow_cold_bcs,fast_hot_wcs

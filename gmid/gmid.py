@@ -91,7 +91,7 @@ def plot(tables):
     axes[0].set_ylabel("gm/ID (S/A)")
     axes[1].legend()
     figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "gmid_current_density.png", dpi=90)
+    figure.savefig(ROOT / "build" / "gmid" / "gmid_current_density.png", dpi=90)
 
 
 def lookup(corner, device, length, key, value):

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was built, by reviewers who had only the
+requirements and the plan. Each case below was worked by hand against the plan, and the
+plan was fixed. A second set of cases was raised later against the plan and the benches.
+The last column names the bench or run that now covers each case. Figures quoted here
+come from the runs named in the README's table of results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Start-up overshoot. Until vdd exceeds vref + Vsg(mirror) - Vgs(pair) the reference
+       side of the amplifier wins, the pass gate sits low and vout follows vdd. With the
+       mirror near gm/ID 10 this is 1.36 V at fast_hot, so vout reaches 1.33 to 1.35 V.
+     - serious
+     - Mirror near weak inversion (gm/ID 20 at tt, 15 at fast_hot, where the device
+       cannot reach 18 at a sensible width). The headroom is 1.21 V or less at every
+       corner and crossing. The start-up cell also holds the pass gate at vdd until the
+       bias runs.
+     - ``startup`` at every corner, 1 and 10 mA (peak_v). ``error_amp_op`` prints
+       headroom_v at the three corners and the eight crossings. Slow (1 ms) ramp and a
+       ramp to 1.62 V at fast_hot, run outside CI (design notes).
+   * - A current-sink load on vout at t = 0, with vdd = 0, drives vout below ground and
+       drags the pass gate with it through Cc. A short dc_error run then reads a
+       still-slewing output.
+     - serious
+     - The bench load is a sink whose current fades to zero below about 0.3 V and has no
+       small-signal conductance near 1.2 V. Only the 9 mA increment is a plain source
+       with 1 us edges.
+     - ``function`` and ``dc_error`` print ramp_min_v, the lowest vout during the ramp
+       (-0.04 V or above at every corner).
+   * - The recovery window of the load step reaches into the release, so the release
+       overshoot is reported as a failed recovery.
+     - moderate
+     - The window closes at the start of the release edge, the final value is the 10 mA
+       plateau, and the release overshoot is printed as release_mv.
+     - Measurement test: settle_us is unchanged when the plateau is lengthened or the
+       release overshoot is made large.
+   * - A pair gm/ID of 22 S/A is above the weak-inversion ceiling at 110 C.
+     - moderate
+     - The pair is sized to an inversion coefficient of 0.1 (tt table, L 2 um) instead of
+       a gm/ID figure.
+     - ``error_amp_op`` prints pair_gm_id and pair_ic at every corner.
+   * - The bias-current formula carried a slope factor that the circuit does not have,
+       so R was too large and the bandwidth low.
+     - moderate
+     - I R = (kT/q) ln K with M2's bulk on vss, R near 11.7 kOhm.
+       gm_ea = (m/2) ln K/(n_pair R).
+     - ``bias_startup`` prints ir_mv beside ut_ln_k_mv. ``loop_gain`` prints ugf_hz.
+   * - Supply rejection at 100 kHz is about 20 log(f_u/100 kHz), near 30 dB, below the
+       stretch limit at the slow corner.
+     - moderate (stretch row)
+     - None in the circuit. The stretch row is printed and gates nothing.
+     - ``psrr`` at every corner beside ``loop_gain`` at 5 mA.
+   * - The linear droop formula leaves out the gate capacitance and a gm_p that rises
+       along the step, so a simple model disagrees with the transistors.
+     - moderate
+     - The loop model (not built yet) is to schedule gm_p and gds_p with load from block
+       simulations and ramp its own closed loop.
+     - ``load_step`` droop_mv and release_mv now. ``pass_op`` prints gm_p, gds_p and the
+       capacitances at 1, 2, 5 and 10 mA for the model.
+   * - The mismatch row needs about 360 runs, so a planted fault on it would add minutes
+       to CI.
+     - note
+     - Planted faults aim at short benches.
+     - CI run time printed by .ci/run.
+   * - A resistor as the static load adds a conductance 1.2 V/iload at the output, which
+       damps the loop. At fast_hot and 1 mA it lowers the unity-gain frequency and raises
+       the second pole by about 9% each, worth about 3 degrees of phase margin.
+     - moderate
+     - Every bench uses the fading current sink, which has no small-signal conductance
+       near 1.2 V, in AC and transient alike.
+     - ``loop_gain``, ``ugf_temp``, ``noise`` and ``psrr`` include the same load.
