@@ -1,15 +1,25 @@
 * Start-up of the PTAT bias, with the pass-gate hold
 .subckt bias_startup vdd vss nbias pbias gate
 
-* always-on charge of the sense node, well under 1 uA
-xmc1 c1 vss vdd vdd sg13_hv_pmos w=0.5u l=10u
-xmc2 sense vss c1 vdd sg13_hv_pmos w=0.5u l=10u
+* always-on charge of the sense node
+* 4 x 10 um of 0.4 um PMOS with the gate on vss: 0.14 to 0.25 uA from slow_cold to fast_hot
+xmc1 c1 vss vdd vdd sg13_hv_pmos w=0.4u l=10u
+xmc2 c2 vss c1 vdd sg13_hv_pmos w=0.4u l=10u
+xmc3 c3 vss c2 vdd sg13_hv_pmos w=0.4u l=10u
+xmc4 sense vss c3 vdd sg13_hv_pmos w=0.4u l=10u
+
+* ramp coupling
+* The charge chain is far too weak to follow a 10 us ramp below 1 V, so 216 fF from vdd
+* keeps sense at 70 to 85% of vdd and the gate hold on from early in the ramp.
+xcr vdd sense cap_cmim w=12u l=12u
 
 * discharge once nbias is up
-xmd sense nbias vss vss sg13_hv_nmos w=10u l=1u
+* Half a unit of M1, so it can sink 1.9 to 3.5 uA, at least 12 times the charge current.
+xmd sense nbias vss vss sg13_hv_nmos w=120u l=2u ng=12
 
 * injection into nbias while sense is high
-xmi vdd sense nbias vss sg13_hv_nmos w=2u l=1u
+* Wide and short to follow sense with the least Vgs during the ramp.
+xmi vdd sense nbias vss sg13_hv_nmos w=10u l=0.5u
 
 * pass-gate hold while the bias is off
 xmn hold sense vss vss sg13_hv_nmos w=1u l=1u
@@ -19,5 +29,7 @@ xmh gate hold vdd vdd sg13_hv_pmos w=10u l=0.45u
 * wire-load estimates
 cw1 sense vss 10f
 cw2 c1 vss 10f
-cw3 hold vss 10f
+cw3 c2 vss 10f
+cw4 c3 vss 10f
+cw5 hold vss 10f
 .ends bias_startup

@@ -1,26 +1,31 @@
 * PTAT beta-multiplier bias
 .subckt ptat_bias vdd vss nbias pbias
 
-* NMOS diode M1, one unit: tt table, L 1 um, IC 0.2 at 5 uA is 0.057 uA/um, so 88 um
-xm1 nbias nbias vss vss sg13_hv_nmos w=88u l=1u ng=8
+* NMOS diode M1, one unit
+* tt table, L 2 um, IC 0.16 at 5 uA: 0.021 uA/um, so 240 um in 10 um fingers.
+* L 2 um keeps gm/gds near 320, so the bias current moves by 1.4% over the input range.
+xm1 nbias nbias vss vss sg13_hv_nmos w=240u l=2u ng=24
 
-* M2, K = 8 units with the resistor in its source and its bulk on vss, so I R = (kT/q) ln 8
-xm2a pbias nbias source vss sg13_hv_nmos w=88u l=1u ng=8
-xm2b pbias nbias source vss sg13_hv_nmos w=88u l=1u ng=8
-xm2c pbias nbias source vss sg13_hv_nmos w=88u l=1u ng=8
-xm2d pbias nbias source vss sg13_hv_nmos w=88u l=1u ng=8
-xm2e pbias nbias source vss sg13_hv_nmos w=88u l=1u ng=8
-xm2f pbias nbias source vss sg13_hv_nmos w=88u l=1u ng=8
-xm2g pbias nbias source vss sg13_hv_nmos w=88u l=1u ng=8
-xm2h pbias nbias source vss sg13_hv_nmos w=88u l=1u ng=8
+* M2, K = 8 units, bulk on vss
+xm2a pbias nbias source vss sg13_hv_nmos w=240u l=2u ng=24
+xm2b pbias nbias source vss sg13_hv_nmos w=240u l=2u ng=24
+xm2c pbias nbias source vss sg13_hv_nmos w=240u l=2u ng=24
+xm2d pbias nbias source vss sg13_hv_nmos w=240u l=2u ng=24
+xm2e pbias nbias source vss sg13_hv_nmos w=240u l=2u ng=24
+xm2f pbias nbias source vss sg13_hv_nmos w=240u l=2u ng=24
+xm2g pbias nbias source vss sg13_hv_nmos w=240u l=2u ng=24
+xm2h pbias nbias source vss sg13_hv_nmos w=240u l=2u ng=24
 
-* R: 54 mV / 5 uA is 10.8 kOhm, 4 segments of 11 squares of rppd at 260 Ohm/sq
-xr1 source r1 vss rppd w=1u l=11u
-xr2 r1 r2 vss rppd w=1u l=11u
-xr3 r2 r3 vss rppd w=1u l=11u
-xr4 r3 vss vss rppd w=1u l=11u
+* R, 11.7 kOhm in 4 segments
+* I R comes out near 58.5 mV at tt, 9% above (kT/q) ln 8 because M1 sits in moderate
+* inversion, so R is trimmed to 44.4 squares for 5.0 uA rather than taken from 54 mV.
+xr1 source r1 vss rppd w=1u l=11.1u
+xr2 r1 r2 vss rppd w=1u l=11.1u
+xr3 r2 r3 vss rppd w=1u l=11.1u
+xr4 r3 vss vss rppd w=1u l=11.1u
 
 * PMOS mirror 1:1, diode on M2's side
+* tt table, L 2 um, 0.25 uA/um: IC 4.5, Vsg 0.82 V (0.89 V at slow_cold), gm/gds near 1000
 xm3 nbias pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 xm4 pbias pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 
@@ -28,4 +33,7 @@ xm4 pbias pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 cw1 nbias vss 10f
 cw2 pbias vss 10f
 cw3 source vss 10f
+cw4 r1 vss 10f
+cw5 r2 vss 10f
+cw6 r3 vss 10f
 .ends ptat_bias
