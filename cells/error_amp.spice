@@ -2,11 +2,11 @@
 .subckt error_amp vdd vss inp inn out nbias
 
 * tail, 5 units of the bias diode M1, 25 uA
-xmt1 tail nbias vss vss sg13_hv_nmos w=88u l=1u ng=8
-xmt2 tail nbias vss vss sg13_hv_nmos w=88u l=1u ng=8
-xmt3 tail nbias vss vss sg13_hv_nmos w=88u l=1u ng=8
-xmt4 tail nbias vss vss sg13_hv_nmos w=88u l=1u ng=8
-xmt5 tail nbias vss vss sg13_hv_nmos w=88u l=1u ng=8
+xmt1 tail nbias vss vss sg13_hv_nmos w=240u l=2u ng=24
+xmt2 tail nbias vss vss sg13_hv_nmos w=240u l=2u ng=24
+xmt3 tail nbias vss vss sg13_hv_nmos w=240u l=2u ng=24
+xmt4 tail nbias vss vss sg13_hv_nmos w=240u l=2u ng=24
+xmt5 tail nbias vss vss sg13_hv_nmos w=240u l=2u ng=24
 
 * Pair at L 2 um, because at L 1 um its gds alone holds the gain near 42 dB (tt table, gm/gds 151 at IC 0.1).
 * tt table, L 2 um, IC 0.1: 0.0148 uA/um and gm/gds 350, so 880 um a side for 12.5 uA, in 4 units
