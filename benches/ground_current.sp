@@ -7,10 +7,10 @@ rsupply supply vdd 0.1
 xdut vdd vout vout vref 0 ldo
 
 .control
-save vout vsupply#branch @bstatic[i]
+save vout vsupply#branch vstatic#branch
 tran 50n 40u
 let input = -vsupply#branch
-let output = @bstatic[i]
+let output = vstatic#branch
 meas tran input_avg avg input from=38u to=40u
 meas tran output_avg avg output from=38u to=40u
 let iq_ua = 1e6 * (input_avg - output_avg)

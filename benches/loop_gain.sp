@@ -24,6 +24,7 @@ alter @vinject[acmag] = 1
 alter @iinject[acmag] = 0
 ac dec 40 1k 1g
 let voltage_ratio = -v(vout) / v(vsense)
+let load_conductance_us = 1e6 * abs(i(vstatic)[0] / v(vout)[0])
 
 let loop = (voltage_ratio * ac1.current_ratio - 1) / (voltage_ratio + ac1.current_ratio + 2)
 let loop_db = db(loop)
@@ -34,5 +35,6 @@ let pm_deg = 180 + phase_at_ugf
 let dc_gain_db = loop_db[0]
 echo "pm_deg = $&pm_deg"
 echo "dc_gain_db = $&dc_gain_db"
+echo "load_conductance_us = $&load_conductance_us"
 .endc
 .end

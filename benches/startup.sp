@@ -1,14 +1,16 @@
-* startup: output from the 10 us input ramp
+* startup: output from the input ramp, 10 us unless a corner sets ramp
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/load.spice
+.param ramp=10u iload=1m
 
-vsupply supply 0 pwl(0 0 10u {vdd})
+vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 0.1
 xdut vdd vout vout vref 0 ldo
 
+.tran {ramp / 1000} {ramp + 30u}
 .control
 save vout supply
-tran 10n 40u
+run
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt vout supply
