@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/ldo.toml
 CORNER ?= tt
 
-.PHONY: all sim gmid test crossings
+.PHONY: all sim gmid test crossings results
 
 # the whole LDO at the typical corner
 all: sim
@@ -21,3 +21,6 @@ test: gmid
 # runs outside CI at the crossings of the specification's ranges
 crossings:
 	signoff sim crossings/crossings.toml function error_amp_op pass_op --corner slow_hot,fast_cold_low,fast_hot_low,fs_hot,fs_cold_low,sf_hot_low,slow_cold_bcs,fast_hot_wcs
+
+results:
+	$(PYTHON) scripts/results_table.py --readme

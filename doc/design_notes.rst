@@ -1,0 +1,158 @@
+Design notes
+============
+
+How the regulator works
+-----------------------
+
+The regulator is a two-stage Miller loop. The error amplifier compares vsense with vref and
+drives the gate of a 4000 um PMOS pass device. Cc (17 pF of cap_cmim) from the pass gate to the
+output splits the poles, so the gate is the dominant pole and the 200 pF of tile decoupling
+sets the second one. The unity-gain frequency is close to gm_ea/Cc.
+
+The amplifier's tail is five units of the bias diode M1, so it carries five times the PTAT
+branch current. In the beta multiplier M2 has its bulk on vss, and in weak inversion
+I R = (kT/q) ln K. The pair runs in weak inversion too, where gm = I/(n kT/q), so
+gm_ea = (m/2) ln K / (n_pair R) and kT/q drops out. What is left moves with the rppd
+resistor (170 ppm/K), the MIM capacitor and n_pair. The ugf_temp bench shows the result:
+at 5 mA the unity-gain frequency moves from 3.01 to 2.95 MHz between -20 and 110 C at tt,
+a ratio of 1.019 (1.017 at slow_cold, 1.026 at fast_hot), from `signoff run`.
+
+The bias current itself is PTAT and moves with the resistor's corner: 5.0 uA at tt,
+3.8 uA at slow_cold and 7.1 uA at fast_hot (bias_startup). I R comes out 8 to 10% above
+(kT/q) ln 8, because M1 sits in moderate inversion (IC 0.16 at tt) and because of
+channel-length modulation, so R was set from simulation (11.7 kOhm) rather than from 54 mV.
+
+Blocks
+------
+
+ptat_bias
+   M1 and M2 are units of 240 um at L 2 um (IC 0.16 at 5 uA from the tt table), K = 8
+   repeated units, and R is four 11.1 um segments of 1 um rppd. L 2 um keeps the current
+   within 1.4% over the input range. The PMOS mirror is 1:1 at L 2 um.
+
+bias_startup
+   Four long PMOS in series, gates on vss, charge the sense node with 0.14 to 0.25 uA. A
+   216 fF MIM from vdd to sense makes sense follow the input ramp, because the chain alone
+   is far too weak to. While sense is high, a source follower injects into nbias and an
+   inverter turns on a PMOS that holds the pass gate at vdd, so vout stays low until the
+   bias runs. Once nbias is up, half an M1 unit pulls sense to a few millivolts, which ends the
+   injection and releases the hold. The cell draws 0.2 uA once running.
+
+error_amp
+   The pair is 880 um a side at L 2 um, as four units a side, for IC 0.1 at 12.5 uA in the
+   tt table. L 2 um is needed for gain: at L 1 um the pair's own output conductance held the
+   amplifier near 42 dB. The mirror is 320 um a side at L 1 um, at gm/ID 20 at tt and 15 at
+   fast_hot. It is that close to weak inversion to keep vref + Vsg(mirror) - Vgs(pair) low,
+   which is what keeps the start-up peak down (next section). A wider mirror would reach
+   gm/ID 18 at fast_hot but move its pole from 27 MHz toward 11 MHz.
+
+pass_stage
+   The pass device is L 0.45 um and 4000 um as 400 fingers. At 10 mA, 1.62 V and slow_cold
+   Vsg is 0.97 V, so the gate sits at 0.65 V, above the lowest level the amplifier reaches.
+   Cc is eight 37.6 um squares. The second pole is 8.1 MHz at 1 mA and fast_hot, the worst
+   case, which leaves 57.6 deg of phase margin (loop_gain, fast_hot, 1 mA, 110 C).
+
+Operating points
+----------------
+
+The beta multiplier has a zero-current solution and the start-up cell a latched one, so the
+small-signal benches never take a bare .op. They run ngspice's transient operating point with
+every source ramped up over 10 us and check it against a plain transient from the input
+ramp. The two must agree within 2 mV on nbias, the gate and vout, or the run fails.
+
+Start-up and the crossings
+--------------------------
+
+The amplifier can pull the pass gate up only once vdd exceeds vref + Vsg(mirror) -
+Vgs(pair). Below that the reference side of the pair wins and vout would follow vdd. This
+headroom is 1.10 to 1.18 V at the three corners and at most 1.21 V at the crossings
+(error_amp_op, fs_cold_low), under the 1.24 V budget of the plan.
+
+The short benches were run once outside CI at eight crossings of the specification's ranges
+with `make crossings`: ss at 110 C, ff at -20 C and at 110 C with 1.62 V, fs at 110 C and
+1.98 V, fs at -20 C and 1.62 V, sf at 110 C and 1.62 V, ss cold with bcs passives, and ff hot
+with wcs passives. Every block works there, and no row is missed:
+
+===========================  =================================  ==================
+Figure                       Worst crossing                     Value
+===========================  =================================  ==================
+start-up peak, 1 mA          fs_hot                             1.236 V
+phase margin, 1 mA           fs_hot                             57.6 deg
+droop, 1 to 10 mA            slow_hot                           41.6 mV
+recovery to 10 mV            slow_hot                           1.02 us
+lowest vout in the ramp      fs_cold_low                        -0.035 V
+start-up headroom            fs_cold_low                        1.21 V
+===========================  =================================  ==================
+
+The start-up runs that the review asked for, at fast_hot, give these highest outputs
+(startup bench, crossings configuration):
+
+================================================  =========  =========
+Run                                               1 mA       10 mA
+================================================  =========  =========
+input ramped to 1.62 V in 10 us (fast_hot_low)    1.227 V    1.206 V
+input ramped to 1.98 V in 1 ms                    1.200 V    1.199 V
+================================================  =========  =========
+
+Design failures
+---------------
+
+Each entry gives what failed, the cause and the fix.
+
+Amplifier gain 41.7 dB with the pair at L 1 um
+   The pair's own gds (gm/gds 151 in the tt table at IC 0.1) limited the gain. The pair moved
+   to L 2 um (gm/gds 350), which gives 47.9 dB at tt and at least 46.1 dB everywhere.
+
+Finger width over the kit's 10 um
+   The first-cut bias unit (88 um in 8 fingers) and pair units (105 um in 10 fingers) had
+   11 um and 10.5 um fingers. The new units use 10 um fingers.
+
+Start-up stuck at tt and -20 C
+   With the first-cut start-up cell the sense node stayed at 1.02 V after the ramp, so the
+   gate hold stayed on and vout stayed at 0 V (loop_gain at tt, -20 C). The same cell left
+   some mismatch samples at 0 V in dc_error at 1.98 V. The discharge NMOS (10 um, L 1 um, in
+   weak inversion on nbias) could sink only about 0.57 uA against the 0.49 uA of the charge
+   chain at tt, where sense already sat at 70 mV, and its weak-inversion current falls when
+   cold. The chain now draws 0.14 to 0.25 uA and the discharge device is half an M1 unit, which
+   sinks at least 12 times that.
+
+Gate hold off during the ramp
+   The weak charge chain could not follow a 10 us ramp, so sense stayed low and the hold was
+   off until vdd reached about 1.2 V, and the pass gate lagged vdd by up to 0.6 V. The 216 fF
+   capacitor from vdd to sense fixed it.
+
+Bias current low with R taken from 54 mV
+   I R is 8 to 10% above (kT/q) ln 8 (moderate inversion and channel-length modulation).
+   R was trimmed in simulation to 44.4 squares for 5.0 uA at tt.
+
+Small-signal operating point in the wrong state
+   With nodesets on the top-level nets only, Newton iteration failed and ngspice's fallback
+   landed in the zero-current state at several loads and temperatures (2.4 to 2.9 V away
+   from the transient). The drift check caught it. The benches now use ngspice's transient
+   operating point with a 10 us source ramp. Its first attempt held the input at 0 V, because
+   the transient op takes the ramp's value at time zero, so the ramp is replaced by a constant
+   before the operating point is taken.
+
+All six temperatures of ugf_temp ran at 27 C
+   `reset` reapplies the header's .temp, which undid the temperature set before it. The
+   temperature is now set after each reset.
+
+Load-step window closed at the middle of the rising edge
+   The measurement took the end of the plateau as the first sample below the top after the
+   edge's midpoint, which is the midpoint itself. Its test with a known waveform failed. The
+   window now runs from the start of the rising edge to the start of the falling edge.
+
+.noise aborted
+   The noise input source had no AC value. It is set before the analysis.
+
+Measurement limits
+------------------
+
+The pair's inversion coefficient in error_amp_op is computed from gm/ID with the slope factor
+of a replica at Vsb = 0. The pair's source sits about 0.5 V above its bulk, so its real slope
+factor is lower and the figure reads low. At ff, 110 C with wcs passives it even comes out
+slightly negative (-0.002), which only says that the pair is in deep weak inversion there.
+The row that holds it (IC 0.1 or less) is judged at tt, where it reads 0.057.
+
+The pass stage's C1 is 5.3 to 6.5 pF (pass_op), below the plan's estimate of 7 pF. A smaller
+C1 only raises the second pole.

@@ -1,0 +1,54 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import results_table  # noqa: E402
+
+MARGIN = {"name": "phase_margin", "figure": "loop_gain.pm_deg", "min": 45, "unit": "deg"}
+DROOP = {"name": "droop", "figure": "load_step.droop_mv", "max": 100, "unit": "mV"}
+ERROR = {"name": "output_error", "figure": "dc_error.error_mv", "min": -25, "max": 25, "unit": "mV"}
+
+
+def write_values(path, records):
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f"{row},{where},{value},mV,schematic" for row, where, value in records]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_lower_limit_is_the_smallest(order):
+    entries = [("tt iload=0.001", 57.6, "schematic"), ("tt iload=0.01", 76.4, "schematic")][::order]
+    assert results_table.worst(MARGIN, entries)[1] == 57.6
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_an_upper_limit_is_the_largest(order):
+    entries = [("tt", 30.9, "schematic"), ("slow_cold", 32.3, "schematic")][::order]
+    assert results_table.worst(DROOP, entries)[1] == 32.3
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_band_is_the_farthest_out(order):
+    entries = [("tt", 1.1, "schematic"), ("tt", -2.6, "schematic")][::order]
+    assert results_table.worst(ERROR, entries)[1] == -2.6
+
+
+def test_status_and_columns(tmp_path):
+    values = results_table.read_values(write_values(tmp_path / "values.csv", [
+        ("droop", "tt", 30.9), ("droop", "slow_cold", 132.3), ("droop", "fast_hot", 32.5)]))
+    line = results_table.table([DROOP, MARGIN], values).splitlines()
+    assert line[2].startswith("| droop | at most 100 mV | 30.9 | 132.3 | 32.5 | missed | load_step, slow_cold")
+    assert "| phase_margin | at least 45 deg |  |  |  | not measured |" in line[3]
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(tmp_path / "values.csv")
+
+
+def test_garbled_value_fails(tmp_path):
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(write_values(tmp_path / "values.csv", [("droop", "tt", "thirty")]))
