@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/ldo.toml
 CORNER ?= tt
 
-.PHONY: all sim gmid test crossings results
+.PHONY: all sim gmid test crossings results plots
 
 # the whole LDO at the typical corner
 all: sim
@@ -16,6 +16,8 @@ gmid:
 
 test: gmid
 	$(PYTHON) -m pytest -q tests
+	@echo "Open items and unmet figures (signoff/pending):"
+	@cat signoff/pending
 	signoff run $(CONFIG)
 
 # runs outside CI at the crossings of the specification's ranges
@@ -24,3 +26,6 @@ crossings:
 
 results:
 	$(PYTHON) scripts/results_table.py --readme
+
+plots:
+	$(PYTHON) scripts/plots.py

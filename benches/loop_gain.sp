@@ -36,5 +36,8 @@ let dc_gain_db = loop_db[0]
 echo "pm_deg = $&pm_deg"
 echo "dc_gain_db = $&dc_gain_db"
 echo "load_conductance_us = $&load_conductance_us"
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt loop_db loop_phase
 .endc
 .end
