@@ -71,9 +71,13 @@ come from the runs named in the README's table of results.
      - Planted faults aim at short benches.
      - CI run time printed by .ci/run.
    * - A resistor as the static load adds a conductance 1.2 V/iload at the output, which
-       damps the loop. At fast_hot and 1 mA it lowers the unity-gain frequency and raises
-       the second pole by about 9% each, worth about 3 degrees of phase margin.
+       damps the loop and hides phase margin. With the resistor in place of the sink, the
+       loop_gain bench at ff, 110 C and 1 mA read 61.0 deg and 3.21 MHz against 57.6 deg and
+       3.40 MHz with the sink, and at 5 mA the unity-gain frequency fell by 12%, from 3.67 to
+       3.23 MHz (one-off run, outside CI).
      - moderate
-     - Every bench uses the fading current sink, which has no small-signal conductance
-       near 1.2 V, in AC and transient alike.
-     - ``loop_gain``, ``ugf_temp``, ``noise`` and ``psrr`` include the same load.
+     - Every bench uses the fading current sink, which has no small-signal conductance near
+       1.2 V, in AC and transient alike. The loop model, when built, takes no load
+       conductance either.
+     - Row static_load_conductance: the load's conductance in loop_gain at 1 and 10 mA is at
+       most 1 uS (0.62 uS at 10 mA); a resistor would read 833 uS at 1 mA.
