@@ -21,11 +21,14 @@ test: gmid
 	signoff run $(CONFIG)
 
 # runs outside CI at the crossings of the specification's ranges
+CROSSINGS := slow_hot,fast_cold_low,fast_hot_low,fs_hot,fs_cold_low,sf_hot_low,slow_cold_bcs,fast_hot_wcs,fast_hot_slow_ramp
 crossings:
-	signoff sim crossings/crossings.toml function error_amp_op pass_op --corner slow_hot,fast_cold_low,fast_hot_low,fs_hot,fs_cold_low,sf_hot_low,slow_cold_bcs,fast_hot_wcs
+	signoff sim crossings/crossings.toml function load_step bias_startup error_amp_op --corner $(CROSSINGS)
+	signoff sim crossings/crossings.toml startup loop_gain pass_op --corner $(CROSSINGS) --at iload=0.001,0.01
 
 results:
 	$(PYTHON) scripts/results_table.py --readme
 
-plots:
+plots: gmid
 	$(PYTHON) scripts/plots.py
+	cp build/gmid/gmid_current_density.png doc/

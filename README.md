@@ -102,7 +102,7 @@ the items of `signoff/pending` are open the verdict is SIGNOFF OPEN.
 | `make test` | what CI runs: the gm/ID tables, the tests in `tests/`, then `signoff run signoff/ldo.toml` whole |
 | `make crossings` | the short benches at the crossings of the specification's ranges, outside CI |
 | `make results` | rewrites the table above from the last sign-off run |
-| `make plots` | redraws the two plots above from the last sign-off run |
+| `make plots` | redraws the two plots above from the last sign-off run, and copies the gm/ID plot into `doc/` |
 | `.ci/run` | installs a Python environment (control, numpy, matplotlib, pytest, scipy) and runs `make test` |
 
 The tools are ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and `signoff`.
