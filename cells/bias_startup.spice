@@ -21,7 +21,9 @@ xmd sense nbias vss vss sg13_hv_nmos w=120u l=2u ng=12
 * Wide and short to follow sense with the least Vgs during the ramp.
 xmi vdd sense nbias vss sg13_hv_nmos w=10u l=0.5u
 
-* pass-gate hold while the bias is off
+* pass-gate hold while the bias is off, minimum inverter
+* The amplifier has no tail current while the hold is on, so 10 um only has to outrun the
+* ramp on the 6 pF pass gate.
 xmn hold sense vss vss sg13_hv_nmos w=1u l=1u
 xmp hold sense vdd vdd sg13_hv_pmos w=1u l=1u
 xmh gate hold vdd vdd sg13_hv_pmos w=10u l=0.45u

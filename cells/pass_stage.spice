@@ -7,7 +7,7 @@
 * At 1 mA fast_hot (0.25 uA/um, gm/ID 13.5) gm_p is 13.5 mS, enough for a second pole near 8 MHz.
 xmp drain inner source source sg13_hv_pmos w=4000u l=0.45u ng=400
 
-* Cc 17 pF, gm_ea/Cc = 3 MHz at 320 uS
+* Cc 17 pF, for a unity-gain frequency near 3 MHz with gm_ea of 300 to 380 uS
 * 8 units of 37.6 um square cap_cmim (2.12 pF each at 1.5 fF/um2), top plate on the gate
 xc1 inner drain cap_cmim w=37.6u l=37.6u
 xc2 inner drain cap_cmim w=37.6u l=37.6u
