@@ -16,19 +16,26 @@ iinject 0 vsense dc 0 ac 0
 * current injection: share of the injected current that flows back into the output
 alter @vinject[acmag] = 0
 alter @iinject[acmag] = 1
-ac dec 40 1k 1g
+ac dec 40 10 1g
 let current_ratio = i(vinject) / (1 - i(vinject))
 
 * voltage injection
 alter @vinject[acmag] = 1
 alter @iinject[acmag] = 0
-ac dec 40 1k 1g
+ac dec 40 10 1g
 let voltage_ratio = -v(vout) / v(vsense)
 let load_conductance_us = 1e6 * abs(i(vstatic)[0] / v(vout)[0])
 
 let loop = (voltage_ratio * ac1.current_ratio - 1) / (voltage_ratio + ac1.current_ratio + 2)
 let loop_db = db(loop)
 let loop_phase = 180 / PI * cph(loop)
+
+* Negative feedback makes the loop a positive real number well below the dominant pole. A sign
+* error starts the phase near 180 deg and would read as a large margin, so the run stops there.
+if abs(loop_phase[0]) > 45
+  echo "loop phase at 10 Hz is not that of negative feedback"
+  quit 1
+end
 meas ac ugf_hz when loop_db=0 fall=1
 meas ac phase_at_ugf find loop_phase at=ugf_hz
 let pm_deg = 180 + phase_at_ugf
