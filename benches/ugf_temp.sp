@@ -18,6 +18,8 @@ foreach temperature -20 6 32 58 84 110
   option temp = $temperature
 
   * operating point: transient op, checked against a plain transient from the ramp
+  * This repeats operating_point.spice inside the loop, because ngspice's control language has
+  * no procedures and that file's control block runs once, at one temperature.
   save vout supply xdut.nbias xdut.gate
   tran 20n 30u
   let last = length(vout) - 1
