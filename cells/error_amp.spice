@@ -27,7 +27,4 @@ xml2 mirror mirror vdd vdd sg13_hv_pmos w=160u l=1u ng=16
 xmr1 out mirror vdd vdd sg13_hv_pmos w=160u l=1u ng=16
 xmr2 out mirror vdd vdd sg13_hv_pmos w=160u l=1u ng=16
 
-* wire-load estimates
-cw1 tail vss 10f
-cw2 mirror vss 10f
 .ends error_amp

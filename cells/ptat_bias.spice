@@ -29,11 +29,4 @@ xr4 r3 vss vss rppd w=1u l=11.1u
 xm3 nbias pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 xm4 pbias pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 
-* wire-load estimates
-cw1 nbias vss 10f
-cw2 pbias vss 10f
-cw3 source vss 10f
-cw4 r1 vss 10f
-cw5 r2 vss 10f
-cw6 r3 vss 10f
 .ends ptat_bias
