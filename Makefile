@@ -1,32 +1,54 @@
 # Capless LDO on IHP SG13G2
-PYTHON ?= python3
 CONFIG := signoff/ldo.toml
+CORE := signoff/core.toml
 CORNER ?= tt
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all sim gmid test crossings results plots
+# The benches' post scripts run as python3, so the venv comes first on the path.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PYTHON_EXE
+
+.PHONY: all sim venv gmid layout layout-picture test crossings results plots
 
 # the whole LDO at the typical corner
 all: sim
 
-sim:
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+sim: venv layout
 	signoff sim $(CONFIG) function load_step loop_gain ground_current --corner $(CORNER)
 
-gmid:
+gmid: venv
 	$(PYTHON) gmid/gmid.py
 
-test: gmid
+# drawn core, GDS only in build/
+layout:
+	$(PYTHON_EXE) layout/core.py
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py
+
+test: gmid layout
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items and unmet figures (signoff/pending):"
 	@cat signoff/pending
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
 # runs outside CI at the crossings of the specification's ranges
 CROSSINGS := slow_hot,fast_cold_low,fast_hot_low,fs_hot,fs_cold_low,sf_hot_low,slow_cold_bcs,fast_hot_wcs,fast_hot_slow_ramp
-crossings:
+crossings: venv layout
 	signoff sim crossings/crossings.toml function load_step bias_startup error_amp_op --corner $(CROSSINGS)
 	signoff sim crossings/crossings.toml startup loop_gain pass_op --corner $(CROSSINGS) --at iload=0.001,0.01
 
-results:
+results: venv
 	$(PYTHON) scripts/results_table.py --readme
 
 plots: gmid

@@ -1,89 +1,96 @@
-* error_amp_op: operating point of the error amplifier in the regulating LDO at 5 mA
+* error_amp_op: operating point of the error amplifier at 5 mA, from ports and named nets
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/load.spice
 
 .param iload=5m
 
-vsupply supply 0 pwl(0 0 10u {vdd})
+vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vdd 0.1
 xdut vdd vout vout vref 0 ldo
 
-* thermal voltage at the run's temperature
-bthermal thermal 0 v = 8.617333e-5 * (temper + 273.15)
+* Second amplifier on its own bias and start-up, inputs at vref and output held at the
+* regulating gate voltage, so that its gm, output conductance and mirror pole come from ac runs.
+vreplicameter vdd replica_vdd 0
+xreplicabias replica_vdd 0 replica_nbias replica_pbias ptat_bias
+xreplicastart replica_vdd 0 replica_nbias replica_pbias replica_hold bias_startup
+* start-up hold output, loaded like the pass gate
+chold replica_hold 0 6p
+vtailmeter replica_vss 0 0
+xreplica vdd replica_vss replica_inp vref replica_out replica_nbias error_amp
+vinput replica_inp vref dc 0 ac 0
+vhold replica_out 0 dc 0.9 ac 0
 
-* Slope factor replica: one 10 um finger at L 1 um and Vds 0.6 V, swept like the gm/ID table, so
-* n = 1/(UT max gm/ID) is the table's own value at tt, slow_cold and fast_hot and also covers the crossings.
-vreplicagate replica_gate 0 pwl(0 0 40u 0.9)
-vreplicadrain replica_drain 0 0.6
-xreplica replica_drain replica_gate 0 0 sg13_hv_nmos w=10u l=1u ng=1
+* Slope factor: one 10 um finger at L 1 um and Vds 0.6 V, swept like the gm/ID table, so
+* n = 1/(UT max gm/ID) is the table's own value at every corner and crossing.
+bthermal thermal 0 v = 8.617333e-5 * (temper + 273.15)
+vslopegate slope_gate 0 dc 0
+vslopedrain slope_drain 0 0.6
+xslope slope_drain slope_gate 0 0 sg13_hv_nmos w=10u l=1u ng=1
 
 .control
-save vdd vout vref xdut.xamp.tail xdut.xamp.mirror xdut.gate thermal
-save @n.xreplica.nsg13_hv_nmos[gm] @n.xreplica.nsg13_hv_nmos[ids]
-save @n.xdut.xamp.xmp1.nsg13_hv_nmos[gm] @n.xdut.xamp.xmp2.nsg13_hv_nmos[gm]
-save @n.xdut.xamp.xmp3.nsg13_hv_nmos[gm] @n.xdut.xamp.xmp4.nsg13_hv_nmos[gm]
-save @n.xdut.xamp.xmp1.nsg13_hv_nmos[ids] @n.xdut.xamp.xmp2.nsg13_hv_nmos[ids]
-save @n.xdut.xamp.xmp3.nsg13_hv_nmos[ids] @n.xdut.xamp.xmp4.nsg13_hv_nmos[ids]
-save @n.xdut.xamp.xmn1.nsg13_hv_nmos[gm] @n.xdut.xamp.xmn2.nsg13_hv_nmos[gm]
-save @n.xdut.xamp.xmn3.nsg13_hv_nmos[gm] @n.xdut.xamp.xmn4.nsg13_hv_nmos[gm]
-save @n.xdut.xamp.xmn1.nsg13_hv_nmos[gds] @n.xdut.xamp.xmn2.nsg13_hv_nmos[gds]
-save @n.xdut.xamp.xmn3.nsg13_hv_nmos[gds] @n.xdut.xamp.xmn4.nsg13_hv_nmos[gds]
-save @n.xdut.xamp.xml1.nsg13_hv_pmos[gm] @n.xdut.xamp.xml2.nsg13_hv_pmos[gm]
-save @n.xdut.xamp.xml1.nsg13_hv_pmos[ids] @n.xdut.xamp.xml2.nsg13_hv_pmos[ids]
-save @n.xdut.xamp.xml1.nsg13_hv_pmos[cgg] @n.xdut.xamp.xml2.nsg13_hv_pmos[cgg]
-save @n.xdut.xamp.xmr1.nsg13_hv_pmos[cgg] @n.xdut.xamp.xmr2.nsg13_hv_pmos[cgg]
-save @n.xdut.xamp.xml1.nsg13_hv_pmos[cjd] @n.xdut.xamp.xml2.nsg13_hv_pmos[cjd]
-save @n.xdut.xamp.xmp1.nsg13_hv_nmos[cdd] @n.xdut.xamp.xmp2.nsg13_hv_nmos[cdd]
-save @n.xdut.xamp.xmp3.nsg13_hv_nmos[cdd] @n.xdut.xamp.xmp4.nsg13_hv_nmos[cdd]
-save @n.xdut.xamp.xmp1.nsg13_hv_nmos[cjd] @n.xdut.xamp.xmp2.nsg13_hv_nmos[cjd]
-save @n.xdut.xamp.xmp3.nsg13_hv_nmos[cjd] @n.xdut.xamp.xmp4.nsg13_hv_nmos[cjd]
-save @n.xdut.xamp.xmr1.nsg13_hv_pmos[gds] @n.xdut.xamp.xmr2.nsg13_hv_pmos[gds]
-save @n.xdut.xamp.xmt1.nsg13_hv_nmos[ids] @n.xdut.xamp.xmt2.nsg13_hv_nmos[ids]
-save @n.xdut.xamp.xmt3.nsg13_hv_nmos[ids] @n.xdut.xamp.xmt4.nsg13_hv_nmos[ids]
-save @n.xdut.xamp.xmt5.nsg13_hv_nmos[ids]
-tran 20n 40u
+save vdd vref xdut.xamp.mirror xdut.xamp.tail
+.endc
 
-* slope factor from the replica
-let replica_gm_id = @n.xreplica.nsg13_hv_nmos[gm] / (@n.xreplica.nsg13_hv_nmos[ids] + 1e-18)
+.include $ROOT/benches/operating_point.spice
+
+.control
+setplot tran1
+* headroom in the regulating LDO
+let last = length(vout) - 1
+let vsg_mirror = v(vdd)[last] - v(xdut.xamp.mirror)[last]
+let vgs_pair = v(vout)[last] - v(xdut.xamp.tail)[last]
+let headroom_v = v(vref)[last] + vsg_mirror - vgs_pair
+let vout_v = vout[last]
+let gate_v = v(xdut.gate)[last]
+
+* second amplifier at the regulating gate voltage
+set regulating = $curplot
+alter @vhold[dc] = $&gate_v
+op
+set held = $curplot
+let tail = i(vtailmeter)
+
+* transconductance and mirror pole, ac on the positive input
+alter @vinput[acmag] = 1
+ac dec 40 1k 1g
+set driven = $curplot
+let gm_ea = abs(i(vhold)[0])
+let mirror_gain = abs(v(xreplica.mirror))
+let mirror_corner = mirror_gain[0] / sqrt(2)
+meas ac mirror_pole when mirror_gain=$&mirror_corner fall=1
+
+* output conductance, ac on the held output
+alter @vinput[acmag] = 0
+alter @vhold[acmag] = 1
+ac lin 1 1k 1k
+let gout = abs(i(vhold))
+set loaded = $curplot
+
+* slope factor, from a gate ramp slow enough that its overlap current is a few pA
+alter @vslopegate[pwl] = [ 0 0 1m 0.9 ]
+save thermal slope_gate vslopedrain#branch
+tran 1u 1m 0 1u
+let slope_id = -vslopedrain#branch
+let slope_on = slope_id gt 1e-9
+let slope_log_id = ln(abs(slope_id) + 1e-18)
+let slope_gm_id = slope_on * deriv(slope_log_id) / deriv(v(slope_gate))
 let ut = thermal[length(thermal) - 1]
-let n_pair = 1 / (ut * vecmax(replica_gm_id))
+let n_pair = 1 / (ut * vecmax(slope_gm_id))
+set swept = $curplot
 
-* last time point
-let end = length(time) - 1
-let pair_gm = @n.xdut.xamp.xmp1.nsg13_hv_nmos[gm][end] + @n.xdut.xamp.xmp2.nsg13_hv_nmos[gm][end] + @n.xdut.xamp.xmp3.nsg13_hv_nmos[gm][end] + @n.xdut.xamp.xmp4.nsg13_hv_nmos[gm][end]
-let pair_id = @n.xdut.xamp.xmp1.nsg13_hv_nmos[ids][end] + @n.xdut.xamp.xmp2.nsg13_hv_nmos[ids][end] + @n.xdut.xamp.xmp3.nsg13_hv_nmos[ids][end] + @n.xdut.xamp.xmp4.nsg13_hv_nmos[ids][end]
-let out_gm = @n.xdut.xamp.xmn1.nsg13_hv_nmos[gm][end] + @n.xdut.xamp.xmn2.nsg13_hv_nmos[gm][end] + @n.xdut.xamp.xmn3.nsg13_hv_nmos[gm][end] + @n.xdut.xamp.xmn4.nsg13_hv_nmos[gm][end]
-let out_gds = @n.xdut.xamp.xmn1.nsg13_hv_nmos[gds][end] + @n.xdut.xamp.xmn2.nsg13_hv_nmos[gds][end] + @n.xdut.xamp.xmn3.nsg13_hv_nmos[gds][end] + @n.xdut.xamp.xmn4.nsg13_hv_nmos[gds][end] + @n.xdut.xamp.xmr1.nsg13_hv_pmos[gds][end] + @n.xdut.xamp.xmr2.nsg13_hv_pmos[gds][end]
-let mirror_gm = @n.xdut.xamp.xml1.nsg13_hv_pmos[gm][end] + @n.xdut.xamp.xml2.nsg13_hv_pmos[gm][end]
-let mirror_id = abs(@n.xdut.xamp.xml1.nsg13_hv_pmos[ids][end] + @n.xdut.xamp.xml2.nsg13_hv_pmos[ids][end])
-let tail_id = @n.xdut.xamp.xmt1.nsg13_hv_nmos[ids][end] + @n.xdut.xamp.xmt2.nsg13_hv_nmos[ids][end] + @n.xdut.xamp.xmt3.nsg13_hv_nmos[ids][end] + @n.xdut.xamp.xmt4.nsg13_hv_nmos[ids][end] + @n.xdut.xamp.xmt5.nsg13_hv_nmos[ids][end]
-
-* Mirror node: gates of the mirror, the diode's drain junction, the pair's drains and the wire load.
-* The diode's own drain-gate capacitance is inside cgg, which counts it a little high.
-let mirror_c = 10f
-let mirror_c = mirror_c + @n.xdut.xamp.xml1.nsg13_hv_pmos[cgg][end] + @n.xdut.xamp.xml2.nsg13_hv_pmos[cgg][end]
-let mirror_c = mirror_c + @n.xdut.xamp.xmr1.nsg13_hv_pmos[cgg][end] + @n.xdut.xamp.xmr2.nsg13_hv_pmos[cgg][end]
-let mirror_c = mirror_c + @n.xdut.xamp.xml1.nsg13_hv_pmos[cjd][end] + @n.xdut.xamp.xml2.nsg13_hv_pmos[cjd][end]
-let mirror_c = mirror_c + @n.xdut.xamp.xmp1.nsg13_hv_nmos[cdd][end] + @n.xdut.xamp.xmp2.nsg13_hv_nmos[cdd][end]
-let mirror_c = mirror_c + @n.xdut.xamp.xmp3.nsg13_hv_nmos[cdd][end] + @n.xdut.xamp.xmp4.nsg13_hv_nmos[cdd][end]
-let mirror_c = mirror_c + @n.xdut.xamp.xmp1.nsg13_hv_nmos[cjd][end] + @n.xdut.xamp.xmp2.nsg13_hv_nmos[cjd][end]
-let mirror_c = mirror_c + @n.xdut.xamp.xmp3.nsg13_hv_nmos[cjd][end] + @n.xdut.xamp.xmp4.nsg13_hv_nmos[cjd][end]
-
-* Figures. The pair's source sits about 0.5 V above its bulk, so its own slope factor is below the
-* replica's and this IC reads lower than the table's IC at the same current density.
-let pair_gm_id = pair_gm / pair_id
-let pair_ic = ((2 / (pair_gm_id * n_pair * ut) - 1)^2 - 1) / 4
-let mirror_gm_id = mirror_gm / mirror_id
-let vsg_mirror = v(vdd)[end] - v(xdut.xamp.mirror)[end]
-let vgs_pair = v(vout)[end] - v(xdut.xamp.tail)[end]
-let headroom_v = v(vref)[end] + vsg_mirror - vgs_pair
-let gm_ea_us = 1e6 * pair_gm
-let gain_db = 20 * log10(out_gm / out_gds)
-let tail_ua = 1e6 * tail_id
-let mirror_c_pf = 1e12 * mirror_c
-let mirror_pole_mhz = 1e-6 * mirror_gm / (2 * pi * mirror_c)
-let vout_v = v(vout)[end]
-let gate_v = v(xdut.gate)[end]
+* figures
+* The pair splits the input in half, so each side carries gm_ea/2 into the mirror diode.
+setplot $regulating
+let tail_ua = 1e6 * {$held}.tail
+let pair_gm_id = {$driven}.gm_ea / ({$held}.tail / 2)
+let n_pair = {$swept}.n_pair
+let pair_ic = ((2 / (pair_gm_id * n_pair * {$swept}.ut) - 1)^2 - 1) / 4
+let mirror_gm = {$driven}.gm_ea / 2 / {$driven}.mirror_gain[0]
+let mirror_gm_id = mirror_gm / ({$held}.tail / 2)
+let mirror_pole_mhz = 1e-6 * {$driven}.mirror_pole
+let mirror_c_pf = 1e12 * mirror_gm / (2 * pi * {$driven}.mirror_pole)
+let gm_ea_us = 1e6 * {$driven}.gm_ea
+let gain_db = 20 * log10({$driven}.gm_ea / {$loaded}.gout)
 print n_pair pair_gm_id pair_ic mirror_gm_id vsg_mirror vgs_pair headroom_v
 print gm_ea_us gain_db tail_ua mirror_c_pf mirror_pole_mhz vout_v gate_v
 .endc

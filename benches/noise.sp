@@ -14,9 +14,5 @@ noise v(vout) vrefsource lin 1 100k 100k 1
 setplot noise1
 let density_nv = 1e9 * onoise_spectrum
 echo "density_nv = $&density_nv"
-
-* the PTAT resistor's share, to show that the rppd model is noisy
-let rppd_nv = 1e9 * sqrt(v(onoise_n.xdut.xbias.xr1.nr1)^2 + v(onoise_n.xdut.xbias.xr2.nr1)^2 + v(onoise_n.xdut.xbias.xr3.nr1)^2 + v(onoise_n.xdut.xbias.xr4.nr1)^2)
-echo "bias resistor share: $&rppd_nv nV/rtHz"
 .endc
 .end

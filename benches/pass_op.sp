@@ -1,56 +1,75 @@
-* pass_op: operating point of the pass device, whole LDO started from the input ramp
+* pass_op: operating point of the pass device, from ports and named nets
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/load.spice
 
 .param iload=1m
 
-vsupply supply 0 pwl(0 0 10u {vdd})
+vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vdd 0.1
 xdut vdd vout vout vref 0 ldo
 
+* Second pass stage with its gate and output held at the regulating LDO's voltages, so
+* that gm, gds and the gate's capacitances come from ac runs at its ports.
+valonesupply alone_vdd 0 dc {vdd}
+vgatedrive alone_gate 0 dc 0 ac 0
+vouthold alone_out 0 dc 1.2 ac 0
+xalone alone_vdd 0 alone_gate alone_out pass_stage
+
 .control
-save vout xdut.gate
-save @n.xdut.xpass.xmp.nsg13_hv_pmos[vgs] @n.xdut.xpass.xmp.nsg13_hv_pmos[vds]
-save @n.xdut.xpass.xmp.nsg13_hv_pmos[gm] @n.xdut.xpass.xmp.nsg13_hv_pmos[gds]
-save @n.xdut.xpass.xmp.nsg13_hv_pmos[cgs] @n.xdut.xpass.xmp.nsg13_hv_pmos[cgb]
-save @n.xdut.xpass.xmp.nsg13_hv_pmos[cgd] @n.xdut.xpass.xmp.nsg13_hv_pmos[cgsol]
-save @n.xdut.xpass.xmp.nsg13_hv_pmos[cgdol] @n.xdut.xpass.xmp.nsg13_hv_pmos[cgg]
-save @n.xdut.xpass.xmp.nsg13_hv_pmos[vdss]
-tran 20n 40u
+save vdd xdut.xpass.source xdut.xpass.inner xdut.xpass.drain xdut.pass_out
+.endc
 
-* last time point
-* PSP gives vgs, vds and vdss of a PMOS as magnitudes, so they read as Vsg, Vsd and Vsd,sat.
+.include $ROOT/benches/operating_point.spice
+
+.control
+* PMOS in the regulating LDO
+setplot tran1
 let last = length(vout) - 1
-let vsg_v = @n.xdut.xpass.xmp.nsg13_hv_pmos[vgs][last]
-let vsd_v = @n.xdut.xpass.xmp.nsg13_hv_pmos[vds][last]
-let vdsat_v = @n.xdut.xpass.xmp.nsg13_hv_pmos[vdss][last]
-let gate_v = xdut.gate[last]
+let vsg_v = v(xdut.xpass.source)[last] - v(xdut.xpass.inner)[last]
+let vsd_v = v(xdut.xpass.source)[last] - v(xdut.xpass.drain)[last]
+let gate_v = v(xdut.gate)[last]
 let vout_v = vout[last]
-let gm_p_ms = 1e3 * @n.xdut.xpass.xmp.nsg13_hv_pmos[gm][last]
-let gds_p_us = 1e6 * @n.xdut.xpass.xmp.nsg13_hv_pmos[gds][last]
+let pass_out = v(xdut.pass_out)[last]
+let supply_v = v(vdd)[last]
+set regulating = $curplot
 
-* PSP reports the intrinsic charges (cgs, cgb, cgd) apart from the overlaps (cgsol, cgdol).
-* The bulk sits on the source, so Cgb counts as gate-to-source here.
-let cgs = @n.xdut.xpass.xmp.nsg13_hv_pmos[cgs][last] + @n.xdut.xpass.xmp.nsg13_hv_pmos[cgb][last] + @n.xdut.xpass.xmp.nsg13_hv_pmos[cgsol][last]
-let cgd = @n.xdut.xpass.xmp.nsg13_hv_pmos[cgd][last] + @n.xdut.xpass.xmp.nsg13_hv_pmos[cgdol][last]
-let cgg = @n.xdut.xpass.xmp.nsg13_hv_pmos[cgg][last] + @n.xdut.xpass.xmp.nsg13_hv_pmos[cgsol][last] + @n.xdut.xpass.xmp.nsg13_hv_pmos[cgdol][last]
-let cgg_pf = 1e12 * cgg
-let cgs_pf = 1e12 * cgs
-let cgd_pf = 1e12 * cgd
+* second pass stage at the same point
+alter @valonesupply[dc] = $&supply_v
+alter @vgatedrive[dc] = $&gate_v
+alter @vouthold[dc] = $&pass_out
+op
+let current_ma = 1e3 * i(vouthold)
+set held = $curplot
 
-* second pole
-* Cc is the drawn value of pass_stage, 8 units of 37.6 um square at the typical 1.5 fF/um2,
-* so it does not follow the cap corner.
-let cc = 8 * 37.6 * 37.6 * 1.5e-15
-let c1 = cgs + 0.5e-12
-let c2 = 200e-12
-let gm_p = @n.xdut.xpass.xmp.nsg13_hv_pmos[gm][last]
-let cc_pf = 1e12 * cc
+* gate drive: gm_p at 1 kHz, whole gate capacitance at 1 MHz
+alter @vgatedrive[acmag] = 1
+ac dec 3 1k 1meg
+let gm_p = abs(i(vouthold)[0])
+let c_gate = abs(i(vgatedrive)[length(frequency) - 1]) / (2 * pi * 1meg)
+set driven = $curplot
+
+* output drive: gds_p at 1 kHz, gate-to-output capacitance (Cc and Cgd) at 1 MHz
+alter @vgatedrive[acmag] = 0
+alter @vouthold[acmag] = 1
+ac dec 3 1k 1meg
+let gds_p = abs(i(vouthold)[0])
+let c_miller = abs(i(vgatedrive)[length(frequency) - 1]) / (2 * pi * 1meg)
+set loaded = $curplot
+
+* figures
+* C1 is all the gate capacitance that does not go to the output: Cgs, Cgb and the wire estimate.
+setplot $regulating
+let current_ma = {$held}.current_ma
+let gm_p_ms = 1e3 * {$driven}.gm_p
+let gds_p_us = 1e6 * {$loaded}.gds_p
+let cgate_pf = 1e12 * {$driven}.c_gate
+let cmiller_pf = 1e12 * {$loaded}.c_miller
+let c1 = {$driven}.c_gate - {$loaded}.c_miller
 let c1_pf = 1e12 * c1
-let p2_mhz = 1e-6 * gm_p * cc / (c1 * c2 + cc * (c1 + c2)) / (2 * pi)
-
-print vsg_v vsd_v vdsat_v gate_v vout_v
-print gm_p_ms gds_p_us cgg_pf cgs_pf cgd_pf
-print cc_pf c1_pf p2_mhz
+let c2 = 200e-12
+let cm = {$loaded}.c_miller
+let p2_mhz = 1e-6 * {$driven}.gm_p * cm / (c1 * c2 + cm * (c1 + c2)) / (2 * pi)
+print vsg_v vsd_v gate_v vout_v current_ma
+print gm_p_ms gds_p_us cgate_pf cmiller_pf c1_pf p2_mhz
 .endc
 .end

@@ -3,7 +3,7 @@
 xbias vdd vss nbias pbias ptat_bias
 xstart vdd vss nbias pbias gate bias_startup
 xamp vdd vss vsense vref gate nbias error_amp
-xpass vdd gate pass_out pass_stage
+xpass vdd vss gate pass_out pass_stage
 
 * wire-load estimate, pass device to the load point
 rwo pass_out vout 0.5

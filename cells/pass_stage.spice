@@ -1,5 +1,5 @@
 * PMOS pass device with Miller compensation
-.subckt pass_stage vdd gate vout
+.subckt pass_stage vdd vss gate vout
 
 * pass device, L 0.45 um, 400 fingers of 10 um
 * Width is set by headroom at 10 mA: slow_cold table, L 0.45 um, 2.5 uA/um gives Vsg 0.965 V
@@ -18,12 +18,11 @@ xc6 inner drain cap_cmim w=37.6u l=37.6u
 xc7 inner drain cap_cmim w=37.6u l=37.6u
 xc8 inner drain cap_cmim w=37.6u l=37.6u
 
-* wire-load estimates
-* The cell has no vss port, so the 10 fF node estimates return to vdd instead.
+* wire-load estimates, returned to the substrate
 rwg gate inner 20
-cwg inner vdd 0.5p
+cwg inner vss 0.5p
 rws vdd source 0.2
 rwd drain vout 0.2
-cws source vdd 10f
-cwd drain vdd 10f
+cws source vss 10f
+cwd drain vss 10f
 .ends pass_stage
