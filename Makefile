@@ -39,8 +39,7 @@ test: gmid layout
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items and unmet figures (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CORE)
-	signoff run $(CONFIG)
+	signoff run $(CORE); core=$$?; signoff run $(CONFIG); ldo=$$?; [ $$core -eq 0 ] && [ $$ldo -eq 0 ]
 
 # runs outside CI at the crossings of the specification's ranges
 CROSSINGS := slow_hot,fast_cold_low,fast_hot_low,fs_hot,fs_cold_low,sf_hot_low,slow_cold_bcs,fast_hot_wcs,fast_hot_slow_ramp
