@@ -60,6 +60,42 @@ small-signal benches never take a bare .op. They run ngspice's transient operati
 every source ramped up over 10 us and check it against a plain transient from the input
 ramp. The two must agree within 2 mV on nbias, the gate and vout, or the run fails.
 
+Measuring at ports
+------------------
+
+Every bench measures at ports and named nets. Magic's netlist of a drawn block renumbers its
+devices and splits them one a finger, so a device probe such as @n.x...[gm] would stop the
+run. Currents come from 0 V ammeters in the supply feed of a block: the bias branch is half
+the current into ptat_bias's vdd, and the tail is the current out of error_amp's vss.
+error_amp_op and pass_op carry a second copy of the block beside the regulating LDO, with its
+output (or its gate and output) held at the LDO's own voltages, and take gm, output
+conductance, the mirror pole and the gate capacitances from small ac runs at its ports. The
+slope factor comes from a slow gate ramp on one replica finger, as d ln(ID)/dVG.
+
+The figures agree with the device probes of the first cut (``signoff sim`` at tt on the
+schematic, both trees):
+
+=====================================  ==============  ==============
+Figure                                 device probes   ports and nets
+=====================================  ==============  ==============
+bias branch current                    5.015 uA        5.009 uA
+gm_ea                                  342.4 uS        342.1 uS
+amplifier gain                         47.94 dB        47.94 dB
+tail current                           25.04 uA        25.04 uA
+mirror pole                            26.9 MHz        26.2 MHz
+slope factor n_pair                    1.339           1.333
+pair inversion coefficient             0.057           0.066
+gm_p at 10 mA                          69.3 mS         68.3 mS
+C1 at 10 mA                            6.43 pF         6.59 pF
+second pole at 10 mA                   39.1 MHz        38.7 MHz
+=====================================  ==============  ==============
+
+gm_p now includes the 0.2 Ohm source wire estimate, which degenerates it by 1.4%. The slope
+factor from the ramp reads 0.5% below the one from the model's gm output, and the inversion
+coefficient formula turns that into 15%. The bias settling time now follows the bias cell's
+own branches (0.08 us at tt) rather than M1, whose current also carried the start-up's
+injection (0.21 us).
+
 Start-up and the crossings
 --------------------------
 
@@ -145,14 +181,23 @@ Load-step window closed at the middle of the rising edge
 .noise aborted
    The noise input source had no AC value. It is set before the analysis.
 
+Comparison written as > in a control block
+   ngspice's control language reads ``>`` as an output redirection, so ``slope_id > 1n``
+   wrote a file named 1n and left the mask empty. The comparison is written ``gt``.
+
+deriv of an expression gave zeros
+   ``deriv(ln(...))`` returned a zero vector, while ``deriv`` of a named vector worked. The
+   logarithm is stored in its own vector first.
+
 Measurement limits
 ------------------
 
 The pair's inversion coefficient in error_amp_op is computed from gm/ID with the slope factor
 of a replica at Vsb = 0. The pair's source sits about 0.5 V above its bulk, so its real slope
-factor is lower and the figure reads low. At ff, 110 C with wcs passives it even comes out
-slightly negative (-0.002), which only says that the pair is in deep weak inversion there.
-The row that holds it (IC 0.1 or less) is judged at tt, where it reads 0.057.
+factor is lower and the figure reads low. At ff, 110 C with wcs passives it came out
+slightly negative (-0.002) with the first cut's device probes, which only says that the pair
+is in deep weak inversion there.
+The row that holds it (IC 0.1 or less) is judged at tt, where it reads 0.066.
 
 The pass stage's C1 is 5.3 to 6.5 pF (pass_op), below the plan's estimate of 7 pF. A smaller
 C1 only raises the second pole.
