@@ -96,6 +96,11 @@ coefficient formula turns that into 15%. The bias settling time now follows the 
 own branches (0.08 us at tt) rather than M1, whose current also carried the start-up's
 injection (0.21 us).
 
+The noise bench of the first cut also printed the bias resistor's own share of the output
+noise, 0.048 nV/rtHz at tt and 5 mA, which showed that the rppd model makes noise. That share
+was read through the resistors' instance names, which the extracted core does not keep, so
+the bench no longer prints it.
+
 Start-up and the crossings
 --------------------------
 
