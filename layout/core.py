@@ -11,7 +11,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0),
-    "metal2": (10, 0), "metal2_label": (10, 25), "psd": (14, 0), "via1": (19, 0),
+    "metal2": (10, 0), "metal2_label": (10, 25), "via1": (19, 0),
     "via2": (29, 0), "metal3": (30, 0), "metal3_label": (30, 25), "nwell": (31, 0),
     "thickgateox": (44, 0),
 }
@@ -23,7 +23,7 @@ BAR_CONT = (10.41, 10.57)
 BAR_METAL = (10.36, 10.62)
 NEAR, FAR = 11.7, 12.9
 GATE_RAIL = 14.5
-TAIL, MIDDLE, EDGE = 8.7, 5.5, 2.3
+INNER, MIDDLE, OUTER = 8.7, 5.5, 2.3
 BUS_RAIL = -1.5
 GAP = 1.0
 SUPPLY = {"nmosHV": "vss", "pmosHV": "vdd"}
@@ -167,27 +167,22 @@ def thick_oxide(drawing, rows, side, end):
     drawing.box("thickgateox", x0, y0, x1, y1)
 
 
-def ptap(drawing, x0, y0, x1, y1):
-    drawing.place("ptap1", {"w": f"{x1 - x0:.3f}u", "l": f"{y1 - y0:.3f}u"},
+def tap(drawing, device, x0, y0, x1, y1):
+    drawing.place(device, {"w": f"{x1 - x0:.3f}u", "l": f"{y1 - y0:.3f}u"},
                   pya.DTrans(pya.DVector(x0, y0)))
 
 
-def ntap(drawing, x0, y0, x1, y1):
-    drawing.place("ntap1", {"w": f"{x1 - x0:.3f}u", "l": f"{y1 - y0:.3f}u"},
-                  pya.DTrans(pya.DVector(x0, y0)))
-
-
-def tap_ring(drawing, tap, x0, x1, rails, side=1.0):
+def tap_ring(drawing, device, x0, x1, rails, side=1.0):
     """Horizontal tap rails from x0 to x1 joined by side pieces.
 
     The side pieces stop 0.4 um short of each rail and are joined on Metal1, because abutted
     taps put their contact rows closer than Cnt.b.
     """
     for y0, y1 in rails:
-        tap(drawing, x0, y0, x1, y1)
+        tap(drawing, device, x0, y0, x1, y1)
     for (_, below), (above, _) in zip(rails, rails[1:]):
         for left in (x0, x1 - side):
-            tap(drawing, left, below + 0.4, left + side, above - 0.4)
+            tap(drawing, device, left, below + 0.4, left + side, above - 0.4)
             drawing.box("metal1", left + 0.2, below - 0.3, left + side - 0.2, above + 0.3)
 
 
@@ -196,6 +191,26 @@ def metal3(drawing, x, stops):
     drawing.box("metal3", x - 0.3, min(stops) - 0.3, x + 0.3, max(stops) + 0.3)
     for y in stops:
         drawing.square("via2", x, y)
+
+
+def resistor(drawing, x0, y, segments, rails):
+    """rppd segments side by side, 2 um apart, with their heads joined on Metal1.
+
+    segments lists each segment's (bottom, top) nets. Heads on vss run down or up to the
+    rails, and neighbouring heads on one net are joined.
+    """
+    params = {"w": "1u", "l": "11.1u"}
+    heads = (y - 0.43, y - 0.13), (y + 11.23, y + 11.53)
+    for index, nets in enumerate(segments):
+        x = x0 + 2 * index
+        drawing.place("rppd", params, pya.DTrans(pya.DVector(x, y)))
+        for (low, high), net, rail in zip(heads, nets, rails):
+            if net == "vss":
+                drawing.box("metal1", x + 0.35, min(low, rail), x + 0.65, max(high, rail))
+        if index:
+            for (low, high), net, before in zip(heads, nets, segments[index - 1]):
+                if net == before and net != "vss":
+                    drawing.box("metal1", x - 1.98, low, x + 0.98, high)
 
 
 def strap(drawing, x0, x1, y0, y1, rail):
@@ -219,7 +234,7 @@ def error_amp():
         dummy("nmosHV", 2, gate="vss"),
     ]
     centre = row_width(tail_units) / 2 + 3
-    tail_row = Row(draw, tail_units, y=3, centre=centre, flip=False, bus={"tail": TAIL}, gate={"nbias": NEAR},
+    tail_row = Row(draw, tail_units, y=3, centre=centre, flip=False, bus={"tail": INNER}, gate={"nbias": NEAR},
         rails=("vss", "vss")).draw()
 
     # The two pair rows face each other, so inp and inn swap tracks between them.
@@ -227,20 +242,20 @@ def error_amp():
         dummy("nmosHV", 2, gate="vss"),
         inn, inp, inp, inn,
         dummy("nmosHV", 2, gate="vss"),
-    ], y=19, centre=centre, flip=False, bus={"tail": TAIL, "mirror": MIDDLE, "out": EDGE},
+    ], y=19, centre=centre, flip=False, bus={"tail": INNER, "mirror": MIDDLE, "out": OUTER},
         gate={"inn": NEAR, "inp": FAR}, rails=("vss", "vss")).draw()
     upper = Row(draw, [
         dummy("nmosHV", 2, gate="vss"),
         inp, inn, inn, inp,
         dummy("nmosHV", 2, gate="vss"),
-    ], y=38, centre=centre, flip=True, bus={"tail": TAIL, "mirror": MIDDLE, "out": EDGE},
+    ], y=38, centre=centre, flip=True, bus={"tail": INNER, "mirror": MIDDLE, "out": OUTER},
         gate={"inp": NEAR, "inn": FAR}, rails=("vss", "vss")).draw()
 
     mirror = Row(draw, [
         dummy("pmosHV", 1, gate="vdd"),
         diode, output, output, diode,
         dummy("pmosHV", 1, gate="vdd"),
-    ], y=57, centre=centre, flip=True, bus={"mirror": MIDDLE, "out": EDGE},
+    ], y=57, centre=centre, flip=True, bus={"mirror": MIDDLE, "out": OUTER},
         gate={"mirror": NEAR}, rails=("vdd", "vdd")).draw()
 
     thick_oxide(draw, [tail_row], 0.27, 0.52)
@@ -249,18 +264,18 @@ def error_amp():
 
     # taps
     left, right = tail_row.x0 - 3, tail_row.x1 + 3
-    tap_ring(draw, ptap, left, right, [(0, 2), (17, 18), (33, 34), (49, 50), (71, 72)])
+    tap_ring(draw, "ptap1", left, right, [(0, 2), (17, 18), (33, 34), (49, 50), (71, 72)])
     well_left, well_right = mirror.x0 - 2.5, mirror.x1 + 2.5
-    tap_ring(draw, ntap, well_left, well_right, [(52, 53), (68, 69)])
+    tap_ring(draw, "ntap1", well_left, well_right, [(52, 53), (68, 69)])
     draw.box("nwell", well_left - 0.5, 51.5, well_right + 0.5, 69.5)
 
     # wiring across the rows
     for x in (centre - 70, centre, centre + 70):
-        metal3(draw, x, [tail_row.at(TAIL), lower.at(TAIL), upper.at(TAIL)])
+        metal3(draw, x, [tail_row.at(INNER), lower.at(INNER), upper.at(INNER)])
     metal3(draw, centre - 100, [lower.at(FAR), upper.at(NEAR)])
     metal3(draw, centre + 100, [lower.at(NEAR), upper.at(FAR)])
     metal3(draw, centre - 40, [lower.at(MIDDLE), upper.at(MIDDLE), mirror.at(NEAR), mirror.at(MIDDLE)])
-    metal3(draw, centre + 40, [lower.at(EDGE), upper.at(EDGE), mirror.at(EDGE)])
+    metal3(draw, centre + 40, [lower.at(OUTER), upper.at(OUTER), mirror.at(OUTER)])
 
     # supplies and ports, in the schematic's order
     strap(draw, well_left, well_right, 67.5, 69.5, 68.5)
@@ -274,5 +289,77 @@ def error_amp():
     return draw
 
 
+def ptat_bias():
+    draw = Drawing("ptat_bias")
+    m1 = Unit("nmosHV", 2, 24, "nbias", "vss", "nbias")
+    m2 = Unit("nmosHV", 2, 24, "nbias", "source", "pbias")
+    m3 = Unit("pmosHV", 2, 2, "pbias", "vdd", "nbias")
+    m4 = Unit("pmosHV", 2, 2, "pbias", "vdd", "pbias")
+
+    edge_units = [
+        dummy("nmosHV", 2, gate="vss"),
+        m2, m2, m2,
+        dummy("nmosHV", 2, gate="vss"),
+    ]
+    centre_units = [
+        dummy("nmosHV", 2, gate="vss"),
+        m2, m1, m2,
+        dummy("nmosHV", 2, gate="vss"),
+    ]
+    centre = row_width(edge_units) / 2 + 3
+    bus = {"source": INNER, "pbias": MIDDLE}
+    rows = [
+        Row(draw, edge_units, y=3, centre=centre, flip=False, bus=bus,
+            gate={"nbias": NEAR}, rails=("vss", "vss")).draw(),
+        Row(draw, centre_units, y=22, centre=centre, flip=True, bus=dict(bus, nbias=OUTER),
+            gate={"nbias": NEAR}, rails=("vss", "vss")).draw(),
+        Row(draw, edge_units, y=35, centre=centre, flip=False, bus=bus,
+            gate={"nbias": NEAR}, rails=("vss", "vss")).draw(),
+    ]
+    bottom, middle, top = rows
+    mirror = Row(draw, [
+        dummy("pmosHV", 2, gate="vdd"),
+        m3, m4,
+        dummy("pmosHV", 2, gate="vdd"),
+    ], y=57, centre=centre - 25, flip=True, bus={"nbias": MIDDLE, "pbias": OUTER},
+        gate={"pbias": NEAR}, rails=("vdd", "vdd")).draw()
+
+    thick_oxide(draw, rows, 0.27, 0.52)
+    thick_oxide(draw, [mirror], 0.62, 0.62)
+
+    # taps
+    left, right = bottom.x0 - 3, bottom.x1 + 3
+    tap_ring(draw, "ptap1", left, right, [(0, 2), (17, 18), (33, 34), (49, 50), (71, 72)])
+    well_left, well_right = mirror.x0 - 2.5, mirror.x1 + 2.5
+    tap_ring(draw, "ntap1", well_left, well_right, [(52, 53), (68, 69)])
+    draw.box("nwell", well_left - 0.5, 51.5, well_right + 0.5, 69.5)
+
+    # R in series from source to vss, a dummy segment at each end
+    start = centre + 15
+    resistor(draw, start, 53, [
+        ("vss", "vss"), ("source", "r1"), ("r2", "r1"), ("r2", "r3"), ("vss", "r3"), ("vss", "vss"),
+    ], rails=(49.5, 71.5))
+    source = start + 2.5
+    draw.square("via1", source, 52.72)
+    draw.box("metal2", source - 0.3, 51.6, source + 0.3, 53.0)
+
+    # wiring across the rows
+    metal3(draw, source, [row.at(INNER) for row in rows] + [51.9])
+    nbias = mirror.x0 + 3.5
+    pbias = mirror.x1 - 3.5
+    metal3(draw, nbias, [row.at(NEAR) for row in rows] + [middle.at(OUTER), mirror.at(MIDDLE)])
+    metal3(draw, pbias, [row.at(MIDDLE) for row in rows] + [mirror.at(NEAR), mirror.at(OUTER)])
+
+    # supplies and ports, in the schematic's order
+    strap(draw, well_left, well_right, 67.5, 69.5, 68.5)
+    strap(draw, left, right, 0, 2, 1)
+    draw.label("metal2_label", "vdd", centre - 25, 68.5)
+    draw.label("metal2_label", "vss", centre, 1)
+    draw.label("metal3_label", "nbias", nbias, 30)
+    draw.label("metal3_label", "pbias", pbias, 30)
+    return draw
+
+
 if __name__ == "__main__":
     error_amp().write()
+    ptat_bias().write()
