@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+"""Largest distance from N+ active outside an n-well to the nearest substrate tie (LU.b), per drawn cell."""
+import math
+import sys
+
+import klayout.db as db
+
+# layers and derivations as in the kit's own DRC deck
+# (libs.tech/klayout/tech/drc, rule_decks/layers_def.drc and ihp-sg13g2.drc)
+ACTIV = (1, 0)
+NSD_BLOCK = (7, 21)
+PSD = (14, 0)
+NWELL = (31, 0)
+PWELL_BLOCK = (46, 21)
+DIGISUB = (60, 0)
+
+# error of the polygon pen against a true circle, and the bisection step
+PEN_ERROR_UM = 0.01
+STEP_UM = 0.005
+
+
+class Unmeasurable(Exception):
+    pass
+
+
+def read_top_cell(path):
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except Exception as error:
+        raise Unmeasurable(f"cannot read the GDS ({str(error).splitlines()[0]})")
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise Unmeasurable(f"expected one top cell, found {len(tops)}")
+    top = tops[0]
+    if top.bbox().empty():
+        raise Unmeasurable(f"top cell {top.name} is empty")
+    top.flatten(True)
+    return layout, top
+
+
+def n_active_and_ties(layout, top):
+    def drawn(layer):
+        index = layout.find_layer(*layer)
+        return db.Region() if index is None else db.Region(top.shapes(index)).merged()
+
+    # LU.b derivations: nact_fet and ptap
+    digisub = drawn(DIGISUB)
+    digisub_gap = digisub - digisub.sized(-max(1, round(0.001 / layout.dbu)))
+    pwell = db.Region(top.bbox()) - drawn(PWELL_BLOCK) - drawn(NWELL) - digisub_gap
+    activ = drawn(ACTIV)
+    psd = drawn(PSD)
+    n_active = (activ - (psd + drawn(NSD_BLOCK))) & pwell
+    ties = (activ & psd) & pwell
+    return n_active.merged(), ties.merged()
+
+
+def pen(radius, sides):
+    # Vertices sit on the circle and are truncated toward the centre, so the pen lies inside
+    # the true circle and the distance found is never below the true one.
+    return db.Polygon([
+        db.Point(int(radius * math.cos(2 * math.pi * k / sides)), int(radius * math.sin(2 * math.pi * k / sides)))
+        for k in range(sides)
+    ])
+
+
+def largest_distance(n_active, ties, dbu):
+    box = n_active.bbox() + ties.bbox()
+    high = math.ceil(math.hypot(box.width(), box.height())) + 1
+
+    # an inscribed n-gon reaches radius * cos(pi / n) between vertices
+    sides = 4 * math.ceil(math.pi / math.acos(1 - PEN_ERROR_UM / (high * dbu)) / 4)
+
+    def covered(radius):
+        return (n_active - ties.minkowski_sum(pen(radius, sides))).is_empty()
+
+    low = 0
+    step = max(1, round(STEP_UM / dbu))
+    for _ in range(64):
+        if high - low <= step:
+            break
+        middle = (low + high) // 2
+        if covered(middle):
+            high = middle
+        else:
+            low = middle
+    return high * dbu
+
+
+def measure(path):
+    layout, top = read_top_cell(path)
+    n_active, ties = n_active_and_ties(layout, top)
+    if n_active.is_empty():
+        print(f"latchup.py: {path}: {top.name} has no N+ active outside an n-well, reading 0", file=sys.stderr)
+        return top.name, 0.0
+    if ties.is_empty():
+        raise Unmeasurable(f"{top.name} has N+ active outside an n-well but no substrate tie")
+    return top.name, largest_distance(n_active, ties, layout.dbu)
+
+
+def main(paths):
+    if not paths:
+        sys.exit("usage: latchup.py CELL.gds ...")
+    failed = False
+    for path in paths:
+        try:
+            name, distance = measure(path)
+        except Unmeasurable as reason:
+            print(f"latchup.py: {path}: {reason}", file=sys.stderr)
+            failed = True
+            continue
+        print(f"{name}_um = {distance:.2f}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
