@@ -5,8 +5,9 @@ import sys
 
 import klayout.db as db
 
-# layers and derivations as in the kit's own DRC deck
-# (libs.tech/klayout/tech/drc, rule_decks/layers_def.drc and ihp-sg13g2.drc)
+# Rule LU.b (7.2 Latch-up): N+Activ inside PWell within 20 um of a pSD-PWell tie. The kit's deck
+# only flags N+ that does not touch the grown tie, so a long shape passes. We measure every point.
+# Layers and derivations follow libs.tech/klayout/tech/drc (layers_def.drc and ihp-sg13g2.drc).
 ACTIV = (1, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
@@ -66,7 +67,7 @@ def pen(radius, sides):
 
 def largest_distance(n_active, ties, dbu):
     box = n_active.bbox() + ties.bbox()
-    high = math.ceil(math.hypot(box.width(), box.height())) + 1
+    high = math.ceil(math.hypot(box.width(), box.height())) + round(PEN_ERROR_UM / dbu) + 2
 
     # an inscribed n-gon reaches radius * cos(pi / n) between vertices
     sides = 4 * math.ceil(math.pi / math.acos(1 - PEN_ERROR_UM / (high * dbu)) / 4)
@@ -74,6 +75,7 @@ def largest_distance(n_active, ties, dbu):
     def covered(radius):
         return (n_active - ties.minkowski_sum(pen(radius, sides))).is_empty()
 
+    # smallest radius whose tie zone covers every N+ point
     low = 0
     step = max(1, round(STEP_UM / dbu))
     for _ in range(64):
