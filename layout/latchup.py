@@ -100,13 +100,30 @@ def measure(path):
     return top.name, largest_distance(n_active, ties, layout.dbu)
 
 
-def main(paths):
+def extracted_cells(netlist):
+    try:
+        with open(netlist) as lines:
+            return {line.split()[1] for line in lines if line.lower().startswith(".subckt ")}
+    except OSError as error:
+        raise Unmeasurable(f"cannot read the netlist {netlist} ({error.strerror})")
+
+
+def main(arguments):
+    # --netlist: the run's extracted netlist; each measured cell must be one of its subcircuits
+    netlist = None
+    if arguments[:1] == ["--netlist"]:
+        if len(arguments) < 2:
+            sys.exit("usage: latchup.py [--netlist CELLS.spice] CELL.gds ...")
+        netlist, arguments = arguments[1], arguments[2:]
+    paths = arguments
     if not paths:
-        sys.exit("usage: latchup.py CELL.gds ...")
+        sys.exit("usage: latchup.py [--netlist CELLS.spice] CELL.gds ...")
     failed = False
     for path in paths:
         try:
             name, distance = measure(path)
+            if netlist is not None and name not in extracted_cells(netlist):
+                raise Unmeasurable(f"{name} is not a subcircuit of {netlist}")
         except Unmeasurable as reason:
             print(f"latchup.py: {path}: {reason}", file=sys.stderr)
             failed = True

@@ -88,3 +88,21 @@ def test_good_cell_still_reads_next_to_a_failure(tmp_path):
     result = run(tmp_path / "missing.gds", good)
     assert result.returncode != 0
     assert result.stdout.strip() == "far_15_um = 15.00"
+
+
+def test_cell_of_the_extracted_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt far_15 vdd vss\n.ends\n")
+    assert reading(run("--netlist", netlist, gds(tmp_path, "far_15")), "far_15") == pytest.approx(15.0, abs=0.1)
+
+
+def test_cell_missing_from_the_extracted_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt other vdd vss\n.ends\n")
+    path = gds(tmp_path, "far_15")
+    failure(run("--netlist", netlist, path), path)
+
+
+def test_unreadable_netlist(tmp_path):
+    path = gds(tmp_path, "far_15")
+    failure(run("--netlist", tmp_path / "missing.spice", path), path)
