@@ -52,3 +52,36 @@ def test_missing_values_fail(tmp_path):
 def test_garbled_value_fails(tmp_path):
     with pytest.raises(results_table.TableError):
         results_table.read_values(write_values(tmp_path / "values.csv", [("droop", "tt", "thirty")]))
+
+
+def test_netlist_column_names_each_netlist_of_the_row(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "droop,tt,30.9,mV,layout\n"
+                    "droop,fast_hot,32.5,mV,layout\n")
+    line = results_table.table([DROOP], results_table.read_values(path)).splitlines()[2]
+    assert line.endswith("| met | load_step, fast_hot | extracted |")
+
+
+def test_block_is_replaced_between_its_own_markers():
+    begin, end = results_table.BLOCKS[1][2:]
+    other_begin, other_end = results_table.BLOCKS[0][2:]
+    content = f"top\n{other_begin}\nold ldo\n{other_end}\n{begin}\nold core\n{end}\nbottom\n"
+    updated = results_table.replace_block(content, begin, end, "new core")
+    assert "old ldo" in updated and "new core" in updated and "old core" not in updated
+
+
+def test_missing_block_fails():
+    begin, end = results_table.BLOCKS[1][2:]
+    with pytest.raises(results_table.TableError):
+        results_table.replace_block("no blocks here\n", begin, end, "table")
+
+
+@pytest.mark.parametrize("label, drawn, on_gds, text", [
+    ("layout", [], False, "extracted"),
+    ("layout", [], True, "drawn GDS"),
+    ("schematic", ["error_amp", "ptat_bias"], False, "extracted (error_amp, ptat_bias)"),
+    ("schematic", [], False, "schematic"),
+])
+def test_netlist_text(label, drawn, on_gds, text):
+    assert results_table.netlist_text(label, drawn, on_gds) == text
