@@ -101,6 +101,98 @@ noise, 0.048 nV/rtHz at tt and 5 mA, which showed that the rppd model makes nois
 was read through the resistors' instance names, which the extracted core does not keep, so
 the bench no longer prints it.
 
+The drawn core
+--------------
+
+error_amp and ptat_bias are drawn by layout/core.py (`make layout`), which places the kit's
+PCells and draws straight wires between them; the GDS stays in build/gds. Each schematic unit
+is one PCell with the schematic's w, l and ng in 10 um fingers. The script draws a contacted
+poly bar across each unit's gates, source and drain buses on Metal1 with Metal2 tracks along
+the row, and Metal3 across the rows.
+
+==============  ==============================  ====================================================
+Cell            Size (extracted devices)        Placement, bottom to top
+==============  ==============================  ====================================================
+error_amp       309.2 x 72.0 um (376)           tail D T T T T T D; pair D B A A B D under
+                                                D A B B A D (A on inp, B on inn), the rows facing;
+                                                mirror D L R R L D in its own n-well
+ptat_bias       192.4 x 72.0 um (242)           M2 M2 M2, M2 M1 M2, M2 M2 M2 with a dummy at each row
+                                                end; rppd dummy, four segments, dummy; M3 and M4
+                                                between dummies in their own n-well
+==============  ==============================  ====================================================
+
+A dummy is the same PCell with two fingers, every terminal on vss (NMOS) or vdd (PMOS), and
+LVS drops it. The ptat_bias array has dummies at the row ends but no dummy rows above and
+below, because a ptap1 strip runs between every two NMOS rows and along the top and bottom,
+so every row has the same neighbours in y. Those strips hold every part of N+ within 7.5 um
+of a tie in both cells (latchup benches of `signoff run signoff/core.toml`).
+
+The pair's Metal3 wiring is mirror-symmetric about the cell's centre: inp and inn cross the
+rows 100 um either side of it, mirror and out 40 um either side, and the tail at the centre
+and 70 um either side. In the extracted netlist inp carries 363 fF and inn 364 fF, of which
+42 fF is between them. The mirror node carries 241 fF of wiring and the output 140 fF,
+against about 1.5 pF of mirror gates and 7.5 pF of pass gate.
+
+Three kit rules shaped the drawing. Where a ring side meets a tap rail the side stops 0.4 um
+short and the two join on Metal1, because two abutted tap PCells put contacts closer than
+Cnt.b. Every Via1 sits on a 0.26 um Metal1 pad (V1.c). One ThickGateOx shape covers each
+array, because each PCell's own shape breaks TGO.e between units 0.54 to 1.4 um apart, and
+the ntap1 rings lie outside it (NW.e). DRC has no error and LVS matches for both cells in
+`signoff run signoff/core.toml`.
+
+The extracted core
+------------------
+
+signoff/ldo.toml gives error_amp and ptat_bias their layout, so every locked row simulates
+Magic's extraction of the drawn cells (devices and wiring capacitance, no resistance) with
+bias_startup and pass_stage as schematics with their estimated wire loads. The extracted
+netlist holds one device a finger, 618 devices in the two cells (dummies included) against 32
+instances in their schematics, so a run takes much longer. The two single runs below were timed at tt with
+`signoff sim` before the layout key was added, and the whole runs are those of the results
+in the README (wall time):
+
+==================================================  ==============  ==============
+Run                                                 schematic       extracted
+==================================================  ==============  ==============
+dc_error, 10 mA, 1.62 V, no mismatch sample         about 1 s       18.7 s
+loop_gain, 1 mA, 110 C                              not timed       81 s
+whole `signoff run signoff/ldo.toml`, 8 cores       not recorded    19 min 3 s
+whole `signoff run signoff/core.toml`, 8 cores      no layout       15 s
+==================================================  ==============  ==============
+
+The whole run stays well under the 30 minutes that CI aims at, so the 40 us transient of
+dc_error was kept. The start-up settles within 2.3 us of the end of the 10 us ramp at every
+corner, so a shorter run would also have served.
+
+Every binding row is met at tt, slow_cold and fast_hot on the extracted core, output_error
+with its 30 mismatch samples included. The worst figures hardly move from the schematic's
+(both from `signoff run signoff/ldo.toml`, the schematic before the layout key was added and
+the extracted core after):
+
+===========================  =====================================  ===========  ===========
+Row                          Worst case                             schematic    extracted
+===========================  =====================================  ===========  ===========
+phase_margin                 fast_hot, 1 mA, 110 C                  57.64 deg    57.70 deg
+droop                        fast_hot                               32.53 mV     32.58 mV
+recovery                     slow_cold                              1.013 us     1.013 us
+output_error                 fast_hot, 10 mA, 1.62 V, 3 sigma       -2.59 mV     -2.23 mV
+startup_peak                 fast_hot, 1 mA                         1.234 V      1.234 V
+startup_settle               slow_cold, 10 mA                       2.22 us      2.30 us
+ugf_ratio                    fast_hot, 5 mA                         1.026        1.026
+noise                        fast_hot, 5 mA                         12.38 nV     12.32 nV
+psrr (stretch)               slow_cold, 5 mA                        27.75 dB     27.53 dB
+===========================  =====================================  ===========  ===========
+
+The pair's gm (342.1 uS at tt) and the amplifier's gain (47.94 dB in error_amp_op) are the
+same on both netlists. The mirror pole moves from 26.2 to 27.5 MHz at tt, so the phase margin
+gains a little rather than losing it. The 241 fF of wiring on the mirror node is outweighed
+by smaller drain junctions, because the extracted fingers carry the areas Magic measures and
+the schematic carries the model's own estimate.
+
+The extracted netlist has one device a finger, and each device takes its own mismatch draw,
+so the 30 samples of output_error are other draws than the schematic's and its 3-sigma figure
+is not expected to repeat exactly.
+
 Start-up and the crossings
 --------------------------
 
@@ -193,6 +285,12 @@ Comparison written as > in a control block
 deriv of an expression gave zeros
    ``deriv(ln(...))`` returned a zero vector, while ``deriv`` of a named vector worked. The
    logarithm is stored in its own vector first.
+
+LU.b bench refused by the sign-off configuration
+   A command bench must name a cell and read the run's netlist, so the first latchup benches,
+   which read only the GDS, were refused. layout/latchup.py now takes ``--netlist`` and fails
+   unless the cell it measures is a subcircuit of that netlist, which ties the measured GDS to
+   the run's extraction.
 
 Measurement limits
 ------------------

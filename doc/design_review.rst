@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was built, by reviewers who had only the
 requirements and the plan. Each case below was worked by hand against the plan, and the
-plan was fixed. A second set of cases was raised later against the plan and the benches.
+plan was fixed. A case was raised later against the plan and the benches (the static load). A second
+review, the last eight rows, read the plan, the first-cut schematics and the kit's PCells
+and rule deck without simulating any circuit.
 The last column names the bench or run that now covers each case. Figures quoted here
 come from the runs named in the README's table of results.
 
@@ -81,3 +83,50 @@ come from the runs named in the README's table of results.
        conductance either.
      - Row static_load_conductance: the load's conductance in loop_gain at 1 and 10 mA is at
        most 1 uS (0.62 uS at 10 mA); a resistor would read 833 uS at 1 mA.
+   * - Device probes such as @n.x...[ids] stop ngspice on the extracted core, whose netlist
+       renumbers devices and splits them one a finger.
+     - serious
+     - Benches measure at ports and named nets: currents from ammeters in the blocks'
+       supply feeds, gm, conductances and the mirror pole from small ac runs at the ports.
+     - Every bench of ``signoff run signoff/ldo.toml`` on the extracted core. The design
+       notes compare the port figures with the first cut's device probes.
+   * - Halving the bias resistor doubles the current at every temperature, so a fault aimed
+       at the bandwidth ratio or the start-up current is not caught.
+     - serious
+     - The bias-resistor fault is to be aimed at ground_current at tt.
+     - Not built yet: fault_circuit in signoff/pending.
+   * - The kit's LU.b passes an N+ shape that only touches the 20 um zone around a tie.
+     - serious
+     - layout/latchup.py measures every point of N+ active outside an n-well against the
+       nearest ptap. ptap1 strips run between the NMOS rows.
+     - Rows lu_b_error_amp and lu_b_ptat_bias in signoff/core.toml (benches
+       latchup_error_amp and latchup_ptat_bias), and tests/test_latchup.py (25 um reads
+       25 um, 15 um reads 15 um, a missing or unreadable GDS fails).
+   * - The kit's PCells leave their fingers apart: bare poly stripes, one Metal1 strip a
+       source or drain, and a ThickGateOx shape a unit that breaks TGO.e between units.
+     - moderate
+     - layout/core.py draws a contacted poly bar and source and drain buses a unit, and one
+       ThickGateOx shape an array.
+     - drc and lvs of error_amp and ptat_bias in ``signoff run signoff/core.toml``.
+   * - The extracted core has one device a finger, so the locked rows take many times the
+       schematic's run time.
+     - moderate
+     - One extracted dc_error and one loop_gain run were timed at tt before the drawn cells
+       were moved into signoff/ldo.toml (design notes, The extracted core).
+     - CI run time printed by .ci/run.
+   * - A Miller-capacitor fault checked by the agreement of model and transistors may pass,
+       because the model reads the same netlist.
+     - note
+     - The fault is to be checked by the model's own phase margin at 1 mA and by
+       phase_margin on loop_gain.
+     - Not built yet: fault_circuit_model in signoff/pending.
+   * - A swapped gate in a pair unit tests only what LVS already tests.
+     - note
+     - The layout fault draws a dummy of the pair with its gate on inp, so LVS no longer
+       drops it.
+     - The [[fault]] of signoff/core.toml, tests/faults/pair_dummy_gate.patch, which must
+       fail lvs of error_amp.
+   * - M3 and M4 have no well tie when ptat_bias is checked as its own GDS.
+     - note
+     - ptat_bias draws M3 and M4 in their own n-well, ringed by ntap1.
+     - drc and lvs of ptat_bias in ``signoff run signoff/core.toml``.
