@@ -185,9 +185,10 @@ psrr (stretch)               slow_cold, 5 mA                        27.75 dB    
 
 The pair's gm (342.1 uS at tt) and the amplifier's gain (47.94 dB in error_amp_op) are the
 same on both netlists. The mirror pole moves from 26.2 to 27.5 MHz at tt, so the phase margin
-gains a little rather than losing it. The 241 fF of wiring on the mirror node is outweighed
-by smaller drain junctions, because the extracted fingers carry the areas Magic measures and
-the schematic carries the model's own estimate.
+gains a little rather than losing it. The mirror node's capacitance in error_amp_op falls from
+1.54 to 1.46 pF although 241 fF of wiring was added, because the extracted fingers carry the
+junction areas that Magic measures and the schematic carries the model's own, larger
+estimate (error_amp_op at tt, `signoff sim` with and without --schematic).
 
 The extracted netlist has one device a finger, and each device takes its own mismatch draw,
 so the 30 samples of output_error are other draws than the schematic's and its 3-sigma figure
@@ -204,28 +205,30 @@ headroom is 1.10 to 1.18 V at the three corners and at most 1.21 V at the crossi
 The short benches were run once outside CI at eight crossings of the specification's ranges
 with `make crossings`: ss at 110 C, ff at -20 C and at 110 C with 1.62 V, fs at 110 C and
 1.98 V, fs at -20 C and 1.62 V, sf at 110 C and 1.62 V, ss cold with bcs passives, and ff hot
-with wcs passives. Every block works there, and no row is missed:
+with wcs passives. The first cut ran them on the schematic, and they were run again on the
+extracted core (error_amp and ptat_bias extracted, the rest schematic). Every block works at
+every crossing on both netlists, and no row is missed:
 
-===========================  =================================  ==================
-Figure                       Worst crossing                     Value
-===========================  =================================  ==================
-start-up peak, 1 mA          fs_hot                             1.236 V
-phase margin, 1 mA           fs_hot                             57.6 deg
-droop, 1 to 10 mA            slow_hot                           41.6 mV
-recovery to 10 mV            slow_hot                           1.02 us
-lowest vout in the ramp      fs_cold_low                        -0.035 V
-start-up headroom            fs_cold_low                        1.21 V
-===========================  =================================  ==================
+===========================  ====================  ============  ============
+Figure                       Worst crossing        schematic     extracted
+===========================  ====================  ============  ============
+start-up peak, 1 mA          fs_hot                1.236 V       1.235 V
+phase margin, 1 mA           fs_hot                57.6 deg      57.6 deg
+droop, 1 to 10 mA            slow_hot              41.6 mV       41.6 mV
+recovery to 10 mV            slow_hot              1.02 us       1.03 us
+lowest vout in the ramp      fs_cold_low           -0.035 V      -0.035 V
+start-up headroom            fs_cold_low           1.21 V        1.21 V
+===========================  ====================  ============  ============
 
 The start-up runs that the review asked for, at fast_hot, give these highest outputs
-(startup bench, crossings configuration):
+(startup bench, crossings configuration, extracted core, schematic in brackets):
 
-================================================  =========  =========
-Run                                               1 mA       10 mA
-================================================  =========  =========
-input ramped to 1.62 V in 10 us (fast_hot_low)    1.227 V    1.206 V
-input ramped to 1.98 V in 1 ms                    1.200 V    1.199 V
-================================================  =========  =========
+================================================  ==================  ==================
+Run                                               1 mA                10 mA
+================================================  ==================  ==================
+input ramped to 1.62 V in 10 us (fast_hot_low)    1.229 V (1.227 V)   1.206 V (1.206 V)
+input ramped to 1.98 V in 1 ms                    1.200 V (1.200 V)   1.199 V (1.199 V)
+================================================  ==================  ==================
 
 Design failures
 ---------------
@@ -298,8 +301,8 @@ Measurement limits
 The pair's inversion coefficient in error_amp_op is computed from gm/ID with the slope factor
 of a replica at Vsb = 0. The pair's source sits about 0.5 V above its bulk, so its real slope
 factor is lower and the figure reads low. At ff, 110 C with wcs passives it came out
-slightly negative (-0.002) with the first cut's device probes, which only says that the pair
-is in deep weak inversion there.
+slightly negative (-0.002) with the first cut's device probes and 0.0002 at the ports of the
+extracted core, which only says that the pair is in deep weak inversion there.
 The row that holds it (IC 0.1 or less) is judged at tt, where it reads 0.066.
 
 The pass stage's C1 is 5.3 to 6.5 pF (pass_op), below the plan's estimate of 7 pF. A smaller
