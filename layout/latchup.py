@@ -108,28 +108,37 @@ def extracted_cells(netlist):
         raise Unmeasurable(f"cannot read the netlist {netlist} ({error.strerror})")
 
 
-def main(arguments):
+def each_cell(arguments, program, measure, report):
+    """Measures each GDS named in ARGUMENTS; a cell that cannot be measured fails the run."""
     # --netlist: the run's extracted netlist; each measured cell must be one of its subcircuits
+    usage = f"usage: {program} [--netlist CELLS.spice] CELL.gds ..."
     netlist = None
     if arguments[:1] == ["--netlist"]:
         if len(arguments) < 2:
-            sys.exit("usage: latchup.py [--netlist CELLS.spice] CELL.gds ...")
+            sys.exit(usage)
         netlist, arguments = arguments[1], arguments[2:]
-    paths = arguments
-    if not paths:
-        sys.exit("usage: latchup.py [--netlist CELLS.spice] CELL.gds ...")
+    if not arguments:
+        sys.exit(usage)
     failed = False
-    for path in paths:
+    for path in arguments:
         try:
-            name, distance = measure(path)
+            name, *figures = measure(path)
             if netlist is not None and name not in extracted_cells(netlist):
                 raise Unmeasurable(f"{name} is not a subcircuit of {netlist}")
         except Unmeasurable as reason:
-            print(f"latchup.py: {path}: {reason}", file=sys.stderr)
+            print(f"{program}: {path}: {reason}", file=sys.stderr)
             failed = True
             continue
-        print(f"{name}_um = {distance:.2f}")
+        report(path, name, *figures)
     return 1 if failed else 0
+
+
+def report(path, name, distance):
+    print(f"{name}_um = {distance:.2f}")
+
+
+def main(arguments):
+    return each_cell(arguments, "latchup.py", measure, report)
 
 
 if __name__ == "__main__":

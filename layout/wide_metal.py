@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from latchup import Unmeasurable, extracted_cells, read_top_cell
+from latchup import each_cell, read_top_cell
 
 # Rules M1.e and M1.f (5.16 Metal1), Mn.e and Mn.f (5.17 Metaln) and TM2.bR (5.25 TopMetal2), in um:
 # (rule, layer name, layer, line wider than, space, parallel run longer than).
@@ -54,32 +54,15 @@ def measure(path):
     return top.name, places, wide_edges
 
 
+def report(path, name, places, wide_edges):
+    for place in places:
+        print(f"wide_metal.py: {path}: {place}", file=sys.stderr)
+    print(f"{name}_violations = {len(places)}")
+    print(f"{name}_wide_edges = {wide_edges}")
+
+
 def main(arguments):
-    # --netlist: the run's extracted netlist; each measured cell must be one of its subcircuits
-    usage = "usage: wide_metal.py [--netlist CELLS.spice] CELL.gds ..."
-    netlist = None
-    if arguments[:1] == ["--netlist"]:
-        if len(arguments) < 2:
-            sys.exit(usage)
-        netlist, arguments = arguments[1], arguments[2:]
-    paths = arguments
-    if not paths:
-        sys.exit(usage)
-    failed = False
-    for path in paths:
-        try:
-            name, places, wide_edges = measure(path)
-            if netlist is not None and name not in extracted_cells(netlist):
-                raise Unmeasurable(f"{name} is not a subcircuit of {netlist}")
-        except Unmeasurable as reason:
-            print(f"wide_metal.py: {path}: {reason}", file=sys.stderr)
-            failed = True
-            continue
-        for place in places:
-            print(f"wide_metal.py: {path}: {place}", file=sys.stderr)
-        print(f"{name}_violations = {len(places)}")
-        print(f"{name}_wide_edges = {wide_edges}")
-    return 1 if failed else 0
+    return each_cell(arguments, "wide_metal.py", measure, report)
 
 
 if __name__ == "__main__":

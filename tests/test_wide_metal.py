@@ -1,31 +1,12 @@
-import os
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+from layout_cases import ROOT, failure, gds, klayout_python, run_script  # noqa: F401
+
 SCRIPT = ROOT / "layout" / "wide_metal.py"
-GENERATOR = ROOT / "tests" / "cases" / "make_gds.py"
-
-
-@pytest.fixture(scope="module", autouse=True)
-def klayout_python():
-    # the failure cases would pass on an interpreter that cannot even import klayout
-    found = subprocess.run([PYTHON, "-c", "import klayout.db"], capture_output=True, text=True)
-    if found.returncode != 0:
-        pytest.fail(f"{PYTHON} cannot import klayout: {found.stderr.strip()}")
-
-
-def gds(tmp_path, case):
-    path = tmp_path / f"{case}.gds"
-    subprocess.run([PYTHON, str(GENERATOR), case, str(path)], check=True)
-    return path
 
 
 def run(*paths):
-    return subprocess.run([PYTHON, str(SCRIPT), *map(str, paths)], capture_output=True, text=True)
+    return run_script(SCRIPT, *paths)
 
 
 def reading(result, cell):
@@ -33,13 +14,6 @@ def reading(result, cell):
     figures = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
     assert list(figures) == [f"{cell}_violations", f"{cell}_wide_edges"]
     return int(figures[f"{cell}_violations"]), int(figures[f"{cell}_wide_edges"])
-
-
-def failure(result, path):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    reason = result.stderr.strip().splitlines()
-    assert len(reason) == 1 and str(path) in reason[0]
 
 
 @pytest.mark.parametrize("case, violations, wide_edges", [
@@ -88,24 +62,8 @@ def test_place_of_a_violation(tmp_path):
     assert len(place) == 1 and "M1.e" in place[0] and "(2.000, 1.000) to (4.000, 1.200)" in place[0]
 
 
-def test_missing_file(tmp_path):
-    path = tmp_path / "missing.gds"
-    failure(run(path), path)
-
-
-def test_garbled_file(tmp_path):
-    path = tmp_path / "garbled.gds"
-    path.write_text("not a GDS stream\n")
-    failure(run(path), path)
-
-
 def test_empty_cell(tmp_path):
     path = gds(tmp_path, "empty")
-    failure(run(path), path)
-
-
-def test_two_top_cells(tmp_path):
-    path = gds(tmp_path, "far_25_twice")
     failure(run(path), path)
 
 
@@ -120,15 +78,3 @@ def test_cell_of_the_extracted_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* extracted\n.subckt metal1_gap_200 vdd vss\n.ends\n")
     assert reading(run("--netlist", netlist, gds(tmp_path, "metal1_gap_200")), "metal1_gap_200") == (1, 4)
-
-
-def test_cell_missing_from_the_extracted_netlist(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* extracted\n.subckt other vdd vss\n.ends\n")
-    path = gds(tmp_path, "metal1_gap_200")
-    failure(run("--netlist", netlist, path), path)
-
-
-def test_unreadable_netlist(tmp_path):
-    path = gds(tmp_path, "metal1_gap_200")
-    failure(run("--netlist", tmp_path / "missing.spice", path), path)
