@@ -125,7 +125,10 @@ A dummy is the same PCell with two fingers, every terminal on vss (NMOS) or vdd 
 LVS drops it. The ptat_bias array has dummies at the row ends but no dummy rows above and
 below, because a ptap1 strip runs between every two NMOS rows and along the top and bottom,
 so every row has the same neighbours in y. Those strips hold every part of N+ within 7.5 um
-of a tie in both cells (latchup benches of `signoff run signoff/core.toml`).
+of a tie in both cells (latchup benches of `signoff run signoff/core.toml`). No wide line has
+less than its space beside it in either cell (wide_metal benches, which examine 244 wide edges
+in error_amp and 224 in ptat_bias, on Metal1 to Metal3; neither cell has metal wider than
+10 um or any TopMetal2).
 
 The pair's Metal3 wiring is mirror-symmetric about the cell's centre: inp and inn cross the
 rows 100 um either side of it, mirror and out 40 um either side, and the tail at the centre

@@ -98,10 +98,12 @@ come from the runs named in the README's table of results.
    * - The kit's LU.b passes an N+ shape that only touches the 20 um zone around a tie.
      - serious
      - layout/latchup.py measures every point of N+ active outside an n-well against the
-       nearest ptap. ptap1 strips run between the NMOS rows.
+       nearest ptap. ptap1 strips run between the NMOS rows. The wide-metal spacing rules
+       are in the kit's deck as specified, and layout/wide_metal.py measures them as well.
      - Rows lu_b_error_amp and lu_b_ptat_bias in signoff/core.toml (benches
        latchup_error_amp and latchup_ptat_bias), and tests/test_latchup.py (25 um reads
-       25 um, 15 um reads 15 um, a missing or unreadable GDS fails).
+       25 um, 15 um reads 15 um, a missing or unreadable GDS fails). Rows
+       wide_metal_error_amp and wide_metal_ptat_bias, and tests/test_wide_metal.py.
    * - The kit's PCells leave their fingers apart: bare poly stripes, one Metal1 strip a
        source or drain, and a ThickGateOx shape a unit that breaks TGO.e between units.
      - moderate
