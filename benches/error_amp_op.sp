@@ -48,6 +48,15 @@ set regulating = $curplot
 alter @vhold[dc] = $&gate_v
 op
 set held = $curplot
+
+* The replica's bias is self-biased too, and this op is not checked by operating_point.spice,
+* so both nbias nodes must sit where the regulating LDO's settled.
+let replica_drift_mv = 1e3 * (abs(v(replica_nbias) - tran1.settled_nbias) + abs(v(xdut.nbias) - tran1.settled_nbias))
+echo "replica_drift_mv = $&replica_drift_mv"
+if replica_drift_mv > 2
+  echo "replica bias differs from the regulating LDO's settled bias by more than 2 mV"
+  quit 1
+end
 let tail = i(vtailmeter)
 
 * transconductance and mirror pole, ac on the positive input
