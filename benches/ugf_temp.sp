@@ -23,12 +23,15 @@ foreach temperature -20 6 32 58 84 110
   save vout supply xdut.nbias xdut.gate
   tran 20n 30u
   let last = length(vout) - 1
-  let settled = v(xdut.nbias)[last] + v(xdut.gate)[last] + vout[last]
+  let settled_nbias = v(xdut.nbias)[last]
+  let settled_gate = v(xdut.gate)[last]
+  let settled_vout = vout[last]
   let supply_final = v(supply)[last]
   set ramped = $curplot
   alter @vsupply[pwl] = [ 0 $&supply_final 1 $&supply_final ]
   op
-  let drift_mv = 1e3 * abs(v(xdut.nbias) + v(xdut.gate) + vout - {$ramped}.settled)
+  let drift_mv = 1e3 * (abs(v(xdut.nbias) - {$ramped}.settled_nbias) + abs(v(xdut.gate) - {$ramped}.settled_gate) + abs(vout - {$ramped}.settled_vout))
+  echo "op_drift_mv at $temperature C: $&drift_mv"
   if drift_mv > 2
     echo "operating point at $temperature C differs from the settled transient by more than 2 mV"
     quit 1
