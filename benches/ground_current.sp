@@ -15,5 +15,15 @@ meas tran input_avg avg input from=38u to=40u
 meas tran output_avg avg output from=38u to=40u
 let iq_ua = 1e6 * (input_avg - output_avg)
 echo "iq_ua = $&iq_ua"
+
+* The row has only an upper limit, so a sign slip in either current must not read as a pass.
+if output_avg <= 0
+  echo "the static load draws no current from the output"
+  quit 1
+end
+if iq_ua < 0
+  echo "negative ground current"
+  quit 1
+end
 .endc
 .end
