@@ -220,6 +220,18 @@ def strap(drawing, x0, x1, y0, y1, rail):
         drawing.square("via1", x0 + step, rail)
 
 
+def supplies(drawing, nmos, pmos):
+    """ptap1 rails round and between the NMOS rows, the PMOS row in its own n-well ringed by
+    ntap1, and the vss and vdd straps."""
+    left, right = nmos.x0 - 3, nmos.x1 + 3
+    tap_ring(drawing, "ptap1", left, right, [(0, 2), (17, 18), (33, 34), (49, 50), (71, 72)])
+    strap(drawing, left, right, 0, 2, 1)
+    well_left, well_right = pmos.x0 - 2.5, pmos.x1 + 2.5
+    tap_ring(drawing, "ntap1", well_left, well_right, [(52, 53), (68, 69)])
+    drawing.box("nwell", well_left - 0.5, 51.5, well_right + 0.5, 69.5)
+    strap(drawing, well_left, well_right, 67.5, 69.5, 68.5)
+
+
 def error_amp():
     draw = Drawing("error_amp")
     tail = Unit("nmosHV", 2, 24, "nbias", "vss", "tail")
@@ -263,11 +275,7 @@ def error_amp():
     thick_oxide(draw, [mirror], 0.62, 0.62)
 
     # taps
-    left, right = tail_row.x0 - 3, tail_row.x1 + 3
-    tap_ring(draw, "ptap1", left, right, [(0, 2), (17, 18), (33, 34), (49, 50), (71, 72)])
-    well_left, well_right = mirror.x0 - 2.5, mirror.x1 + 2.5
-    tap_ring(draw, "ntap1", well_left, well_right, [(52, 53), (68, 69)])
-    draw.box("nwell", well_left - 0.5, 51.5, well_right + 0.5, 69.5)
+    supplies(draw, tail_row, mirror)
 
     # wiring across the rows
     for x in (centre - 70, centre, centre + 70):
@@ -278,8 +286,6 @@ def error_amp():
     metal3(draw, centre + 40, [lower.at(OUTER), upper.at(OUTER), mirror.at(OUTER)])
 
     # supplies and ports, in the schematic's order
-    strap(draw, well_left, well_right, 67.5, 69.5, 68.5)
-    strap(draw, left, right, 0, 2, 1)
     draw.label("metal2_label", "vdd", centre, 68.5)
     draw.label("metal2_label", "vss", centre, 1)
     draw.label("metal3_label", "inp", centre - 100, 34)
@@ -328,11 +334,7 @@ def ptat_bias():
     thick_oxide(draw, [mirror], 0.62, 0.62)
 
     # taps
-    left, right = bottom.x0 - 3, bottom.x1 + 3
-    tap_ring(draw, "ptap1", left, right, [(0, 2), (17, 18), (33, 34), (49, 50), (71, 72)])
-    well_left, well_right = mirror.x0 - 2.5, mirror.x1 + 2.5
-    tap_ring(draw, "ntap1", well_left, well_right, [(52, 53), (68, 69)])
-    draw.box("nwell", well_left - 0.5, 51.5, well_right + 0.5, 69.5)
+    supplies(draw, bottom, mirror)
 
     # R in series from source to vss, a dummy segment at each end
     start = centre + 15
@@ -351,8 +353,6 @@ def ptat_bias():
     metal3(draw, pbias, [row.at(MIDDLE) for row in rows] + [mirror.at(NEAR), mirror.at(OUTER)])
 
     # supplies and ports, in the schematic's order
-    strap(draw, well_left, well_right, 67.5, 69.5, 68.5)
-    strap(draw, left, right, 0, 2, 1)
     draw.label("metal2_label", "vdd", centre - 25, 68.5)
     draw.label("metal2_label", "vss", centre, 1)
     draw.label("metal3_label", "nbias", nbias, 30)

@@ -41,13 +41,6 @@ def test_n_active_without_tie(tmp_path):
     failure(run(path), path)
 
 
-def test_good_cell_still_reads_next_to_a_failure(tmp_path):
-    good = gds(tmp_path, "far_15")
-    result = run(tmp_path / "missing.gds", good)
-    assert result.returncode != 0
-    assert result.stdout.strip() == "far_15_um = 15.00"
-
-
 def test_cell_of_the_extracted_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* extracted\n.subckt far_15 vdd vss\n.ends\n")

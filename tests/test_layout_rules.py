@@ -4,6 +4,12 @@ from layout_cases import ROOT, failure, gds, klayout_python, run_script  # noqa:
 
 SCRIPTS = [ROOT / "layout" / "latchup.py", ROOT / "layout" / "wide_metal.py"]
 
+# a cell each script reads, and what it prints for it
+GOOD = {
+    "latchup.py": ("far_15", ["far_15_um = 15.00"]),
+    "wide_metal.py": ("metal1_gap_250", ["metal1_gap_250_violations = 0", "metal1_gap_250_wide_edges = 4"]),
+}
+
 
 @pytest.fixture(params=SCRIPTS, ids=lambda script: script.name)
 def script(request):
@@ -36,3 +42,10 @@ def test_cell_missing_from_the_extracted_netlist(tmp_path, script):
 def test_unreadable_netlist(tmp_path, script):
     path = gds(tmp_path, "far_15")
     failure(run_script(script, "--netlist", tmp_path / "missing.spice", path), path)
+
+
+def test_good_cell_still_reads_next_to_a_failure(tmp_path, script):
+    case, printed = GOOD[script.name]
+    result = run_script(script, tmp_path / "missing.gds", gds(tmp_path, case))
+    assert result.returncode != 0
+    assert result.stdout.splitlines() == printed

@@ -67,13 +67,6 @@ def test_empty_cell(tmp_path):
     failure(run(path), path)
 
 
-def test_good_cell_still_reads_next_to_a_failure(tmp_path):
-    good = gds(tmp_path, "metal1_gap_250")
-    result = run(tmp_path / "missing.gds", good)
-    assert result.returncode != 0
-    assert result.stdout.splitlines() == ["metal1_gap_250_violations = 0", "metal1_gap_250_wide_edges = 4"]
-
-
 def test_cell_of_the_extracted_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* extracted\n.subckt metal1_gap_200 vdd vss\n.ends\n")
