@@ -89,7 +89,8 @@ row's loads, temperatures and supplies, and the bench and condition of the worst
 | static_load_conductance | at most 1 uS | 0.6204 | 0.6219 | 0.6196 | met | loop_gain, slow_cold iload=0.01 temp=27 | extracted (error_amp, ptat_bias) |
 <!-- results: end -->
 
-Rows below the model rows are our own: budgets of the plan and cases of the design review.
+The noise figure is an estimate from ngspice's .noise analysis at 100 kHz and 5 mA. Rows
+below the model rows are our own: budgets of the plan and cases of the design review.
 Everything that is not built yet, or not met, is listed in `signoff/pending`, which the
 sign-off run prints. The largest open items are the loop model and its sweep, the two
 planted circuit faults and the datasheet.
