@@ -293,6 +293,22 @@ deriv of an expression gave zeros
    ``deriv(ln(...))`` returned a zero vector, while ``deriv`` of a named vector worked. The
    logarithm is stored in its own vector first.
 
+Replica bias of error_amp_op taken from an unchecked op
+   The replica amplifier runs on its own PTAT bias, which has a zero-current state, and its
+   op was not compared with anything, so a wrong state would have gone into pair_inversion.
+   Both nbias nodes of that op must now lie within 2 mV of the regulating LDO's settled
+   nbias (2e-7 mV at tt).
+
+Operating-point check of ugf_temp on a sum
+   ugf_temp compared the sum of nbias, gate and vout with the settled transient, so drifts
+   of opposite sign could cancel. Each node is now compared on its own, as in the other
+   small-signal benches (at most 0.003 mV at tt).
+
+Ground current with no sign check
+   ground_current has only an upper limit, so a sign slip in the input or load current would
+   have read as a low figure. The run now fails on a negative ground current or a load that
+   draws nothing, which a run with the load current's sign flipped confirmed.
+
 LU.b bench refused by the sign-off configuration
    A command bench must name a cell and read the run's netlist, so the first latchup benches,
    which read only the GDS, were refused. layout/latchup.py now takes ``--netlist`` and fails
