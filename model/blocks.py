@@ -1,0 +1,266 @@
+"""Block simulations that give the loop model its parameters, run through ngspice."""
+import re
+import subprocess
+from pathlib import Path
+
+from ldo_model import Amplifier, PassStage
+
+ROOT = Path(__file__).resolve().parent.parent
+LOADS = [1e-3, 2e-3, 5e-3, 10e-3]
+BOLTZMANN_OVER_Q = 8.617333e-5
+FIXED_BIAS = 5e-6
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BlockError(Exception):
+    pass
+
+
+def run(deck, folder, name, timeout_runs=None):
+    """Run DECK in FOLDER/NAME with ngspice and return its output."""
+    here = Path(folder) / name
+    here.mkdir(parents=True, exist_ok=True)
+    (here / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=here, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (here / f"{name}.log").write_text(output)
+    if result.returncode != 0:
+        raise BlockError(f"{name}: ngspice exited with {result.returncode}, see {here / (name + '.log')}")
+    for line in output.splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "reltol" not in line:
+            raise BlockError(f"{name}: {line.strip()}")
+    return output
+
+
+def records(output, tag, fields):
+    """Lines 'TAG key value key value ...' as dictionaries, every field present and finite."""
+    found = []
+    for line in output.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        if len(words) % 2 == 0:
+            raise BlockError(f"garbled line: {line.strip()}")
+        pairs = dict(zip(words[1::2], words[2::2]))
+        missing = [field for field in fields if field not in pairs]
+        if missing:
+            raise BlockError(f"line '{line.strip()}' lacks {' '.join(missing)}")
+        try:
+            values = {field: float(pairs[field]) for field in fields}
+        except ValueError:
+            raise BlockError(f"unreadable number in: {line.strip()}") from None
+        if not all(abs(value) < float("inf") for value in values.values()):
+            raise BlockError(f"non-finite number in: {line.strip()}")
+        found.append(values)
+    return found
+
+
+def head(header, netlist):
+    return f".include {header}\n.include {netlist}\n"
+
+
+def amplifier_circuit(header, netlist, vdd, vref, gate, bias):
+    if bias == "ptat":
+        source = ("xbias vdd 0 nbias pbias ptat_bias\n"
+                  "xstart vdd 0 nbias pbias hold bias_startup\n"
+                  "* start-up hold output, loaded like the pass gate\n"
+                  "chold hold 0 6p\n")
+    elif bias == "fixed":
+        source = ("* fixed bias for comparison: the diode M1 of ptat_bias fed from an ideal source\n"
+                  f"ibias vdd nbias dc {FIXED_BIAS:g}\n"
+                  "xdiode nbias nbias 0 0 sg13_hv_nmos w=240u l=2u ng=24\n")
+    else:
+        raise BlockError(f"unknown bias {bias}")
+    return f"""{head(header, netlist)}
+vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vreference vref 0 dc {vref}
+{source}vtailmeter amp_vss 0 0
+xamp vdd amp_vss inp vref out nbias error_amp
+vinput inp vref dc 0 ac 0
+vhold out 0 dc {gate:.6f} ac 0
+bthermal thermal 0 v = {BOLTZMANN_OVER_Q} * (temper + 273.15)
+"""
+
+
+def settle_deck(header, netlist, vdd, vref, gate, bias="ptat"):
+    return f"""* error_amp and its bias settled from the input ramp
+{amplifier_circuit(header, netlist, vdd, vref, gate, bias)}
+.control
+set num_threads=1
+save all
+tran 20n 30u
+let last = length(v(nbias)) - 1
+let settled_nbias = v(nbias)[last]
+let settled_pbias = v(pbias)[last]
+let settled_sense = v(xstart.sense)[last]
+let settled_hold = v(hold)[last]
+echo "settled nbias $&settled_nbias pbias $&settled_pbias sense $&settled_sense hold $&settled_hold"
+.endc
+.end
+"""
+
+
+def amplifier_deck(header, netlist, vdd, vref, gates, settled, bias="ptat"):
+    """Small-signal runs at each gate voltage.
+
+    Every op and ac starts from a nodeset at the ramp's settled bias, because Newton iteration
+    from zero can land on the bias's zero-current state, and a transient op for each of the
+    eight ac runs would take minutes on the extracted core."""
+    nodeset, check = "", "  let drift_mv = 0\n"
+    if bias == "ptat":
+        nodeset = (f".nodeset v(nbias)={settled['nbias']:.6f} v(pbias)={settled['pbias']:.6f} "
+                   f"v(xstart.sense)={settled['sense']:.6f} v(hold)={settled['hold']:.6f}\n")
+        check = f"""  let drift_mv = 1e3 * abs(v(nbias) - {settled['nbias']:.6f})
+  if drift_mv > 2
+    echo "bias at gate $gate differs from the settled transient by more than 2 mV"
+    quit 1
+  end
+"""
+    points = " ".join(f"{gate:.6f}" for gate in gates)
+    return f"""* error_amp alone at its bias, output held at the pass gate's voltage
+{amplifier_circuit(header, netlist, vdd, vref, gates[0], bias)}{nodeset}
+.control
+set num_threads=1
+save all
+foreach gate {points}
+  alter @vhold[dc] = $gate
+  op
+{check}  let tail = i(vtailmeter)
+  let ut = v(thermal)
+  set held = $curplot
+
+  * transconductance and mirror pole, ac on the positive input
+  alter @vinput[acmag] = 1
+  alter @vhold[acmag] = 0
+  ac dec 20 1k 1g
+  let gm_ea = abs(i(vhold)[0])
+  let mirror_gain = abs(v(xamp.mirror))
+  let mirror_corner = mirror_gain[0] / sqrt(2)
+  meas ac mirror_pole when mirror_gain=$&mirror_corner fall=1
+  set driven = $curplot
+
+  * output conductance and capacitance, ac on the held output
+  alter @vinput[acmag] = 0
+  alter @vhold[acmag] = 1
+  ac dec 1 1k 1meg
+  let g_out = abs(real(i(vhold)[0]))
+  let c_out = abs(imag(i(vhold)[3])) / (2 * pi * 1meg)
+  let tail = {{$held}}.tail
+  let ut = {{$held}}.ut
+  let drift_mv = {{$held}}.drift_mv
+  let gm_ea = {{$driven}}.gm_ea
+  let mirror_pole = {{$driven}}.mirror_pole
+  echo "amplifier gate $gate gm_ea $&gm_ea tail $&tail g_out $&g_out c_out $&c_out mirror_pole $&mirror_pole ut $&ut drift_mv $&drift_mv"
+end
+.endc
+.end
+"""
+
+
+SETTLED_FIELDS = ["nbias", "pbias", "sense", "hold"]
+
+
+def settled_bias(output):
+    found = records(output, "settled", SETTLED_FIELDS)
+    if len(found) != 1:
+        raise BlockError(f"the settling run printed {len(found)} bias lines, not one")
+    return found[0]
+
+
+def pass_deck(header, netlist, vdd, vref, loads=LOADS):
+    currents = " ".join(f"{load:g}" for load in loads)
+    return f"""* pass_stage alone, gate swept, output held at the reference
+{head(header, netlist)}
+vsupply vdd 0 dc {vdd}
+vgate gate 0 dc 0 ac 0
+vhold out 0 dc {vref} ac 0
+xpass vdd 0 gate out pass_stage
+
+.control
+set num_threads=1
+dc vgate 0 {vdd} 1m
+let current = i(vhold)
+set swept = $curplot
+
+foreach load {currents}
+  setplot $swept
+  meas dc gate_v when current=$load fall=1
+  set gate_value = $&gate_v
+  alter @vgate[dc] = $gate_value
+  op
+  let current = i(vhold)
+  set held = $curplot
+
+  * gate drive: gm_p at 1 kHz, whole gate capacitance at 1 MHz
+  alter @vgate[acmag] = 1
+  alter @vhold[acmag] = 0
+  ac dec 1 1k 1meg
+  let gm_p = abs(real(i(vhold)[0]))
+  let c_gate = abs(imag(i(vgate)[3])) / (2 * pi * 1meg)
+  set driven = $curplot
+
+  * output drive: gds_p at 1 kHz, gate-to-output and whole output capacitance at 1 MHz
+  alter @vgate[acmag] = 0
+  alter @vhold[acmag] = 1
+  ac dec 1 1k 1meg
+  let gds_p = abs(real(i(vhold)[0]))
+  let c_miller = abs(imag(i(vgate)[3])) / (2 * pi * 1meg)
+  let c_output = abs(imag(i(vhold)[3])) / (2 * pi * 1meg)
+  let gm_p = {{$driven}}.gm_p
+  let c_gate = {{$driven}}.c_gate
+  let current = {{$held}}.current
+  echo "pass load $load current $&current gate $gate_value gm_p $&gm_p gds_p $&gds_p c_gate $&c_gate c_miller $&c_miller c_output $&c_output"
+end
+.endc
+.end
+"""
+
+
+AMPLIFIER_FIELDS = ["gate", "gm_ea", "tail", "g_out", "c_out", "mirror_pole", "ut"]
+PASS_FIELDS = ["load", "current", "gate", "gm_p", "gds_p", "c_gate", "c_miller", "c_output"]
+
+
+def pass_stages(output, loads=LOADS):
+    found = records(output, "pass", PASS_FIELDS)
+    if len(found) != len(loads):
+        raise BlockError(f"pass_stage gave {len(found)} of {len(loads)} load points")
+    stages = []
+    for load, point in zip(loads, found):
+        if abs(point["current"] - load) > 0.01 * load:
+            raise BlockError(f"pass_stage carries {point['current']:g} A, not {load:g} A")
+        stages.append(PassStage(current=point["current"], gate=point["gate"], gm_p=point["gm_p"],
+                                gds_p=point["gds_p"], c_gs=point["c_gate"] - point["c_miller"],
+                                c_miller=point["c_miller"],
+                                c_drain=point["c_output"] - point["c_miller"]))
+    return stages
+
+
+def amplifiers(output, gates):
+    found = records(output, "amplifier", AMPLIFIER_FIELDS)
+    if len(found) != len(gates):
+        raise BlockError(f"error_amp gave {len(found)} of {len(gates)} points")
+    result = []
+    for point in found:
+        if point["gm_ea"] <= 0 or point["g_out"] <= 0 or point["tail"] <= 0:
+            raise BlockError(f"error_amp point without gain or current: {point}")
+        result.append(Amplifier(gm_ea=point["gm_ea"], tail=point["tail"], r1=1 / point["g_out"],
+                                c_out=point["c_out"], mirror_pole=point["mirror_pole"],
+                                thermal_voltage=point["ut"]))
+    return result
+
+
+def loop_gain_deck(header, netlist):
+    """The transistor loop-gain bench, on the run's own blocks."""
+    text = (ROOT / "benches" / "loop_gain.sp").read_text().replace("$ROOT", str(ROOT))
+    title, body = text.split("\n", 1)
+    return f"{title}\n{head(header, netlist)}.control\nset num_threads=1\n.endc\n{body}"
+
+
+def transistor_margins(output):
+    values = {}
+    for name in ("ugf_hz", "pm_deg"):
+        match = re.search(rf"^\s*{name}\s*=\s*({NUMBER})", output, re.MULTILINE)
+        if not match:
+            raise BlockError(f"loop_gain printed no {name}")
+        values[name] = float(match.group(1))
+    return values["ugf_hz"], values["pm_deg"]
