@@ -16,6 +16,11 @@ from measure import MeasureError, step_figures  # noqa: E402
 COMPARED_LOAD = 5e-3
 
 
+def agreement(model_ugf, model_pm, ugf, pm):
+    """Distances of the model from the transistors, as magnitudes."""
+    return {"ugf_error_pct": 100 * abs(model_ugf - ugf) / ugf, "pm_error_deg": abs(model_pm - pm)}
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -95,8 +100,7 @@ def main(argv):
             ugf, pm = blocks.transistor_margins(output)
             figures["transistor_ugf_5ma_mhz"] = ugf / 1e6
             figures["transistor_pm_5ma_deg"] = pm
-            figures["ugf_error_pct"] = 100 * abs(figures["model_ugf_5ma_mhz"] * 1e6 - ugf) / ugf
-            figures["pm_error_deg"] = abs(figures["model_pm_5ma_deg"] - pm)
+            figures.update(agreement(figures["model_ugf_5ma_mhz"] * 1e6, figures["model_pm_5ma_deg"], ugf, pm))
     except (blocks.BlockError, ValueError, np.linalg.LinAlgError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
