@@ -12,5 +12,12 @@ xdut vdd vout vout vref 0 ldo
 ac lin 1 100k 100k
 let psrr_db = db(v(vdd) / v(vout))
 echo "psrr_db = $&psrr_db"
+
+* curve for the datasheet
+ac dec 20 10 1g
+let psrr_db = db(v(vdd) / v(vout))
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt psrr_db
 .endc
 .end
