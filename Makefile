@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHON_EXE
 
-.PHONY: all sim venv gmid layout layout-picture test crossings results plots
+.PHONY: all sim venv gmid layout layout-picture test crossings results plots datasheet
 
 # the whole LDO at the typical corner
 all: sim
@@ -49,6 +49,16 @@ crossings: venv layout
 
 results: venv
 	$(PYTHON) scripts/results_table.py --readme
+
+# runs behind the datasheet's table; report.json records neither the command nor the commit
+LDO_RUN ?= signoff run signoff/ldo.toml
+LDO_COMMIT ?= a219141
+CORE_RUN ?= .ci/run (signoff run signoff/core.toml)
+CORE_COMMIT ?= 67e5099
+
+datasheet: venv
+	$(PYTHON) scripts/datasheet_table.py --write --run ldo="$(LDO_RUN)" --commit ldo=$(LDO_COMMIT) \
+		--run core="$(CORE_RUN)" --commit core=$(CORE_COMMIT)
 
 plots: gmid
 	$(PYTHON) scripts/plots.py

@@ -1,0 +1,204 @@
+Capless 1.2 V LDO on IHP SG13G2: datasheet
+==========================================
+
+Design
+------
+
+The regulator feeds the 1.2 V rail of one accelerator tile from a 1.62 to 1.98 V input. It
+needs no capacitor off chip. The 200 pF of decoupling inside the tile is its only output
+capacitance, and the block is placed next to the tile it feeds. Every device is an sg13_hv
+device of the SG13G2 PDK.
+
+The loop is a two-stage Miller regulator. The error amplifier compares vsense with vref and
+drives the gate of a PMOS pass device, and Cc from the gate to vout makes the gate the dominant
+pole. A PTAT beta-multiplier bias sets the amplifier's tail current, and its input pair runs in
+weak inversion. The kT/q of the bias then cancels the kT/q of the pair, so the loop bandwidth
+moves by only 2 to 3% over the junction range. The design notes explain each block.
+
+.. code-block:: text
+
+                    vdd (1.62 to 1.98 V)
+      +--------------+------------------+-------------------+
+      |              |                  |                   |
+    bias_startup   ptat_bias          error_amp           pass_stage
+    kick, then     beta multiplier    NMOS pair,          PMOS pass device,
+    hold the       K = 8, rppd R      PMOS mirror,        Cc on cap_cmim
+    pass gate      5 uA a branch      tail 25 uA          from gate to vout
+      |  nbias, pbias |                 |  out = gate       |
+      +-------------->+------ nbias --->+------------------>+------ vout --> 200 pF, 1 to 10 mA
+                                        ^                                |
+                                        +---------- vsense <-------------+  (Kelvin sense at the load)
+
+The top level is ``cells/ldo.spice``. error_amp and ptat_bias are drawn (``layout/core.py``),
+and bias_startup and pass_stage exist as schematics with estimated wire loads.
+
+Pins
+----
+
+======  =========  ====================================================
+Pin     Direction  Description
+======  =========  ====================================================
+vdd     supply     input, 1.62 to 1.98 V
+vout    output     regulated 1.2 V at the load point
+vsense  input      Kelvin sense, tied to vout at the load
+vref    input      1.2 V reference, present whenever vdd is
+vss     supply     ground
+======  =========  ====================================================
+
+Operating conditions
+--------------------
+
+==========================  ===============  ===================================
+Condition                   Range            Note
+==========================  ===============  ===================================
+Input voltage (vdd)         1.62 to 1.98 V
+Junction temperature        -20 to 110 C
+Load current                1 to 10 mA       steps of 1 to 10 mA with 1 us edges
+Load capacitance            200 pF           the tile's decoupling
+Reference (vref)            1.2 V            from outside the block
+==========================  ===============  ===================================
+
+Every figure below is simulated at three corners. tt is the typical process at 1.8 V and 27 C.
+slow_cold is the ss process with worst-case resistors and capacitors at 1.62 V and -20 C, and
+fast_hot is the ff process with best-case resistors and capacitors at 1.98 V and 110 C. Rows
+that set their own temperature (phase_margin, static_load_conductance) keep the corner's
+process and supply.
+
+Electrical characteristics
+--------------------------
+
+Each row below is a row of the sign-off configurations, where its full definition stands
+(``signoff/ldo.limits.toml``, ``signoff/ldo.toml`` and ``signoff/core.toml``). Min and Max are
+the smallest and largest value at the three corners over the row's loads, temperatures and
+supplies. Typ is the value at tt, and where the row has several conditions at tt it is the
+one closest to the limit. Status compares the worst value with the limit. A stretch row is
+printed but gates nothing.
+
+The Source column says what was simulated. "extracted (error_amp, ptat_bias)" is the whole
+regulator with those two blocks as Magic extracts them from the GDS (devices and wiring
+capacitance) and the other two as schematics. The core rows run on one extracted block
+alone, and "drawn GDS" rows are measured on the layout by our own scripts. "model" rows
+compare the Python loop model with the transistors.
+
+A few rows need a word:
+
+- noise is an estimate from ngspice's .noise analysis, not a transient measurement.
+- psrr misses its stretch limit at tt and slow_cold. The rejection at 100 kHz follows
+  20 log(f_u/100 kHz), and the unity-gain frequency f_u is lowest at slow_cold (2.4 MHz).
+- output_error is untrimmed, mean plus and minus 3 sigma of 30 mismatch samples.
+- model_ugf and model_pm are not measured because the loop model is not built yet.
+- pass_headroom runs at slow_cold only, where the pass device needs the largest Vsg.
+
+``make datasheet`` rewrites the table from ``build/signoff/ldo`` and ``build/signoff/core``.
+After a new sign-off run, give its command and commit (``make datasheet LDO_COMMIT=...``).
+
+.. characteristics: generated by scripts/datasheet_table.py, do not edit by hand
+
+=======================  ===================  ============  ==================  ============  =======  ================  ======================================================  ==================================================
+Row                      Limit                Min           Typ (tt)            Max           Unit     Status            Source                                                  Run
+=======================  ===================  ============  ==================  ============  =======  ================  ======================================================  ==================================================
+function_tt              at most 100 mV       32.53         32.53               32.53         mV       met               extracted (error_amp, ptat_bias)                        signoff run signoff/ldo.toml at a219141
+function                 at most 100 mV       32.53         32.53               36.1          mV       met               extracted (error_amp, ptat_bias)                        signoff run signoff/ldo.toml at a219141
+phase_margin             at least 45 deg      57.7          62.64               80.72         deg      met               extracted (error_amp, ptat_bias)                        signoff run signoff/ldo.toml at a219141
+ugf_ratio                at most 1.5          1.016         1.019               1.026         none     met               extracted (error_amp, ptat_bias)                        signoff run signoff/ldo.toml at a219141
+ugf_ratio_stretch        at most 1.3          1.016         1.019               1.026         none     met (stretch)     extracted (error_amp, ptat_bias)                        signoff run signoff/ldo.toml at a219141
+droop                    at most 100 mV       30.98         30.98               32.58         mV       met               extracted (error_amp, ptat_bias)                        signoff run signoff/ldo.toml at a219141
+recovery                 at most 2 us         0.8419        0.9997              1.013         us       met               extracted (error_amp, ptat_bias)                        signoff run signoff/ldo.toml at a219141
+output_error             -25 to 25 mV         -2.228        -2.103              0.9781        mV       met               extracted (error_amp, ptat_bias)                        signoff run signoff/ldo.toml at a219141
+startup_settle           at most 20 us        0             0                   2.301         us       met               extracted (error_amp, ptat_bias)                        signoff run signoff/ldo.toml at a219141
+startup_peak             at most 1.32 V       1.206         1.224               1.234         V        met               extracted (error_amp, ptat_bias)                        signoff run signoff/ldo.toml at a219141
+bias_startup_time        at most 20 us        0.0506        0.09327             0.2259        us       met               extracted (error_amp, ptat_bias)                        signoff run signoff/ldo.toml at a219141
+bias_startup_current     at least 1 uA        3.832         5.008               7.049         uA       met               extracted (error_amp, ptat_bias)                        signoff run signoff/ldo.toml at a219141
+ground_current           at most 60 uA        35.26         35.26               35.26         uA       met               extracted (error_amp, ptat_bias)                        signoff run signoff/ldo.toml at a219141
+noise                    at most 150 nV/rtHz  11.28         11.52               12.32         nV/rtHz  met               extracted (error_amp, ptat_bias), estimate from .noise  signoff run signoff/ldo.toml at a219141
+psrr                     at least 30 dB       27.53         29.38               31.18         dB       missed (stretch)  extracted (error_amp, ptat_bias)                        signoff run signoff/ldo.toml at a219141
+model_ugf                at most 20 %         not measured  not measured        not measured  %        not measured      model                                                   not measured
+model_pm                 at most 8 deg        not measured  not measured        not measured  deg      not measured      model                                                   not measured
+ramp_undershoot          at least -0.1 V      -0.02534      -0.02534            -0.005627     V        met               extracted (error_amp, ptat_bias)                        signoff run signoff/ldo.toml at a219141
+startup_headroom         at most 1.24 V       1.099         1.148               1.18          V        met               extracted (error_amp, ptat_bias)                        signoff run signoff/ldo.toml at a219141
+pair_inversion           at most 0.1          0.06574       0.06574             0.06574       none     met               extracted (error_amp, ptat_bias)                        signoff run signoff/ldo.toml at a219141
+pass_headroom            at most 1.07 V       0.9659        not measured at tt  0.9659        V        met               extracted (error_amp, ptat_bias)                        signoff run signoff/ldo.toml at a219141
+static_load_conductance  at most 1 uS         0.06145       0.6204              0.6219        uS       met               extracted (error_amp, ptat_bias)                        signoff run signoff/ldo.toml at a219141
+amplifier_gain           at least 45 dB       47.34         48.21               48.21         dB       met               extracted (error_amp)                                   .ci/run (signoff run signoff/core.toml) at 67e5099
+bias_branch_current      3.5 to 8 uA          3.832         5.008               7.049         uA       met               extracted (ptat_bias)                                   .ci/run (signoff run signoff/core.toml) at 67e5099
+lu_b_error_amp           at most 20 um        7.5           7.5                 7.5           um       met               drawn GDS                                               .ci/run (signoff run signoff/core.toml) at 67e5099
+lu_b_ptat_bias           at most 20 um        7.5           7.5                 7.5           um       met               drawn GDS                                               .ci/run (signoff run signoff/core.toml) at 67e5099
+wide_metal_error_amp     at most 0            0             0                   0             none     met               drawn GDS                                               .ci/run (signoff run signoff/core.toml) at 67e5099
+wide_metal_ptat_bias     at most 0            0             0                   0             none     met               drawn GDS                                               .ci/run (signoff run signoff/core.toml) at 67e5099
+=======================  ===================  ============  ==================  ============  =======  ================  ======================================================  ==================================================
+
+.. characteristics: end
+
+Curves
+------
+
+The curves come from ``make plots`` (``scripts/plots.py``), which reads the waveforms that
+the benches leave in the sign-off run's folders.
+
+.. figure:: load_step.png
+
+   Load step of 1 to 10 mA and back at the three corners (load_step, ``signoff run signoff/ldo.toml`` at a219141).
+
+The droop is 31 to 33 mV and the output is back within 10 mV of its final value in about 1 us.
+
+.. figure:: loop_gain.png
+
+   Loop gain at 1, 5 and 10 mA at tt and 27 C, and at fast_hot, 1 mA and 110 C (loop_gain, ``signoff run signoff/ldo.toml`` at a219141).
+
+The light load is the hard case for stability, because the pass device's gm and with it the
+second pole drop with the current. The worst phase margin is 57.7 deg, at fast_hot, 1 mA and
+110 C. At tt the unity-gain frequency is 2.9 to 3.0 MHz at every load, and over the corners
+and temperatures it spans 2.3 to 3.8 MHz.
+
+.. figure:: psrr.png
+
+   Supply rejection at 5 mA at the three corners, 30 dB dashed (psrr, ``signoff sim signoff/ldo.toml psrr --corner tt,slow_cold,fast_hot`` at 4952939).
+
+Below 1 kHz the loop rejects 65 to 77 dB of the supply. From there the rejection falls by
+20 dB a decade with the loop gain and reaches its lowest, about -1 dB, near 8 MHz, above the
+unity-gain frequency. There the output follows the input with a little peaking. Above that the
+200 pF takes over.
+This run was made with the psrr bench alone, because the last whole run predates the bench's
+waveform. Its values at 100 kHz are the table's.
+
+.. figure:: startup.png
+
+   Start-up from the 10 us input ramp at 1 mA (dashed) and 10 mA, input in light lines (startup, ``signoff run signoff/ldo.toml`` at a219141).
+
+The start-up cell holds the pass gate at vdd until the bias runs, so vout stays near 0 V while
+the input rises. The output then rises to 1.2 V in 0.5 to 1.2 us, 7 to 12 us after the input
+starts, so at slow_cold it settles 2.3 us after the ramp ends. The highest output is 1.234 V
+(fast_hot, 1 mA).
+
+.. figure:: core_layout.png
+
+   error_amp and ptat_bias as drawn by ``layout/core.py`` (``make layout-picture``, redrawn unchanged from the GDS at 4952939).
+
+Two more plots belong here, ``ugf_vs_temp.png`` and ``droop_vs_temp.png``. They show the
+unity-gain frequency and the load-step droop against junction temperature, from the loop
+model beside a fixed bias current (``make model-sweep``). They are model figures, not
+transistor figures. The model and its sweep are still open, so neither plot exists yet.
+
+.. figure:: ugf_vs_temp.png
+
+   Unity-gain frequency against temperature, loop model (``make model-sweep``).
+
+.. figure:: droop_vs_temp.png
+
+   Load-step droop against temperature, loop model (``make model-sweep``).
+
+Not in this release
+-------------------
+
+This release has no logic, trim or power-down. It therefore has no logic testbench, reset
+test, OpenROAD flow or logic fault. A digital load-current trim and a power-down with a
+defined wake-up follow in a later release.
+
+Other items are still open (``signoff/pending``):
+
+- the Python loop model, its model bench and its temperature and load sweep, so the model
+  rows and the two model plots above are missing;
+- the two planted circuit faults;
+- the psrr stretch row, missed at tt and slow_cold as the table shows.
+
+bias_startup and pass_stage are not drawn, so there is no GDS of the whole regulator yet.

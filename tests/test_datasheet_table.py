@@ -1,0 +1,101 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import datasheet_table  # noqa: E402
+import results_table  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+CONFIG = CASES / "datasheet.toml"
+RUN = "signoff run signoff/ldo.toml at a219141"
+RUN_ARGUMENTS = ["--run", "ldo=signoff run signoff/ldo.toml", "--commit", "ldo=a219141",
+                 "--run", "core=signoff run signoff/core.toml", "--commit", "core=2f207e2"]
+
+
+def table(values_file="datasheet_values.csv"):
+    path = CASES / values_file
+    lines = datasheet_table.characteristics(results_table.rows(CONFIG), results_table.read_values(path), RUN,
+                                            results_table.drawn_cells(CONFIG), results_table.layout_commands(CONFIG),
+                                            path)
+    return {cells[0]: dict(zip(datasheet_table.HEADINGS, cells)) for cells in lines}
+
+
+def test_min_typical_max_over_the_corners():
+    droop = table()["droop"]
+    assert (droop["Min"], droop["Typ (tt)"], droop["Max"]) == ("30.98", "30.98", "132.6")
+    assert droop["Status"] == "missed"
+    assert droop["Run"] == RUN
+
+
+def test_typical_is_the_worst_condition_at_tt():
+    margin = table()["phase_margin"]
+    assert (margin["Min"], margin["Typ (tt)"], margin["Max"]) == ("57.7", "62.6", "80.7")
+    assert margin["Status"] == "met"
+
+
+@pytest.mark.parametrize("row, source", [
+    ("droop", "extracted (error_amp)"),
+    ("noise", "extracted (error_amp), estimate from .noise"),
+    ("lu_b_error_amp", "drawn GDS"),
+    ("model_pm", "model"),
+])
+def test_source(row, source):
+    assert table()[row]["Source"] == source
+
+
+@pytest.mark.parametrize("row", ["recovery", "model_pm"])
+def test_missing_row_prints_not_measured(row):
+    cells = table()[row]
+    for heading in ["Min", "Typ (tt)", "Max", "Status", "Run"]:
+        assert cells[heading] == "not measured"
+
+
+def test_row_without_tt_says_so():
+    assert table()["pass_headroom"]["Typ (tt)"] == "not measured at tt"
+
+
+@pytest.mark.parametrize("values_file", ["datasheet_garbled_value.csv", "datasheet_truncated.csv",
+                                         "datasheet_wrong_columns.csv", "datasheet_unknown_corner.csv"])
+def test_garbled_values_fail(values_file):
+    with pytest.raises(results_table.TableError):
+        table(values_file)
+
+
+def test_missing_values_file_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(datasheet_table, "ROOT", tmp_path)
+    assert datasheet_table.main(["datasheet_table.py"] + RUN_ARGUMENTS) == 1
+    assert "values.csv: no values" in capsys.readouterr().err
+
+
+def test_garbled_values_file_fails(tmp_path, monkeypatch, capsys):
+    values = tmp_path / "build" / "signoff" / "ldo" / "spec" / "values.csv"
+    values.parent.mkdir(parents=True)
+    values.write_text((CASES / "datasheet_garbled_value.csv").read_text())
+    monkeypatch.setattr(datasheet_table, "ROOT", tmp_path)
+    assert datasheet_table.main(["datasheet_table.py"] + RUN_ARGUMENTS) == 1
+    assert "unreadable value 'thirty-two' for droop" in capsys.readouterr().err
+
+
+def test_run_and_commit_are_required(capsys):
+    assert datasheet_table.main(["datasheet_table.py", "--run", "ldo=signoff run signoff/ldo.toml"]) == 1
+    assert "--commit ldo=COMMIT" in capsys.readouterr().err
+
+
+def test_table_is_valid_simple_table():
+    lines = datasheet_table.simple_table([["droop", "at most 100 mV", "30.98", "30.98", "32.6", "mV", "met",
+                                           "extracted (error_amp)", RUN]]).splitlines()
+    assert lines[0] == lines[2] == lines[-1]
+    assert all(not line.startswith(" ") for line in lines)
+
+
+def test_block_is_replaced_between_the_markers():
+    content = f"top\n{datasheet_table.BEGIN}\n\nold\n\n{datasheet_table.END}\nbottom\n"
+    updated = datasheet_table.replace_block(content, "new")
+    assert "new" in updated and "old" not in updated and updated.endswith("bottom\n")
+
+
+def test_datasheet_holds_the_markers_once():
+    content = datasheet_table.DATASHEET.read_text()
+    assert content.count(datasheet_table.BEGIN) == 1 and content.count(datasheet_table.END) == 1
