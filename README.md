@@ -119,6 +119,11 @@ and wide-metal rows are measured on the GDS by our own scripts.
 | wide_metal_ptat_bias | at most 0 | 0 |  |  | met | wide_metal_ptat_bias, tt | drawn GDS |
 <!-- core results: end -->
 
+This release has no logic, trim or power-down, so it has no logic testbench, reset test,
+OpenROAD flow or logic fault. A digital load-current trim and a power-down with a defined
+wake-up follow in a later release. `doc/datasheet.rst` gives the characteristics and curves
+of this release.
+
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the machine and is the
@@ -146,6 +151,7 @@ space. Each runs as a bench of `signoff/core.toml` with a row on each cell.
 | `make test` | what CI runs: the gm/ID tables, the layout, the tests in `tests/`, then `signoff run` on `signoff/core.toml` and on `signoff/ldo.toml`, whole |
 | `make crossings` | the short benches at the crossings of the specification's ranges, outside CI |
 | `make results` | rewrites the two tables of results from the last sign-off runs |
+| `make datasheet` | rewrites the characteristics table in `doc/datasheet.rst` from the last sign-off runs, whose command and commit it is given |
 | `make plots` | redraws the two plots above from the last sign-off run, and copies the gm/ID plot into `doc/` |
 | `.ci/run` | installs the apt packages it lacks, checks the tools and the kit, runs `make test`, and prints its run time and both verdicts |
 
