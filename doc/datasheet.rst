@@ -5,9 +5,9 @@ Design
 ------
 
 The regulator feeds the 1.2 V rail of one accelerator tile from a 1.62 to 1.98 V input. It
-needs no capacitor off chip. The 200 pF of decoupling inside the tile is its only output
-capacitance, and the block is placed next to the tile it feeds. Every device is an sg13_hv
-device of the SG13G2 PDK.
+needs no capacitor off chip, because the 200 pF of decoupling inside the tile is its only output
+capacitance. vsense is tied to vout at the load point, so the regulator holds 1.2 V where the
+tile draws its current. Every device is an sg13_hv device of the SG13G2 PDK.
 
 The loop is a two-stage Miller regulator. The error amplifier compares vsense with vref and
 drives the gate of a PMOS pass device, and Cc from the gate to vout makes the gate the dominant
@@ -157,9 +157,8 @@ and temperatures it spans 2.3 to 3.8 MHz.
 Below 1 kHz the loop rejects 65 to 77 dB of the supply. From there the rejection falls by
 20 dB a decade with the loop gain and reaches its lowest, about -1 dB, near 8 MHz, above the
 unity-gain frequency. There the output follows the input with a little peaking. Above that the
-200 pF takes over.
-This run was made with the psrr bench alone, because the last whole run predates the bench's
-waveform. Its values at 100 kHz are the table's.
+200 pF takes over. This run was made with the psrr bench alone, because the last whole run
+predates the bench's waveform. Its values at 100 kHz equal the table's.
 
 .. figure:: startup.png
 
@@ -197,8 +196,8 @@ defined wake-up follow in a later release.
 Other items are still open (``signoff/pending``):
 
 - the Python loop model, its model bench and its temperature and load sweep, so the model
-  rows and the two model plots above are missing;
-- the two planted circuit faults;
-- the psrr stretch row, missed at tt and slow_cold as the table shows.
+  rows and the two model plots above are missing
+- the two planted circuit faults
+- the psrr stretch row, missed at tt and slow_cold as the table shows
 
 bias_startup and pass_stage are not drawn, so there is no GDS of the whole regulator yet.
