@@ -14,8 +14,8 @@ RUNS = ROOT / "build" / "signoff" / "ldo" / "spec"
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 LOOPS = [("tt", "0.001", "27"), ("tt", "0.005", "27"), ("tt", "0.01", "27"), ("fast_hot", "0.001", "110")]
 
-# psrr.txt first came with a single-bench run, so the whole run's folder is read first and
-# the bench's own folder (signoff sim signoff/ldo.toml psrr) second
+# The whole run's folder comes first. Until a whole run has written psrr.txt, the folder of
+# `signoff sim signoff/ldo.toml psrr --corner tt,slow_cold,fast_hot` stands in.
 PSRR_RUNS = [RUNS / "psrr", ROOT / "build" / "signoff" / "ldo.sim.psrr" / "spec" / "psrr"]
 
 
