@@ -198,6 +198,80 @@ The extracted netlist has one device a finger, and each device takes its own mis
 so the 30 samples of output_error are other draws than the schematic's and its 3-sigma figure
 is not expected to repeat exactly.
 
+The loop model
+--------------
+
+model/ldo_model.py is the small-signal loop of the two-stage Miller regulator, written with
+python-control. The gate is node 1 and the output node 2::
+
+   gm_ea vin = v1 (g1 + s C1) + (v1 - v2) s Cm
+   -gm_p v1  = v2 (gds_p + s C2) + (v2 - v1) s Cm
+
+   T(s) = gm_ea(s) (gm_p - s Cm) / [(g1 + s (C1 + Cm)) (gds_p + s (C2 + Cm)) + s Cm (gm_p - s Cm)]
+
+g1 is the amplifier's output conductance, C1 the pass device's Cgs and Cgb with the gate wire
+estimate and the amplifier's own output capacitance, and C2 the 200 pF plus the pass device's
+drain capacitance. Cm is Cc and Cgd together, because both run from gate to output and the
+ports see only their sum. The right-half-plane zero sits at gm_p/Cm. The static load is the
+benches' current sink, so it adds no conductance. gm_ea(s) carries the mirror's pole and its
+zero at twice the pole frequency. control.margin gives the unity-gain frequency and the
+phase margin.
+
+The model bench (model/bench.py, bench ``model`` in signoff/ldo.toml) takes every parameter
+from block simulations of the run's own cells, so the core is the extracted one. pass_stage
+alone has its gate swept with the output held at vref. At the gate voltage of each load (1,
+2, 5 and 10 mA) small ac runs at its ports give gm_p, gds_p, the whole gate capacitance, the
+gate-to-output capacitance and the output capacitance. error_amp alone, on its own ptat_bias
+and bias_startup, then has its output held at each of those gate voltages and gives gm_ea,
+g1, its output capacitance, the mirror pole (from the mirror net) and the tail current. The
+bench then runs the transistor loop gain of benches/loop_gain.sp at 5 mA on the same netlist
+and prints the distances as magnitudes.
+
+The slope factor the model prints, n_pair = I_tail/(2 gm_ea UT), is 1.415 at tt. It is the
+pair's effective value at its inversion level and source bias, and reads above the 1.33 that
+error_amp_op measures on one finger at Vsb = 0.
+
+The droop is a run of the model's own closed loop under the 1 to 10 mA step with 1 us edges
+(ldo_model.load_step, a python-control NonlinearIOSystem). The pass current follows a cubic
+Hermite curve through the four block points, with -gm_p as its slope, and gds_p and the
+capacitances are scheduled with the pass current. The amplifier's output current is
+I_tail tanh(gm_ea vin/I_tail), the large-signal law of a weak-inversion pair. The waveform
+goes through the same measure functions as load_step.
+
+Model against transistors, from `signoff sim signoff/ldo.toml model` at each corner on
+ce1eaa3 (the same figures as the first run on e9ddcb1). The transistor phase margin at 1 mA is
+loop_gain's at the corner's own temperature, from the run named in the README:
+
+=====================================  =============  =============  =============
+Figure                                 tt             slow_cold      fast_hot
+=====================================  =============  =============  =============
+unity-gain frequency, 5 mA, model      3.009 MHz      2.431 MHz      3.684 MHz
+unity-gain frequency, 5 mA, transistor 3.001 MHz      2.427 MHz      3.672 MHz
+ugf_error_pct                          0.24           0.16           0.31
+phase margin, 5 mA, model              79.53 deg      81.74 deg      76.13 deg
+phase margin, 5 mA, transistor         76.33 deg      78.85 deg      72.54 deg
+pm_error_deg                           3.20           2.88           3.59
+phase margin, 1 mA, model              68.27 deg      73.02 deg      61.17 deg
+phase margin, 1 mA, loop_gain          65.05 deg      70.09 deg      57.70 deg
+droop, model                           28.28 mV       29.98 mV       29.42 mV
+droop, load_step                       30.98 mV       32.35 mV       32.58 mV
+release overshoot, model               32.13 mV       35.81 mV       31.29 mV
+release overshoot, load_step           32.74 mV       36.37 mV       31.93 mV
+recovery, model                        0.97 us        1.01 us        0.80 us
+recovery, load_step                    1.00 us        1.01 us        0.84 us
+=====================================  =============  =============  =============
+
+The unity-gain frequency agrees within 0.4%. The model's phase margin reads 2.9 to 3.6 deg
+high at every corner and load. The model leaves out the 20 Ohm gate wire, the supply and
+output wire resistances and every pole above the mirror's. We have not traced which of them
+costs those degrees. The model's droop is 2.4 to 3.2 mV (8 to 10%) below load_step's, and
+the release overshoot and recovery agree within 0.6 mV and 0.04 us. The linear bound
+S (Cc + Cgd + C1)/(gm_ea gm_p) at 1 mA gives 55 mV, nearly twice either figure, because gm_p
+rises from 16 to 68 mS along the step.
+
+Three block runs and the transistor loop gain take about 65 s a corner on the extracted core
+at tt, 45 s of it in the loop gain.
+
 Start-up and the crossings
 --------------------------
 
@@ -314,6 +388,20 @@ LU.b bench refused by the sign-off configuration
    which read only the GDS, were refused. layout/latchup.py now takes ``--netlist`` and fails
    unless the cell it measures is a subcircuit of that netlist, which ties the measured GDS to
    the run's extraction.
+
+Loop model without the Miller term of gm_p
+   The first cut of the model's denominator multiplied out the two node admittances and left
+   out the coupling s Cm gm_p, so at 5 mA and tt it read 8.4 MHz and -6.9 deg against the
+   transistors' 3.0 MHz and 76 deg. The denominator now comes from the full nodal
+   determinant, and tests/test_model.py holds the unity-gain frequency to gm_ea/(2 pi Cm)
+   within 5%.
+
+A transient operating point for every ac run of the model bench
+   The amplifier deck first took ngspice's transient op, and with it set every later op and
+   ac run did the same, so the deck took 2 min 48 s at tt on the extracted core. The bench now
+   settles the bias once from the input ramp and starts every later op from a .nodeset at the
+   settled nbias, pbias and start-up nodes. Each op is checked against the settled nbias
+   (within 2 mV), and the deck takes 19 s.
 
 Measurement limits
 ------------------
