@@ -63,10 +63,11 @@ come from the runs named in the README's table of results.
    * - The linear droop formula leaves out the gate capacitance and a gm_p that rises
        along the step, so a simple model disagrees with the transistors.
      - moderate
-     - The loop model (not built yet) is to schedule gm_p and gds_p with load from block
-       simulations and ramp its own closed loop.
-     - ``load_step`` droop_mv and release_mv now. ``pass_op`` prints gm_p, gds_p and the
-       capacitances at 1, 2, 5 and 10 mA for the model.
+     - The loop model ramps its own closed loop, with C1 and with gm_p, gds_p and the
+       capacitances scheduled with load from block simulations at 1, 2, 5 and 10 mA.
+     - The ``model`` bench prints model_droop_mv and model_release_mv at every corner,
+       beside ``load_step``'s droop_mv and release_mv. The design notes compare them (The
+       loop model): the model reads 2.4 to 3.2 mV below the transistors.
    * - The mismatch row needs about 360 runs, so a planted fault on it would add minutes
        to CI.
      - note
@@ -79,8 +80,8 @@ come from the runs named in the README's table of results.
        3.23 MHz (one-off run, outside CI).
      - moderate
      - Every bench uses the fading current sink, which has no small-signal conductance near
-       1.2 V, in AC and transient alike. The loop model, when built, takes no load
-       conductance either.
+       1.2 V, in AC and transient alike. The loop model takes no load conductance
+       either.
      - Row static_load_conductance: the load's conductance in loop_gain at 1 and 10 mA is at
        most 1 uS (0.62 uS at 10 mA); a resistor would read 833 uS at 1 mA.
    * - Device probes such as @n.x...[ids] stop ngspice on the extracted core, whose netlist
@@ -93,8 +94,11 @@ come from the runs named in the README's table of results.
    * - Halving the bias resistor doubles the current at every temperature, so a fault aimed
        at the bandwidth ratio or the start-up current is not caught.
      - serious
-     - The bias-resistor fault is to be aimed at ground_current at tt.
-     - Not built yet: fault_circuit in signoff/pending.
+     - The bias-resistor fault is aimed at ground_current at tt.
+     - The [[fault]] bias_resistor_half of signoff/ldo.toml
+       (tests/faults/bias_resistor_half.patch, in the schematic and the drawing alike),
+       which must fail ground_current. A one-off ``signoff sim`` of the patched copy at tt
+       read 74.3 uA against the limit of 60.
    * - The kit's LU.b passes an N+ shape that only touches the 20 um zone around a tie.
      - serious
      - layout/latchup.py measures every point of N+ active outside an n-well against the
@@ -119,9 +123,13 @@ come from the runs named in the README's table of results.
    * - A Miller-capacitor fault checked by the agreement of model and transistors may pass,
        because the model reads the same netlist.
      - note
-     - The fault is to be checked by the model's own phase margin at 1 mA and by
-       phase_margin on loop_gain.
-     - Not built yet: fault_circuit_model in signoff/pending.
+     - The fault is checked by the model's own phase margin at 1 mA and by phase_margin
+       on loop_gain.
+     - The [[fault]]s miller_quarter_model (row model_pm_1ma) and miller_quarter_loop
+       (row phase_margin) of signoff/ldo.toml, tests/faults/miller_quarter.patch. A one-off
+       ``signoff sim`` of the patched copy at tt read a model phase margin of 32.6 deg at
+       1 mA. In that run model_pm also missed (9.2 deg), so the agreement row would have
+       caught this fault too.
    * - A swapped gate in a pair unit tests only what LVS already tests.
      - note
      - The layout fault draws a dummy of the pair with its gate on inp, so LVS no longer
