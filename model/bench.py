@@ -56,6 +56,19 @@ def model_figures(amplifiers, stages, vref):
     return figures
 
 
+def step_droops(amplifiers, stages, vref):
+    """Droop of the steps from 1 mA to each higher load point."""
+    droops = {}
+    for high in blocks.LOADS[1:]:
+        tag = f"{round(high * 1e3):d}ma"
+        time, vout, load = ldo_model.load_step(amplifiers[0], stages, high=high, vref=vref)
+        try:
+            droops[f"model_droop_{tag}_mv"] = step_figures(time, vout, load)["droop_mv"]
+        except MeasureError as error:
+            raise blocks.BlockError(f"model load step to {tag}: {error}") from None
+    return droops
+
+
 def parameter_figures(amplifiers, stages):
     amp = amplifiers[0]
     figures = {"gm_ea_us": 1e6 * amp.gm_ea, "tail_ua": 1e6 * amp.tail, "n_pair": amp.n_pair,
@@ -76,6 +89,8 @@ def main(argv):
     parser.add_argument("--bias", choices=["ptat", "fixed"], default="ptat")
     parser.add_argument("--model-only", action="store_true",
                         help="skip the transistor loop gain and the comparison")
+    parser.add_argument("--sweep", action="store_true",
+                        help="also give the droop of the steps from 1 mA to every other load")
     args = parser.parse_args(argv[1:])
     try:
         header = environment("SIGNOFF_HEADER")
@@ -87,6 +102,8 @@ def main(argv):
         amplifiers, stages = block_parameters(header, netlist, folder, vdd, vref, args.bias)
         figures = parameter_figures(amplifiers, stages)
         figures.update(model_figures(amplifiers, stages, vref))
+        if args.sweep:
+            figures.update(step_droops(amplifiers, stages, vref))
 
         if not args.model_only:
             if float(environment("SIGNOFF_ILOAD")) != COMPARED_LOAD:
