@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHON_EXE
 
-.PHONY: all sim venv gmid layout layout-picture test crossings results plots
+.PHONY: all sim venv gmid layout layout-picture test crossings model-sweep results plots
 
 # the whole LDO at the typical corner
 all: sim
@@ -46,6 +46,22 @@ CROSSINGS := slow_hot,fast_cold_low,fast_hot_low,fs_hot,fs_cold_low,sf_hot_low,s
 crossings: venv layout
 	signoff sim crossings/crossings.toml function load_step bias_startup error_amp_op --corner $(CROSSINGS)
 	signoff sim crossings/crossings.toml startup loop_gain pass_op --corner $(CROSSINGS) --at iload=0.001,0.01
+
+# the model alone from -20 to 110 C at the three corners, PTAT and fixed bias, outside CI
+SWEEP_CORNERS := tt,slow_cold,fast_hot
+SWEEP_TEMPS := -20,-7,6,19,27,32,45,58,71,84,97,110
+SWEEP_RUN := build/signoff/model_sweep
+SWEEP_SIM := signoff sim $(CONFIG) model_sweep_ptat model_sweep_fixed --corner $(SWEEP_CORNERS) --at temp=$(SWEEP_TEMPS) --out $(SWEEP_RUN)
+# transistor points come from the last whole run in build/signoff/ldo, which records no commit
+LDO_RUN_LABEL ?= signoff run, a219141
+
+# A failed point must still reach the table as failed, so every step runs and the target fails after.
+model-sweep: venv layout
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(SWEEP_SIM); sim=$$?; \
+	$(PYTHON) model/sweep.py --run $(SWEEP_RUN)/spec --corners $(SWEEP_CORNERS) --temps=$(SWEEP_TEMPS) \
+		--command "$(SWEEP_SIM)"; sweep=$$?; \
+	$(PYTHON) model/sweep_plots.py --label "$(LDO_RUN_LABEL)"; plots=$$?; \
+	[ $$sim -eq 0 ] && [ $$sweep -eq 0 ] && [ $$plots -eq 0 ]
 
 results: venv
 	$(PYTHON) scripts/results_table.py --readme
