@@ -85,12 +85,14 @@ def series(rows, corner, bias, load, column, against="temp_c", **fixed):
             continue
         if any(float(row[key]) != value for key, value in fixed.items()):
             continue
+        if not row[column]:
+            raise InputError(f"{corner} {bias} {row['temp_c']} C {row['load_ma']} mA is marked ok but has no {column}")
         points.append((float(row[against]), float(row[column])))
     return [list(axis) for axis in zip(*sorted(points))] or [[], []]
 
 
 def plot_ugf(rows, run, label, out):
-    figure, axis = plt.subplots(figsize=(6.4, 3.8))
+    figure, axis = plt.subplots(figsize=(8, 3.8))
     for corner in CORNERS:
         colour = COLOURS[corner]
         temps, ugf = series(rows, corner, "ptat", 5, "ugf_mhz")
@@ -111,28 +113,30 @@ def plot_ugf(rows, run, label, out):
     axis.set_ylabel("unity-gain frequency (MHz)")
     axis.set_title("Loop unity-gain frequency at 5 mA (model sweep, extracted core)", fontsize=10)
     axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=6, ncol=2)
+    axis.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
     figure.tight_layout()
     figure.savefig(out, dpi=80, metadata={"Software": SOFTWARE})
     plt.close(figure)
 
 
 def plot_droop(rows, run, label, out):
-    figure, (by_temp, by_load) = plt.subplots(1, 2, figsize=(8, 3.6), sharey=True)
+    # the 1 mA rows have no step, so no droop
+    rows = [row for row in rows if row["load_ma"] != "1"]
+    figure, (by_temp, by_load) = plt.subplots(1, 2, figsize=(8, 4.4), sharey=True)
     for corner in CORNERS:
         colour = COLOURS[corner]
         for bias, style, name in (("ptat", "-", "PTAT bias"), ("fixed", "--", "fixed 5 uA")):
             temps, droop = series(rows, corner, bias, 10, "droop_mv")
-            by_temp.plot(temps, droop, color=colour, linestyle=style, marker="." if bias == "ptat" else None,
-                         label=f"{corner}, model, {name}")
+            by_temp.plot(temps, droop, color=colour, linestyle=style, marker="." if bias == "ptat" else None)
             loads, droop = series(rows, corner, bias, None, "droop_mv", against="load_ma",
                                   temp_c=CORNER_TEMPS[corner])
-            by_load.plot(loads, droop, color=colour, linestyle=style, marker="." if bias == "ptat" else None)
+            by_load.plot(loads, droop, color=colour, linestyle=style, marker="." if bias == "ptat" else None,
+                         label=f"{corner}, model, {name}")
         measured = load_step_droop(run, corner)
         for axis, where in ((by_temp, CORNER_TEMPS[corner]), (by_load, 10)):
             axis.plot([where], [measured], color=colour, linestyle="none", marker="o", markerfacecolor="none",
                       markersize=7)
-    by_temp.plot([], [], color="grey", linestyle="none", marker="o", markerfacecolor="none",
+    by_load.plot([], [], color="grey", linestyle="none", marker="o", markerfacecolor="none",
                  label=f"transistors, load_step ({label})")
     by_temp.set_xlabel("junction temperature (C)")
     by_temp.set_ylabel("droop (mV)")
@@ -141,9 +145,9 @@ def plot_droop(rows, run, label, out):
     by_load.set_title("at each corner's own temperature", fontsize=10)
     for axis in (by_temp, by_load):
         axis.grid(True, alpha=0.3)
-    by_temp.legend(fontsize=6)
+    figure.legend(*by_load.get_legend_handles_labels(), fontsize=7, loc="lower center", ncol=4)
     figure.suptitle("Droop, 1 us edges into 200 pF (model sweep, extracted core)", fontsize=10)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.1, 1, 1))
     figure.savefig(out, dpi=80, metadata={"Software": SOFTWARE})
     plt.close(figure)
 
