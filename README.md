@@ -145,6 +145,7 @@ space. Each runs as a bench of `signoff/core.toml` with a row on each cell.
 | `make layout-picture` | redraws `doc/core_layout.png` from the GDS |
 | `make test` | what CI runs: the gm/ID tables, the layout, the tests in `tests/`, then `signoff run` on `signoff/core.toml` and on `signoff/ldo.toml`, whole |
 | `make crossings` | the short benches at the crossings of the specification's ranges, outside CI |
+| `make model-sweep` | the loop model alone from -20 to 110 C at 1, 2, 5 and 10 mA and the three corners, with the PTAT bias and with a fixed 5 uA, outside CI. It writes `doc/model_sweep.csv`, `doc/ugf_vs_temp.png` and `doc/droop_vs_temp.png`, and fails if any point failed |
 | `make results` | rewrites the two tables of results from the last sign-off runs |
 | `make plots` | redraws the two plots above from the last sign-off run, and copies the gm/ID plot into `doc/` |
 | `.ci/run` | installs the apt packages it lacks, checks the tools and the kit, runs `make test`, and prints its run time and both verdicts |
