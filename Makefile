@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHON_EXE
 
-.PHONY: all sim venv gmid layout layout-picture test crossings model-sweep results plots
+.PHONY: all sim venv gmid layout layout-picture test crossings results plots
 
 # the whole LDO at the typical corner
 all: sim
@@ -56,6 +56,7 @@ SWEEP_SIM := signoff sim $(CONFIG) model_sweep_ptat model_sweep_fixed --corner $
 LDO_RUN_LABEL ?= signoff run, a219141
 
 # A failed point must still reach the table as failed, so every step runs and the target fails after.
+.PHONY: model-sweep
 model-sweep: venv layout
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(SWEEP_SIM); sim=$$?; \
 	$(PYTHON) model/sweep.py --run $(SWEEP_RUN)/spec --corners $(SWEEP_CORNERS) --temps=$(SWEEP_TEMPS) \
