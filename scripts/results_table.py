@@ -38,9 +38,9 @@ def drawn_cells(config):
 
 
 def layout_commands(config):
-    """Benches that read the GDS itself rather than simulate."""
+    """Benches that read the GDS itself rather than simulate: commands that no corner bears on."""
     data = tomllib.loads(Path(config).read_text())
-    return {bench["name"] for bench in data.get("bench", []) if "command" in bench}
+    return {bench["name"] for bench in data.get("bench", []) if "command" in bench and "no_corners" in bench}
 
 
 def netlist_text(label, drawn, measured_on_gds=False):

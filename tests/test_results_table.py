@@ -85,3 +85,12 @@ def test_missing_block_fails():
 ])
 def test_netlist_text(label, drawn, on_gds, text):
     assert results_table.netlist_text(label, drawn, on_gds) == text
+
+
+def test_only_benches_without_corners_read_the_gds(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[bench]]\nname = "latchup"\ncommand = "python3 latchup.py"\n'
+                      'no_corners = "a drawn distance"\n\n'
+                      '[[bench]]\nname = "model"\ncommand = "python3 model/bench.py"\n\n'
+                      '[[bench]]\nname = "noise"\ndeck = "benches/noise.sp"\n')
+    assert results_table.layout_commands(config) == {"latchup"}
