@@ -52,6 +52,22 @@ is made from the GDS by `make layout-picture`.
 
 ![Drawn core](doc/core_layout.png)
 
+The loop model (`model/ldo_model.py`, on python-control) is the two-stage Miller loop with its
+right-half-plane zero and the mirror's pole and zero. The `model` bench of `signoff/ldo.toml`
+(`model/bench.py`) takes every parameter from block simulations of the run's own cells at the
+run's corner: pass_stage alone at 1, 2, 5 and 10 mA, and error_amp alone on its own bias at
+each of those gate voltages. It runs the transistor loop gain at 5 mA on the same netlist and
+prints how far the model lies from it. The model also ramps its own closed loop through the
+1 to 10 mA step for the droop. `make model-sweep` runs the model alone from -20 to 110 C at
+each corner, with the PTAT bias and with a fixed 5 uA in its place. Its table is
+`doc/model_sweep.csv`, and the design notes discuss it.
+
+![Unity-gain frequency against temperature](doc/ugf_vs_temp.png)
+
+The plot comes from `make model-sweep` on commit 32619f2, with the transistor points of the
+sign-off run named below. At 5 mA the model's unity-gain frequency moves by a factor of 1.016 to
+1.027 over the range with the PTAT bias, and by 1.43 with the fixed bias.
+
 ## Results
 
 The figures below come from `signoff run signoff/ldo.toml` on commit a219141, and `.ci/run`
