@@ -41,6 +41,15 @@ def block_parameters(header, netlist, folder, vdd, vref, bias="ptat"):
     return blocks.amplifiers(output, gates), stages
 
 
+def step(amplifiers, stages, vref, high):
+    """Figures of the model's own load step from 1 mA to HIGH and back."""
+    time, vout, load = ldo_model.load_step(amplifiers[0], stages, high=high, vref=vref)
+    try:
+        return step_figures(time, vout, load)
+    except MeasureError as error:
+        raise blocks.BlockError(f"model load step to {high * 1e3:g} mA: {error}") from None
+
+
 def model_figures(amplifiers, stages, vref):
     figures = {}
     for amp, stage in zip(amplifiers, stages):
@@ -50,28 +59,14 @@ def model_figures(amplifiers, stages, vref):
         figures[f"model_pm_{tag}_deg"] = pm
 
     # the droop run holds the amplifier of the 1 mA point, whose gate it starts from
-    time, vout, load = ldo_model.load_step(amplifiers[0], stages, vref=vref)
-    try:
-        step = step_figures(time, vout, load)
-    except MeasureError as error:
-        raise blocks.BlockError(f"model load step: {error}") from None
-    figures["model_droop_mv"] = step["droop_mv"]
-    figures["model_settle_us"] = step["settle_us"]
-    figures["model_release_mv"] = step["release_mv"]
+    figures.update({f"model_{name}": value for name, value in step(amplifiers, stages, vref, 10e-3).items()})
     return figures
 
 
 def step_droops(amplifiers, stages, vref):
     """Droop of the steps from 1 mA to each higher load point."""
-    droops = {}
-    for high in blocks.LOADS[1:]:
-        tag = f"{round(high * 1e3):d}ma"
-        time, vout, load = ldo_model.load_step(amplifiers[0], stages, high=high, vref=vref)
-        try:
-            droops[f"model_droop_{tag}_mv"] = step_figures(time, vout, load)["droop_mv"]
-        except MeasureError as error:
-            raise blocks.BlockError(f"model load step to {tag}: {error}") from None
-    return droops
+    return {f"model_droop_{round(high * 1e3):d}ma_mv": step(amplifiers, stages, vref, high)["droop_mv"]
+            for high in blocks.LOADS[1:]}
 
 
 def parameter_figures(amplifiers, stages):

@@ -16,7 +16,7 @@ class BlockError(Exception):
     pass
 
 
-def run(deck, folder, name, timeout_runs=None):
+def run(deck, folder, name):
     """Run DECK in FOLDER/NAME with ngspice and return its output."""
     here = Path(folder) / name
     here.mkdir(parents=True, exist_ok=True)
@@ -27,7 +27,7 @@ def run(deck, folder, name, timeout_runs=None):
     if result.returncode != 0:
         raise BlockError(f"{name}: ngspice exited with {result.returncode}, see {here / (name + '.log')}")
     for line in output.splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE) and "reltol" not in line:
+        if re.search(r"\berror\b", line, re.IGNORECASE):
             raise BlockError(f"{name}: {line.strip()}")
     return output
 
