@@ -86,7 +86,9 @@ A few rows need a word:
 - psrr misses its stretch limit at tt and slow_cold. The rejection at 100 kHz follows
   20 log(f_u/100 kHz), and the unity-gain frequency f_u is lowest at slow_cold (2.4 MHz).
 - output_error is untrimmed, mean plus and minus 3 sigma of 30 mismatch samples.
-- model_ugf and model_pm are not measured because the loop model is not built yet.
+- model_ugf and model_pm are the distances of the loop model from the transistor loop gain
+  at 5 mA, and model_pm_1ma is the model's own phase margin at 1 mA. The model's parameters
+  come from block simulations of the same run.
 - pass_headroom runs at slow_cold only, where the pass device needs the largest Vsg.
 
 ``make datasheet`` rewrites the table from ``build/signoff/ldo`` and ``build/signoff/core``.
@@ -173,18 +175,29 @@ starts, so at slow_cold it settles 2.3 us after the ramp ends. The highest outpu
 
    error_amp and ptat_bias as drawn by ``layout/core.py`` (``make layout-picture``, redrawn unchanged from the GDS at 4952939).
 
-Two more plots belong here, ``ugf_vs_temp.png`` and ``droop_vs_temp.png``. They show the
-unity-gain frequency and the load-step droop against junction temperature, from the loop
-model beside a fixed bias current (``make model-sweep``). They are model figures, not
-transistor figures. The model and its sweep are still open, so neither plot exists yet.
+The next two plots come from the loop model's sweep (``make model-sweep`` on 32619f2), which
+runs the model with block simulations at twelve junction temperatures, at each corner, once with
+the PTAT bias and once with a fixed 5 uA in its place. Lines are the model and points the
+transistor benches of ``signoff run signoff/ldo.toml`` at a219141. The design notes discuss
+both.
 
 .. figure:: ugf_vs_temp.png
 
-   Unity-gain frequency against temperature, loop model (``make model-sweep``).
+   Unity-gain frequency at 5 mA against junction temperature, PTAT and fixed bias (loop model,
+   ``make model-sweep`` on 32619f2; points from ugf_temp and loop_gain).
+
+With the PTAT bias the unity-gain frequency moves by 1.6 to 2.7% from -20 to 110 C at each
+corner. With a fixed bias it would fall by a factor of 1.43.
 
 .. figure:: droop_vs_temp.png
 
-   Load-step droop against temperature, loop model (``make model-sweep``).
+   Droop of the 1 to 10 mA step against junction temperature and against load (loop model,
+   ``make model-sweep`` on 32619f2; points from load_step).
+
+The droop still grows with temperature, by about 1.3 times from -20 to 110 C with the PTAT
+bias (1.65 with a fixed bias), because the hot pass device needs a larger gate swing for the
+same step. With the PTAT bias it stays below 39 mV everywhere, against the limit of 100 mV. The model reads 7 to
+10% below the transistors.
 
 Not in this release
 -------------------
@@ -193,11 +206,7 @@ This release has no logic, trim or power-down. It therefore has no logic testben
 test, OpenROAD flow or logic fault. A digital load-current trim and a power-down with a
 defined wake-up follow in a later release.
 
-Other items are still open (``signoff/pending``):
-
-- the Python loop model, its model bench and its temperature and load sweep, so the model
-  rows and the two model plots above are missing
-- the two planted circuit faults
-- the psrr stretch row, missed at tt and slow_cold as the table shows
+One item is still open (``signoff/pending``): the psrr stretch row, missed at tt and slow_cold
+as the table shows. It is a stretch row and gates nothing.
 
 bias_startup and pass_stage are not drawn, so there is no GDS of the whole regulator yet.
