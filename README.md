@@ -109,8 +109,7 @@ row's loads, temperatures and supplies, and the bench and condition of the worst
 The noise figure is an estimate from ngspice's .noise analysis at 100 kHz and 5 mA. Rows
 below the model rows are our own: budgets of the plan and cases of the design review.
 Everything that is not built yet, or not met, is listed in `signoff/pending`, which the
-sign-off run prints. The largest open items are the loop model and its sweep, the two
-planted circuit faults and the datasheet.
+sign-off run prints. The one item left is the psrr stretch row, which gates nothing.
 
 ![Load step](doc/load_step.png)
 
@@ -169,7 +168,7 @@ space. Each runs as a bench of `signoff/core.toml` with a row on each cell.
 | `make model-sweep` | the loop model alone from -20 to 110 C at 1, 2, 5 and 10 mA and the three corners, with the PTAT bias and with a fixed 5 uA, outside CI. It writes `doc/model_sweep.csv`, `doc/ugf_vs_temp.png` and `doc/droop_vs_temp.png`, and fails if any point failed |
 | `make results` | rewrites the two tables of results from the last sign-off runs |
 | `make datasheet` | rewrites the characteristics table in `doc/datasheet.rst` from the last sign-off runs, whose command and commit it is given |
-| `make plots` | redraws the two plots above from the last sign-off run, and copies the gm/ID plot into `doc/` |
+| `make plots` | redraws the datasheet's curves (load step, loop gain, supply rejection, start-up) from the last sign-off run, and copies the gm/ID plot into `doc/` |
 | `.ci/run` | installs the apt packages it lacks, checks the tools and the kit, runs `make test`, and prints its run time and both verdicts |
 
 The tools are ngspice 45, Magic, Netgen, KLayout with its Python module, the IHP SG13G2 kit
@@ -181,3 +180,7 @@ under `$PDK_ROOT`, Python 3.11 and `signoff`.
   its cause and fix.
 - `doc/design_review.rst`: the cases found by the review of the plan and the bench or run that
   covers each.
+- `doc/datasheet.rst`: the regulator as a user sees it, with pins, operating conditions,
+  the electrical characteristics with the source and run of every figure, and the curves.
+- `doc/model_sweep.csv`: the loop model's sweep over temperature and load, with the PTAT and
+  a fixed bias, written by `make model-sweep`.
