@@ -68,10 +68,10 @@ results: venv
 	$(PYTHON) scripts/results_table.py --readme
 
 # runs behind the datasheet's table; report.json records neither the command nor the commit
-LDO_RUN ?= signoff run signoff/ldo.toml
-LDO_COMMIT ?= a219141
-CORE_RUN ?= .ci/run (signoff run signoff/core.toml)
-CORE_COMMIT ?= 67e5099
+LDO_RUN ?= signoff run --release signoff/ldo.toml
+LDO_COMMIT ?= 7839150
+CORE_RUN ?= signoff run --release signoff/core.toml
+CORE_COMMIT ?= 7839150
 
 datasheet: venv
 	$(PYTHON) scripts/datasheet_table.py --write --run ldo="$(LDO_RUN)" --commit ldo=$(LDO_COMMIT) \
