@@ -162,6 +162,12 @@ def bias_startup(path):
     return {"settle_us": 1e6 * settle}
 
 
+def report(figures):
+    """Figures as the sign-off reads them, one 'name = value' a line."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 BENCHES = {"function": function, "load_step": load_step, "dc_error": dc_error,
            "startup": startup, "bias_startup": bias_startup}
 
@@ -176,8 +182,7 @@ def main(argv):
     except MeasureError as error:
         print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     return 0
 
 

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import blocks  # noqa: E402
 import ldo_model  # noqa: E402
-from measure import MeasureError, step_figures  # noqa: E402
+from measure import MeasureError, report, step_figures  # noqa: E402
 
 COMPARED_LOAD = 5e-3
 
@@ -116,8 +116,7 @@ def main(argv):
     except (blocks.BlockError, ValueError, np.linalg.LinAlgError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     return 0
 
 
