@@ -359,6 +359,38 @@ The model takes the static load as a current sink with no conductance, as the be
 Every point of the sweep ran, and ``make model-sweep`` fails when one does not, after writing
 that point into the table as failed with its reason.
 
+Supply rejection and its stretch row
+------------------------------------
+
+Cc ties the pass gate to vout, so ripple on vdd reaches the pass device's Vsg and only the
+loop gain removes it. At 100 kHz the rejection is then close to 20 log(f_u/100 kHz). With
+Cc of 17 pF the unity-gain frequency at 5 mA is 2.43 MHz at slow_cold, and the psrr bench
+reads 27.53 dB there (29.38 dB at tt, 31.18 dB at fast_hot, `signoff run --release
+signoff/ldo.toml` on 7839150). 30 dB at slow_cold needs f_u near 3.2 MHz, so Cc near 13 pF.
+Every corner's f_u rises with it, and the worst phase margin, at fast_hot, 1 mA and 110 C,
+falls with it.
+
+Three attempts were made on a copy with fewer Cc units, each run as `signoff sim` of psrr at
+the three corners and of loop_gain at 1 mA (-20, 27 and 110 C) on the extracted core at
+7839150:
+
+=================================  ===================  =========================  ========================
+Cc                                 psrr at slow_cold    psrr at tt / fast_hot      phase margin, fast_hot,
+                                                                                   1 mA, 110 C
+=================================  ===================  =========================  ========================
+8 units, 17.0 pF (this release)    27.53 dB             29.38 / 31.18 dB           57.70 deg
+6 units, 12.7 pF                   29.83 dB             31.67 / 33.44 dB           49.68 deg
+5 units, 10.6 pF                   31.27 dB             33.09 / 34.84 dB           44.33 deg (row missed)
+5 units and one half unit, 11.7 pF 30.52 dB             32.35 / 34.11 dB           47.14 deg
+=================================  ===================  =========================  ========================
+
+The stretch limit can therefore be met only by cutting Cc to about 11.7 pF, which leaves
+2.1 deg between the worst phase margin and the binding limit of 45 deg, against 12.7 deg now.
+The crossings, the model's 3 deg spread and the other rows at the smaller Cc (droop,
+start-up, output error) were not run for that value. We keep 17 pF, so the stretch row stays
+missed at tt and slow_cold, and it stays in signoff/pending with its best figure of 27.53 dB
+at slow_cold.
+
 Start-up and the crossings
 --------------------------
 
