@@ -239,27 +239,29 @@ I_tail tanh(gm_ea vin/I_tail), the large-signal law of a weak-inversion pair. Th
 goes through the same measure functions as load_step.
 
 Model against transistors, from `signoff sim signoff/ldo.toml model` at each corner on
-ce1eaa3 (the same figures as the first run on e9ddcb1). The transistor phase margin at 1 mA is
+ce1eaa3 (the same figures as the first run on e9ddcb1 and as `signoff run --release
+signoff/ldo.toml` on 7839150). The transistor phase margin at 1 mA is
 loop_gain's at the corner's own temperature, from the run named in the README:
 
-=====================================  =============  =============  =============
-Figure                                 tt             slow_cold      fast_hot
-=====================================  =============  =============  =============
-unity-gain frequency, 5 mA, model      3.009 MHz      2.431 MHz      3.684 MHz
-unity-gain frequency, 5 mA, transistor 3.001 MHz      2.427 MHz      3.672 MHz
-ugf_error_pct                          0.24           0.16           0.31
-phase margin, 5 mA, model              79.53 deg      81.74 deg      76.13 deg
-phase margin, 5 mA, transistor         76.33 deg      78.85 deg      72.54 deg
-pm_error_deg                           3.20           2.88           3.59
-phase margin, 1 mA, model              68.27 deg      73.02 deg      61.17 deg
-phase margin, 1 mA, loop_gain          65.05 deg      70.09 deg      57.70 deg
-droop, model                           28.28 mV       29.98 mV       29.42 mV
-droop, load_step                       30.98 mV       32.35 mV       32.58 mV
-release overshoot, model               32.13 mV       35.81 mV       31.29 mV
-release overshoot, load_step           32.74 mV       36.37 mV       31.93 mV
-recovery, model                        0.97 us        1.01 us        0.80 us
-recovery, load_step                    1.00 us        1.01 us        0.84 us
-=====================================  =============  =============  =============
+========================================  =============  =============  =============
+Figure                                    tt             slow_cold      fast_hot
+========================================  =============  =============  =============
+unity-gain frequency, 5 mA, model         3.009 MHz      2.431 MHz      3.684 MHz
+unity-gain frequency, 5 mA, transistor    3.001 MHz      2.427 MHz      3.672 MHz
+ugf_error_pct                             0.24           0.16           0.31
+phase margin, 5 mA, model                 79.53 deg      81.74 deg      76.13 deg
+phase margin, 5 mA, transistor            76.33 deg      78.85 deg      72.54 deg
+pm_error_deg                              3.20           2.88           3.59
+phase margin, 1 mA, model                 68.27 deg      73.02 deg      61.17 deg
+phase margin, 1 mA, loop_gain             65.05 deg      70.09 deg      57.70 deg
+droop, model                              28.28 mV       29.98 mV       29.42 mV
+droop, load_step                          30.98 mV       32.35 mV       32.58 mV
+release overshoot, model                  32.13 mV       35.81 mV       31.29 mV
+release overshoot, load_step              32.74 mV       36.37 mV       31.93 mV
+recovery, model                           0.97 us        1.01 us        0.80 us
+recovery, load_step                       1.00 us        1.01 us        0.84 us
+========================================  =============  =============  =============
+
 
 The unity-gain frequency agrees within 0.4%. The model's phase margin reads 2.9 to 3.6 deg
 high at every corner and load. The model leaves out the 20 Ohm gate wire, the supply and
@@ -374,15 +376,15 @@ Three attempts were made on a copy with fewer Cc units, each run as `signoff sim
 the three corners and of loop_gain at 1 mA (-20, 27 and 110 C) on the extracted core at
 7839150:
 
-=================================  ===================  =========================  ========================
-Cc                                 psrr at slow_cold    psrr at tt / fast_hot      phase margin, fast_hot,
-                                                                                   1 mA, 110 C
-=================================  ===================  =========================  ========================
-8 units, 17.0 pF (this release)    27.53 dB             29.38 / 31.18 dB           57.70 deg
-6 units, 12.7 pF                   29.83 dB             31.67 / 33.44 dB           49.68 deg
-5 units, 10.6 pF                   31.27 dB             33.09 / 34.84 dB           44.33 deg (row missed)
-5 units and one half unit, 11.7 pF 30.52 dB             32.35 / 34.11 dB           47.14 deg
-=================================  ===================  =========================  ========================
+===================================  ===================  =========================  ========================
+Cc                                   psrr at slow_cold    psrr at tt / fast_hot      phase margin, fast_hot,
+                                                                                     1 mA, 110 C
+===================================  ===================  =========================  ========================
+8 units, 17.0 pF (this release)      27.53 dB             29.38 / 31.18 dB           57.70 deg
+6 units, 12.7 pF                     29.83 dB             31.67 / 33.44 dB           49.68 deg
+5 units, 10.6 pF                     31.27 dB             33.09 / 34.84 dB           44.33 deg (row missed)
+5 units and one half unit, 11.7 pF   30.52 dB             32.35 / 34.11 dB           47.14 deg
+===================================  ===================  =========================  ========================
 
 The stretch limit can therefore be met only by cutting Cc to about 11.7 pF, which leaves
 2.1 deg between the worst phase margin and the binding limit of 45 deg, against 12.7 deg now.
