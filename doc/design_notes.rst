@@ -162,7 +162,13 @@ dc_error, 10 mA, 1.62 V, no mismatch sample         about 1 s       18.7 s
 loop_gain, 1 mA, 110 C                              not timed       81 s
 whole `signoff run signoff/ldo.toml`, 8 cores       not recorded    19 min 3 s
 whole `signoff run signoff/core.toml`, 8 cores      no layout       15 s
+whole `signoff run --release signoff/ldo.toml`      not run         32 min 40 s
 ==================================================  ==============  ==============
+
+The last line is the release run on 7839150, which adds the model bench (about 1 min a corner)
+and the three planted circuit faults. The faults took 866 s of it, most of that in the 36
+loop_gain runs with Cc cut to a quarter, which take about three times as long as a clean
+run. That puts the whole CI run over the 30 minutes it aims at.
 
 The whole run stays well under the 30 minutes that CI aims at, so the 40 us transient of
 dc_error was kept. The start-up settles within 2.3 us of the end of the 10 us ramp at every
