@@ -167,8 +167,9 @@ whole `signoff run --release signoff/ldo.toml`      not run         32 min 40 s
 
 The last line is the release run on 7839150, which adds the model bench (about 1 min a corner)
 and the three planted circuit faults. The faults took 866 s of it, most of that in the 36
-loop_gain runs with Cc cut to a quarter, which take about three times as long as a clean
-run. That puts the whole CI run over the 30 minutes it aims at.
+loop_gain runs with Cc cut to a quarter. Those runs took 48 s each on average (54 s for the
+clean runs of the same row, from the run folders' file times), so the fault check ran them
+about two at a time. That puts the whole CI run over the 30 minutes it aims at.
 
 The whole run stays well under the 30 minutes that CI aims at, so the 40 us transient of
 dc_error was kept. The start-up settles within 2.3 us of the end of the 10 us ramp at every
