@@ -59,6 +59,15 @@ def head(header, netlist):
     return f".include {header}\n.include {netlist}\n"
 
 
+def port_run(driven, quiet, conductances=(), capacitances=()):
+    """Control lines of one small ac run with DRIVEN at 1 V and QUIET at 0: each conductance is
+    the real part of a source's current at 1 kHz, each capacitance its imaginary part at 1 MHz."""
+    lines = [f"alter @{quiet}[acmag] = 0", f"alter @{driven}[acmag] = 1", "ac dec 1 1k 1meg"]
+    lines += [f"let {name} = abs(real(i({source})[0]))" for name, source in conductances]
+    lines += [f"let {name} = abs(imag(i({source})[3])) / (2 * pi * 1meg)" for name, source in capacitances]
+    return "\n".join("  " + line for line in lines)
+
+
 def amplifier_circuit(header, netlist, vdd, vref, gate, bias):
     if bias == "ptat":
         source = ("xbias vdd 0 nbias pbias ptat_bias\n"
@@ -140,11 +149,7 @@ foreach gate {points}
   set driven = $curplot
 
   * output conductance and capacitance, ac on the held output
-  alter @vinput[acmag] = 0
-  alter @vhold[acmag] = 1
-  ac dec 1 1k 1meg
-  let g_out = abs(real(i(vhold)[0]))
-  let c_out = abs(imag(i(vhold)[3])) / (2 * pi * 1meg)
+{port_run("vhold", "vinput", [("g_out", "vhold")], [("c_out", "vhold")])}
   let tail = {{$held}}.tail
   let ut = {{$held}}.ut
   let drift_mv = {{$held}}.drift_mv
@@ -192,20 +197,11 @@ foreach load {currents}
   set held = $curplot
 
   * gate drive: gm_p at 1 kHz, whole gate capacitance at 1 MHz
-  alter @vgate[acmag] = 1
-  alter @vhold[acmag] = 0
-  ac dec 1 1k 1meg
-  let gm_p = abs(real(i(vhold)[0]))
-  let c_gate = abs(imag(i(vgate)[3])) / (2 * pi * 1meg)
+{port_run("vgate", "vhold", [("gm_p", "vhold")], [("c_gate", "vgate")])}
   set driven = $curplot
 
   * output drive: gds_p at 1 kHz, gate-to-output and whole output capacitance at 1 MHz
-  alter @vgate[acmag] = 0
-  alter @vhold[acmag] = 1
-  ac dec 1 1k 1meg
-  let gds_p = abs(real(i(vhold)[0]))
-  let c_miller = abs(imag(i(vgate)[3])) / (2 * pi * 1meg)
-  let c_output = abs(imag(i(vhold)[3])) / (2 * pi * 1meg)
+{port_run("vhold", "vgate", [("gds_p", "vhold")], [("c_miller", "vgate"), ("c_output", "vhold")])}
   let gm_p = {{$driven}}.gm_p
   let c_gate = {{$driven}}.c_gate
   let current = {{$held}}.current
