@@ -9,6 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LOADS = [1e-3, 2e-3, 5e-3, 10e-3]
 BOLTZMANN_OVER_Q = 8.617333e-5
 FIXED_BIAS = 5e-6
+# five tail units at the 1 uA floor of the bias branch, far above the zero-current state
+LEAST_TAIL = 5e-6
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -237,8 +239,10 @@ def amplifiers(output, gates):
         raise BlockError(f"error_amp gave {len(found)} of {len(gates)} points")
     result = []
     for point in found:
-        if point["gm_ea"] <= 0 or point["g_out"] <= 0 or point["tail"] <= 0:
-            raise BlockError(f"error_amp point without gain or current: {point}")
+        if point["gm_ea"] <= 0 or point["g_out"] <= 0:
+            raise BlockError(f"error_amp point without gain: {point}")
+        if point["tail"] < LEAST_TAIL:
+            raise BlockError(f"error_amp tail of {point['tail']:g} A: the bias has not started")
         result.append(Amplifier(gm_ea=point["gm_ea"], tail=point["tail"], r1=1 / point["g_out"],
                                 c_out=point["c_out"], mirror_pole=point["mirror_pole"],
                                 thermal_voltage=point["ut"]))

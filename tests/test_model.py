@@ -121,6 +121,12 @@ def test_wrong_current_fails():
         blocks.pass_stages(text)
 
 
+def test_unstarted_bias_fails():
+    text = (CASES / "error_amp.log").read_text().replace("tail 2.50441E-05", "tail 3.2E-09")
+    with pytest.raises(blocks.BlockError, match="not started"):
+        blocks.amplifiers(text, [1.15, 1.1, 1.02, 0.93])
+
+
 def test_transistor_margins_missing_fails():
     with pytest.raises(blocks.BlockError, match="pm_deg"):
         blocks.transistor_margins("ugf_hz              =  3.001e+06\n")
