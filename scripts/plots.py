@@ -14,10 +14,6 @@ RUNS = ROOT / "build" / "signoff" / "ldo" / "spec"
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 LOOPS = [("tt", "0.001", "27"), ("tt", "0.005", "27"), ("tt", "0.01", "27"), ("fast_hot", "0.001", "110")]
 
-# The whole run's folder comes first. Until a whole run has written psrr.txt, the folder of
-# `signoff sim signoff/ldo.toml psrr --corner tt,slow_cold,fast_hot` stands in.
-PSRR_RUNS = [RUNS / "psrr", ROOT / "build" / "signoff" / "ldo.sim.psrr" / "spec" / "psrr"]
-
 
 def waveform(path):
     if not path.is_file():
@@ -70,10 +66,8 @@ def loop_gain():
 
 
 def psrr():
+    runs = RUNS / "psrr"
     folders = [f"{corner}_iload_0.005" for corner in CORNERS]
-    found = [runs for runs in PSRR_RUNS if all((runs / folder / "psrr.txt").is_file() for folder in folders)]
-    runs = found[0] if found else PSRR_RUNS[0]
-
     figure, axis = plt.subplots(figsize=(6, 3.2))
     for corner, folder in zip(CORNERS, folders):
         wave = waveform(runs / folder / "psrr.txt")
