@@ -531,6 +531,19 @@ A transient operating point for every ac run of the model bench
    settled nbias, pbias and start-up nodes. Each op is checked against the settled nbias
    (within 2 mV), and the deck takes 19 s.
 
+Model bench accepted any positive tail current
+   The amplifier deck checks each op against the nbias that its settling run reached. A bias
+   left in its zero-current state by that run would pass the check, and a tail of a few nA
+   would still have passed the bench's sign check, so the model would have been built on a
+   dead amplifier. Found at the review of this change, with no such run seen. The bench now
+   fails unless the tail carries at least 5 uA, five units at the 1 uA floor of the bias
+   branch (25.0 uA at tt).
+
+Supply-rejection plot with a stand-in folder
+   Until a whole run had written psrr.txt, scripts/plots.py fell back to the folder of a
+   single-bench `signoff sim`, which can be older than the run that the plot names. Found at
+   the same review. The plot now reads only the whole run's folder and fails if it is missing.
+
 Measurement limits
 ------------------
 
