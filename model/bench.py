@@ -7,6 +7,14 @@ from pathlib import Path
 
 import numpy as np
 
+# Run by hand, the bench finds the system python3 first, which lacks the model's packages.
+try:
+    import control  # noqa: F401
+    import scipy  # noqa: F401
+except ImportError as missing:
+    sys.exit(f"model bench: {missing}. Run make venv and put build/venv/bin first on PATH "
+             "(export PATH=$PWD/build/venv/bin:$PATH) before signoff sim")
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import blocks  # noqa: E402
@@ -32,11 +40,7 @@ def block_parameters(header, netlist, folder, vdd, vref, bias="ptat"):
     output = blocks.run(blocks.pass_deck(header, netlist, vdd, vref), folder, "pass_stage")
     stages = blocks.pass_stages(output)
     gates = [stage.gate for stage in stages]
-    settled = {}
-    if bias == "ptat":
-        output = blocks.run(blocks.settle_deck(header, netlist, vdd, vref, gates[0]), folder, "bias_settle")
-        settled = blocks.settled_bias(output)
-    output = blocks.run(blocks.amplifier_deck(header, netlist, vdd, vref, gates, settled, bias), folder,
+    output = blocks.run(blocks.amplifier_deck(header, netlist, vdd, vref, gates, bias), folder,
                         f"error_amp_{bias}")
     return blocks.amplifiers(output, gates), stages
 
@@ -73,7 +77,7 @@ def parameter_figures(amplifiers, stages):
     amp = amplifiers[0]
     figures = {"gm_ea_us": 1e6 * amp.gm_ea, "tail_ua": 1e6 * amp.tail, "n_pair": amp.n_pair,
                "r1_mohm": 1e-6 * amp.r1, "c_amp_pf": 1e12 * amp.c_out,
-               "mirror_pole_mhz": 1e-6 * amp.mirror_pole}
+               "mirror_pole_mhz": 1e-6 * amp.mirror_pole, "gm_zero_mhz": 1e-6 * amp.zero}
     for stage in stages:
         tag = f"{round(stage.current * 1e3):d}ma"
         figures[f"gm_p_{tag}_ms"] = 1e3 * stage.gm_p

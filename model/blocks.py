@@ -3,7 +3,9 @@ import re
 import subprocess
 from pathlib import Path
 
-from ldo_model import Amplifier, PassStage
+import numpy as np
+
+from ldo_model import Amplifier, PassStage, fit_transadmittance
 
 ROOT = Path(__file__).resolve().parent.parent
 LOADS = [1e-3, 2e-3, 5e-3, 10e-3]
@@ -11,6 +13,14 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 FIXED_BIAS = 5e-6
 # five tail units at the 1 uA floor of the bias branch, far above the zero-current state
 LEAST_TAIL = 5e-6
+# Newton from nodesets only: a fallback would hide a failed operating point and cost minutes
+NEWTON = ".options itl1=1000 gminsteps=0 srcsteps=0\n"
+FALLBACKS = ("gmin stepping", "source stepping", "Transient op")
+# largest rppd string of the bias (44.4 squares at the wcs sheet, hot), so 13 mV on its top
+# means at least 1 uA in the branch
+BIAS_RESISTOR = 13e3
+# transadmittance fitted up to here, past the unity-gain frequency and the mirror pole
+FIT_LIMIT = 30e6
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -31,6 +41,8 @@ def run(deck, folder, name):
     for line in output.splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE):
             raise BlockError(f"{name}: {line.strip()}")
+        if any(fallback in line for fallback in FALLBACKS):
+            raise BlockError(f"{name}: Newton iteration failed and ngspice fell back ({line.strip()})")
     return output
 
 
@@ -75,61 +87,49 @@ def amplifier_circuit(header, netlist, vdd, vref, gate, bias):
         source = ("xbias vdd 0 nbias pbias ptat_bias\n"
                   "xstart vdd 0 nbias pbias hold bias_startup\n"
                   "* start-up hold output, loaded like the pass gate\n"
-                  "chold hold 0 6p\n")
+                  "chold hold 0 6p\n"
+                  "* the running state; the beta multiplier also has a zero-current one\n"
+                  f".nodeset v(nbias)=0.55 v(pbias)={vdd - 0.85:.3f} v(xbias.source)=0.06 "
+                  f"v(xstart.sense)=0 v(hold)={vdd:.3f}\n")
     elif bias == "fixed":
         source = ("* fixed bias for comparison: the diode M1 of ptat_bias fed from an ideal source\n"
                   f"ibias vdd nbias dc {FIXED_BIAS:g}\n"
-                  "xdiode nbias nbias 0 0 sg13_hv_nmos w=240u l=2u ng=24\n")
+                  "xdiode nbias nbias 0 0 sg13_hv_nmos w=240u l=2u ng=24\n"
+                  ".nodeset v(nbias)=0.55\n")
     else:
         raise BlockError(f"unknown bias {bias}")
-    return f"""{head(header, netlist)}
-vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-vreference vref 0 dc {vref}
+    return f"""{head(header, netlist)}{NEWTON}
+vsupply vdd 0 dc {vdd}
+* the reference through the regulator benches' 1 kOhm
+vreference reference 0 dc {vref}
+rreference reference vref 1k
 {source}vtailmeter amp_vss 0 0
 xamp vdd amp_vss inp vref out nbias error_amp
-vinput inp vref dc 0 ac 0
+vinput inp 0 dc {vref} ac 0
 vhold out 0 dc {gate:.6f} ac 0
 bthermal thermal 0 v = {BOLTZMANN_OVER_Q} * (temper + 273.15)
+.nodeset v(xamp.tail)={vref - 0.55:.3f} v(xamp.mirror)={vdd - 0.6:.3f}
 """
 
 
-def settle_deck(header, netlist, vdd, vref, gate, bias="ptat"):
-    return f"""* error_amp and its bias settled from the input ramp
-{amplifier_circuit(header, netlist, vdd, vref, gate, bias)}
-.control
-set num_threads=1
-save all
-tran 20n 30u
-let last = length(v(nbias)) - 1
-let settled_nbias = v(nbias)[last]
-let settled_pbias = v(pbias)[last]
-let settled_sense = v(xstart.sense)[last]
-let settled_hold = v(hold)[last]
-echo "settled nbias $&settled_nbias pbias $&settled_pbias sense $&settled_sense hold $&settled_hold"
-.endc
-.end
-"""
-
-
-def amplifier_deck(header, netlist, vdd, vref, gates, settled, bias="ptat"):
-    """Small-signal runs at each gate voltage.
-
-    Every op and ac starts from a nodeset at the ramp's settled bias, because Newton iteration
-    from zero can land on the bias's zero-current state, and a transient op for each of the
-    eight ac runs would take minutes on the extracted core."""
-    nodeset, check = "", "  let drift_mv = 0\n"
+def amplifier_deck(header, netlist, vdd, vref, gates, bias="ptat"):
+    """Small-signal runs at each gate voltage, each from a Newton operating point."""
+    check = "  let source_mv = 0\n  let sense_mv = 0\n"
     if bias == "ptat":
-        nodeset = (f".nodeset v(nbias)={settled['nbias']:.6f} v(pbias)={settled['pbias']:.6f} "
-                   f"v(xstart.sense)={settled['sense']:.6f} v(hold)={settled['hold']:.6f}\n")
-        check = f"""  let drift_mv = 1e3 * abs(v(nbias) - {settled['nbias']:.6f})
-  if drift_mv > 2
-    echo "bias at gate $gate differs from the settled transient by more than 2 mV"
+        check = f"""  let source_mv = 1e3 * v(xbias.source)
+  let sense_mv = 1e3 * v(xstart.sense)
+  if source_mv < {1e3 * BIAS_RESISTOR * 1e-6:g}
+    echo "error: bias branch under 1 uA at gate $gate"
+    quit 1
+  end
+  if sense_mv > 200
+    echo "error: start-up sense still high at gate $gate"
     quit 1
   end
 """
     points = " ".join(f"{gate:.6f}" for gate in gates)
     return f"""* error_amp alone at its bias, output held at the pass gate's voltage
-{amplifier_circuit(header, netlist, vdd, vref, gates[0], bias)}{nodeset}
+{amplifier_circuit(header, netlist, vdd, vref, gates[0], bias)}
 .control
 set num_threads=1
 save all
@@ -140,44 +140,39 @@ foreach gate {points}
   let ut = v(thermal)
   set held = $curplot
 
-  * transconductance and mirror pole, ac on the positive input
+  * transadmittance, ac on the positive input
   alter @vinput[acmag] = 1
   alter @vhold[acmag] = 0
-  ac dec 20 1k 1g
+  ac dec 5 1k {FIT_LIMIT:g}
   let gm_ea = abs(i(vhold)[0])
-  let mirror_gain = abs(v(xamp.mirror))
-  let mirror_corner = mirror_gain[0] / sqrt(2)
-  meas ac mirror_pole when mirror_gain=$&mirror_corner fall=1
+  let index = 0
+  while index < length(frequency)
+    let point_f = real(frequency[index])
+    let point_re = real(i(vhold)[index])
+    let point_im = imag(i(vhold)[index])
+    echo "transadmittance gate $gate frequency $&point_f real $&point_re imaginary $&point_im"
+    let index = index + 1
+  end
   set driven = $curplot
 
   * output conductance and capacitance, ac on the held output
 {port_run("vhold", "vinput", [("g_out", "vhold")], [("c_out", "vhold")])}
   let tail = {{$held}}.tail
   let ut = {{$held}}.ut
-  let drift_mv = {{$held}}.drift_mv
+  let source_mv = {{$held}}.source_mv
+  let sense_mv = {{$held}}.sense_mv
   let gm_ea = {{$driven}}.gm_ea
-  let mirror_pole = {{$driven}}.mirror_pole
-  echo "amplifier gate $gate gm_ea $&gm_ea tail $&tail g_out $&g_out c_out $&c_out mirror_pole $&mirror_pole ut $&ut drift_mv $&drift_mv"
+  echo "amplifier gate $gate gm_ea $&gm_ea tail $&tail g_out $&g_out c_out $&c_out ut $&ut source_mv $&source_mv sense_mv $&sense_mv"
 end
 .endc
 .end
 """
 
 
-SETTLED_FIELDS = ["nbias", "pbias", "sense", "hold"]
-
-
-def settled_bias(output):
-    found = records(output, "settled", SETTLED_FIELDS)
-    if len(found) != 1:
-        raise BlockError(f"the settling run printed {len(found)} bias lines, not one")
-    return found[0]
-
-
 def pass_deck(header, netlist, vdd, vref, loads=LOADS):
     currents = " ".join(f"{load:g}" for load in loads)
     return f"""* pass_stage alone, gate swept, output held at the reference
-{head(header, netlist)}
+{head(header, netlist)}{NEWTON}
 vsupply vdd 0 dc {vdd}
 vgate gate 0 dc 0 ac 0
 vhold out 0 dc {vref} ac 0
@@ -214,7 +209,8 @@ end
 """
 
 
-AMPLIFIER_FIELDS = ["gate", "gm_ea", "tail", "g_out", "c_out", "mirror_pole", "ut"]
+AMPLIFIER_FIELDS = ["gate", "gm_ea", "tail", "g_out", "c_out", "ut", "source_mv", "sense_mv"]
+TRANSADMITTANCE_FIELDS = ["gate", "frequency", "real", "imaginary"]
 PASS_FIELDS = ["load", "current", "gate", "gm_p", "gds_p", "c_gate", "c_miller", "c_output"]
 
 
@@ -237,14 +233,24 @@ def amplifiers(output, gates):
     found = records(output, "amplifier", AMPLIFIER_FIELDS)
     if len(found) != len(gates):
         raise BlockError(f"error_amp gave {len(found)} of {len(gates)} points")
+    spectra = records(output, "transadmittance", TRANSADMITTANCE_FIELDS)
     result = []
     for point in found:
         if point["gm_ea"] <= 0 or point["g_out"] <= 0:
             raise BlockError(f"error_amp point without gain: {point}")
         if point["tail"] < LEAST_TAIL:
             raise BlockError(f"error_amp tail of {point['tail']:g} A: the bias has not started")
-        result.append(Amplifier(gm_ea=point["gm_ea"], tail=point["tail"], r1=1 / point["g_out"],
-                                c_out=point["c_out"], mirror_pole=point["mirror_pole"],
+        spectrum = [row for row in spectra if row["gate"] == point["gate"]]
+        if len(spectrum) < 8:
+            raise BlockError(f"error_amp at gate {point['gate']:g} V gave {len(spectrum)} transadmittance points")
+        frequency = np.array([row["frequency"] for row in spectrum])
+        admittance = np.array([complex(row["real"], row["imaginary"]) for row in spectrum])
+        try:
+            gm_ea, pole, zero = fit_transadmittance(frequency, admittance)
+        except ValueError as error:
+            raise BlockError(f"error_amp at gate {point['gate']:g} V: {error}") from None
+        result.append(Amplifier(gm_ea=gm_ea, tail=point["tail"], r1=1 / point["g_out"],
+                                c_out=point["c_out"], mirror_pole=pole, zero=zero,
                                 thermal_voltage=point["ut"]))
     return result
 

@@ -14,8 +14,13 @@ class Amplifier:
     tail: float             # A
     r1: float               # Ohm, output resistance
     c_out: float            # F, own output capacitance
-    mirror_pole: float      # Hz
+    mirror_pole: float      # Hz, pole of the fitted transadmittance
+    zero: float             # Hz, its zero, negative in the right half-plane
     thermal_voltage: float  # V
+
+    def transadmittance(self, s):
+        """gm_ea (1 + s/wz)/(1 + s/wp), as fitted to the amplifier's own ac run."""
+        return self.gm_ea * (1 + s / (2 * np.pi * self.zero)) / (1 + s / (2 * np.pi * self.mirror_pole))
 
     @property
     def n_pair(self):
@@ -34,6 +39,33 @@ class PassStage:
     c_drain: float  # F
 
 
+def fit_transadmittance(frequency, admittance, rounds=5):
+    """gm, pole and zero (Hz) of Y(s) = gm (1 + s/wz)/(1 + s/wp) through measured points.
+
+    Y (1 + s/wp) = gm + s gm/wz is linear in gm, gm/wz and 1/wp. Each round weights the
+    equations by the last round's denominator (Sanathanan and Koerner), so the fit is not
+    pulled towards the highest frequencies."""
+    scale = 2 * np.pi * 1e6
+    s = 2j * np.pi * np.asarray(frequency, dtype=float) / scale
+    y = np.asarray(admittance, dtype=complex)
+    y = y * np.sign(y[0].real)
+    size = abs(y[0])
+    y = y / size
+    weight = np.ones(len(s))
+    for _ in range(rounds):
+        columns = np.column_stack([np.ones_like(s), s, -s * y]) / weight[:, None]
+        target = y / weight
+        matrix = np.vstack([columns.real, columns.imag])
+        gm, numerator, denominator = np.linalg.lstsq(matrix, np.concatenate([target.real, target.imag]),
+                                                     rcond=None)[0]
+        weight = np.abs(1 + s * denominator)
+    if denominator <= 0:
+        raise ValueError("the fitted transadmittance has no pole in the left half-plane")
+    pole = scale / (2 * np.pi * denominator)
+    zero = gm * scale / (2 * np.pi * numerator) if numerator else np.inf
+    return gm * size, pole, zero
+
+
 def loop_gain(amp, stage, c_load=C_LOAD):
     """Loop gain broken at vsense, positive at DC for negative feedback."""
     s = control.tf("s")
@@ -42,9 +74,7 @@ def loop_gain(amp, stage, c_load=C_LOAD):
     c2 = c_load + stage.c_drain
     cm = stage.c_miller
 
-    # mirror pole and its zero at twice its frequency
-    wm = 2 * np.pi * amp.mirror_pole
-    gm_ea = amp.gm_ea * (1 + s / (2 * wm)) / (1 + s / wm)
+    gm_ea = amp.transadmittance(s)
 
     # nodal equations at gate (1) and output (2), with vout = v2 = -loop vin
     #   gm_ea vin = v1 (g1 + s c1) + (v1 - v2) s cm
@@ -99,8 +129,12 @@ def load_step(amp, stages, low=1e-3, high=10e-3, edge=1e-6, hold=14e-6, vref=1.2
     time = np.arange(0, fall + edge + 15e-6, step)
     load = low + (high - low) * (np.clip((time - rise) / edge, 0, 1) - np.clip((time - fall) / edge, 0, 1))
 
+    # amplifier dynamics: (1 + s/wz)/(1 + s/wp) = k + (1 - k) wp/(s + wp), with k = wp/wz
+    wp = 2 * np.pi * amp.mirror_pole
+    k = amp.mirror_pole / amp.zero
+
     def update(t, state, inputs, params):
-        gate, vout = state
+        gate, vout, lagging = state
         current = device.current(gate)
         gds = device.scheduled(current, "gds_p")
         c1 = device.scheduled(current, "c_gs") + amp.c_out
@@ -108,13 +142,14 @@ def load_step(amp, stages, low=1e-3, high=10e-3, edge=1e-6, hold=14e-6, vref=1.2
         c2 = c_load + device.scheduled(current, "c_drain")
 
         # the pair's weak-inversion tanh, with gm_ea as its slope at balance
-        into_gate = amp.tail * np.tanh(amp.gm_ea * (vout - vref) / amp.tail) - g1 * (gate - start.gate)
+        pair = amp.tail * np.tanh(amp.gm_ea * (vout - vref) / amp.tail)
+        into_gate = k * pair + (1 - k) * lagging - g1 * (gate - start.gate)
         into_output = current - gds * (vout - vref) - inputs[0]
         capacitance = np.array([[c1 + cm, -cm], [-cm, c2 + cm]])
-        return np.linalg.solve(capacitance, [into_gate, into_output])
+        return [*np.linalg.solve(capacitance, [into_gate, into_output]), wp * (pair - lagging)]
 
-    system = control.NonlinearIOSystem(update, None, inputs=1, states=2, outputs=2, name="ldo")
-    response = control.input_output_response(system, time, load, X0=[start.gate, vref],
+    system = control.NonlinearIOSystem(update, None, inputs=1, states=3, outputs=3, name="ldo")
+    response = control.input_output_response(system, time, load, X0=[start.gate, vref, 0.0],
                                              solve_ivp_method="LSODA",
                                              solve_ivp_kwargs={"max_step": step, "rtol": 1e-8,
                                                                "atol": 1e-10})

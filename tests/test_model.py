@@ -79,6 +79,58 @@ def test_factor_two_moves_ugf_and_is_caught(change, ratio):
     assert bench.agreement(ugf, pm, ugf, pm) == {"ugf_error_pct": 0, "pm_error_deg": 0}
 
 
+# the amplifier's transadmittance
+
+def synthetic(gm, pole, zero, frequency=np.geomspace(1e3, 30e6, 23)):
+    s = 2j * np.pi * frequency
+    return frequency, gm * (1 + s / (2 * np.pi * zero)) / (1 + s / (2 * np.pi * pole))
+
+
+@pytest.mark.parametrize("zero", [-400e6, 60e6, np.inf])
+def test_fit_recovers_pole_and_zero(zero):
+    gm, pole, fitted_zero = ldo_model.fit_transadmittance(*synthetic(342e-6, 25e6, zero))
+    assert gm == pytest.approx(342e-6, rel=1e-6)
+    assert pole == pytest.approx(25e6, rel=1e-4)
+    assert 1 / fitted_zero == pytest.approx(1 / zero, abs=1e-12)
+
+
+def test_fit_sees_the_pole_halved():
+    _, pole, _ = ldo_model.fit_transadmittance(*synthetic(342e-6, 12.5e6, np.inf))
+    assert pole == pytest.approx(12.5e6, rel=1e-4)
+
+
+def test_fit_keeps_the_sign_of_the_measured_current():
+    frequency, admittance = synthetic(342e-6, 25e6, np.inf)
+    gm, pole, _ = ldo_model.fit_transadmittance(frequency, -admittance)
+    assert gm > 0 and pole == pytest.approx(25e6, rel=1e-4)
+
+
+def test_fit_without_a_stable_pole_fails():
+    frequency, admittance = synthetic(342e-6, -25e6, np.inf)
+    with pytest.raises(ValueError):
+        ldo_model.fit_transadmittance(frequency, admittance)
+
+
+def test_missing_transadmittance_points_fail():
+    lines = (CASES / "error_amp.log").read_text().splitlines()
+    text = "\n".join(line for line in lines if not line.startswith("transadmittance gate 1.021270"))
+    with pytest.raises(blocks.BlockError, match="transadmittance points"):
+        blocks.amplifiers(text, [1.15, 1.1, 1.02, 0.93])
+
+
+def test_garbled_transadmittance_fails():
+    text = (CASES / "error_amp.log").read_text().replace("real 0.000338184", "real 0.0003x8184")
+    with pytest.raises(blocks.BlockError, match="unreadable"):
+        blocks.amplifiers(text, [1.15, 1.1, 1.02, 0.93])
+
+
+def test_slower_amplifier_pole_deepens_the_droop():
+    amplifiers, stages = typical()
+    droop = bench.model_figures(amplifiers, stages, 1.2)["model_droop_mv"]
+    slow = [replace(amp, mirror_pole=amp.mirror_pole / 10) for amp in amplifiers]
+    assert bench.model_figures(slow, stages, 1.2)["model_droop_mv"] > droop + 1
+
+
 def test_load_step_droop():
     amplifiers, stages = typical()
     figures = bench.model_figures(amplifiers, stages, 1.2)
@@ -103,14 +155,14 @@ def test_garbled_number_fails():
 
 
 def test_missing_field_fails():
-    text = (CASES / "error_amp.log").read_text().replace("g_out 1.37106E-06 ", "")
+    text = (CASES / "error_amp.log").read_text().replace("g_out 1.3712E-06 ", "")
     with pytest.raises(blocks.BlockError, match="lacks g_out"):
         blocks.amplifiers(text, [1.15, 1.1, 1.02, 0.93])
 
 
 def test_empty_field_fails():
     # ngspice prints nothing for a vector that was never made
-    text = (CASES / "error_amp.log").read_text().replace("mirror_pole 3.05381E+07 ", "mirror_pole ")
+    text = (CASES / "error_amp.log").read_text().replace("c_out 6.6269E-13 ", "c_out ")
     with pytest.raises(blocks.BlockError):
         blocks.amplifiers(text, [1.15, 1.1, 1.02, 0.93])
 
@@ -136,6 +188,12 @@ def test_failing_ngspice_run_fails(tmp_path):
     deck = "* broken deck\nv1 a 0 dc 1\nr1 a 0 nosuchmodel\n.control\nop\n.endc\n.end\n"
     with pytest.raises(blocks.BlockError):
         blocks.run(deck, tmp_path, "broken")
+
+
+def test_newton_fallback_fails(tmp_path):
+    deck = "* fallback\nv1 a 0 dc 1\nr1 a 0 1k\n.control\nop\necho Starting source stepping\n.endc\n.end\n"
+    with pytest.raises(blocks.BlockError, match="fell back"):
+        blocks.run(deck, tmp_path, "fallback")
 
 
 def test_bench_outside_signoff_fails():
