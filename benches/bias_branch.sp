@@ -6,7 +6,7 @@ rsupply supply vdd 0.1
 
 vbiasmeter vdd bias_vdd 0
 xbias bias_vdd 0 nbias pbias ptat_bias
-xstart vdd 0 nbias pbias gate bias_startup
+xstart vdd 0 nbias gate bias_startup
 
 * the tail's five gates on nbias and the pass gate on the hold
 xtail tail nbias 0 0 sg13_hv_nmos w=1200u l=2u ng=120

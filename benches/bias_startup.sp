@@ -12,7 +12,7 @@ vstartmeter vdd start_vdd 0
 
 * blocks under test
 xbias bias_vdd 0 nbias pbias ptat_bias
-xstart start_vdd 0 nbias pbias gate bias_startup
+xstart start_vdd 0 nbias gate bias_startup
 
 * load: the error amplifier's tail and the pass stage on the gate
 xamp vdd 0 vref vref gate nbias error_amp

@@ -1,5 +1,5 @@
 * Start-up of the PTAT bias, with the pass-gate hold
-.subckt bias_startup vdd vss nbias pbias gate
+.subckt bias_startup vdd vss nbias gate
 
 * always-on charge of the sense node
 * 4 x 10 um of 0.4 um PMOS with the gate on vss: 0.14 to 0.25 uA from slow_cold to fast_hot
@@ -28,10 +28,4 @@ xmn hold sense vss vss sg13_hv_nmos w=1u l=1u
 xmp hold sense vdd vdd sg13_hv_pmos w=1u l=1u
 xmh gate hold vdd vdd sg13_hv_pmos w=10u l=0.45u
 
-* wire-load estimates
-cw1 sense vss 10f
-cw2 c1 vss 10f
-cw3 c2 vss 10f
-cw4 c3 vss 10f
-cw5 hold vss 10f
 .ends bias_startup

@@ -1,4 +1,4 @@
-# Draws the LDO core (error_amp and ptat_bias) from the kit's PCells into build/gds
+# Draws the LDO's core cells from the kit's PCells into build/gds
 import os
 import sys
 from collections import namedtuple
@@ -13,7 +13,7 @@ LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0),
     "metal2": (10, 0), "metal2_label": (10, 25), "via1": (19, 0),
     "via2": (29, 0), "metal3": (30, 0), "metal3_label": (30, 25), "nwell": (31, 0),
-    "thickgateox": (44, 0),
+    "thickgateox": (44, 0), "metal5": (67, 0), "topmetal1": (126, 0),
 }
 
 # Row cross-section, in um from the bus-side edge of the 10 um fingers
@@ -360,6 +360,116 @@ def ptat_bias():
     return draw
 
 
+def single(draw, device, width, length, x, y):
+    """One finger with its active's lower left at (x, y): the centres of its two strips and its gate's ends."""
+    draw.place(device, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": "1"}, pya.DTrans(pya.DVector(x, y)))
+    return x + 0.15, x + length + 0.53, (x + 0.34, x + 0.34 + length)
+
+
+def gate_contact(draw, x0, x1, top):
+    """Contacted poly on a gate whose poly ends 0.18 um over the active's top edge, as the bars have."""
+    middle = (x0 + x1) / 2
+    draw.box("gatpoly", x0, top + 0.18, x1, top + 0.80)
+    draw.box("cont", middle - 0.08, top + 0.41, middle + 0.08, top + 0.57)
+    draw.box("metal1", middle - 0.13, top + 0.36, middle + 0.13, top + 0.62)
+    return middle
+
+
+def riser(draw, x, start, y, pad=False):
+    """A Metal1 line from START to a Via1 at Y, with a Metal2 pad there for a Via2 when asked."""
+    draw.box("metal1", x - 0.13, min(start, y - 0.145), x + 0.13, max(start, y + 0.145))
+    draw.square("via1", x, y)
+    if pad:
+        draw.square("metal2", x, y, size=0.6)
+
+
+def strip(draw, x, start, end):
+    draw.box("metal1", x - 0.08, start, x + 0.08, end)
+
+
+def bias_startup():
+    draw = Drawing("bias_startup")
+    sense_track, hold_track, gate_track, vss_pad = 31.5, 34.5, 28, 32.7
+
+    # NMOS: discharge and injection in one row, the inverter's NMOS beside it
+    discharge = Unit("nmosHV", 2, 12, "nbias", "vss", "sense")
+    injection = Unit("nmosHV", 0.5, 1, "sense", "nbias", "vdd")
+    units = [discharge, injection]
+    row = Row(draw, units, y=3, centre=3 + row_width(units) / 2, flip=False,
+              bus={"sense": INNER, "nbias": MIDDLE, "vdd": OUTER}, gate={"nbias": NEAR, "sense": FAR},
+              rails=("vss", "vss")).draw()
+
+    source, hold, gate = single(draw, "nmosHV", 1, 1, 35.5, 3)
+    strip(draw, source, 1.5, 3)
+    riser(draw, hold, 3, 6, pad=True)
+    middle = gate_contact(draw, *gate, 4)
+    riser(draw, middle, 4.36, row.at(FAR))
+    draw.box("metal2", row.x1, row.at(FAR) - 0.3, middle + 0.3, row.at(FAR) + 0.3)
+    draw.box("thickgateox", 2.73, 2.48, 37.45, 13.52)
+
+    # charge chain, stacked, with c1 to c3 joined at alternate ends
+    chain = [23, 25, 27, 29]
+    for y in chain:
+        left, right, gate = single(draw, "pmosHV", 0.4, 10, 19.5, y)
+        chain_gate = gate_contact(draw, sum(gate) / 2 - 0.31, sum(gate) / 2 + 0.31, y + 0.4)
+    strip(draw, left, 20.5, chain[0])
+    for bottom, top, x in zip(chain, chain[1:], (right, left, right)):
+        strip(draw, x, bottom, top + 0.4)
+    riser(draw, left, chain[-1], sense_track)
+    riser(draw, chain_gate, chain[0] + 0.76, vss_pad, pad=True)
+
+    # inverter PMOS and the hold
+    source, drain, gate = single(draw, "pmosHV", 1, 1, 31.5, 23)
+    strip(draw, source, 20.5, 23)
+    riser(draw, drain, 23, hold_track)
+    sense_end = gate_contact(draw, *gate, 24)
+    riser(draw, sense_end, 24.36, sense_track)
+    draw.box("metal2", left - 0.3, sense_track - 0.3, sense_end + 0.3, sense_track + 0.3)
+    hold_start = drain
+
+    source, drain, gate = single(draw, "pmosHV", 10, 0.45, 34.5, 23)
+    strip(draw, source, 20.5, 23)
+    riser(draw, drain, gate_track, gate_track)
+    riser(draw, gate_contact(draw, *gate, 33), 33.36, hold_track)
+    draw.box("metal2", hold_start - 0.3, hold_track - 0.3, hold + 0.3, hold_track + 0.3)
+    draw.box("metal2", drain - 0.3, gate_track - 0.3, 38.7, gate_track + 0.3)
+    draw.box("thickgateox", 18.88, 22.38, 36.25, 33.62)
+
+    # taps
+    tap_ring(draw, "ptap1", 0, 40, [(0, 2), (17, 18)])
+    strap(draw, 0, 40, 0, 2, 1)
+    tap_ring(draw, "ntap1", 17, 38.2, [(20, 21), (36.5, 37.5)])
+    draw.box("nwell", 16.5, 19.5, 38.7, 38)
+    strap(draw, 17, 38.2, 36, 38, 37)
+
+    # ramp coupling over the discharge device, top plate on vdd
+    vdd_x, sense_x = 18, 21
+    draw.place("cmim", {"w": "12u", "l": "12u"}, pya.DTrans(pya.DVector(4, 3)))
+    draw.place("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2},
+               pya.DTrans(pya.DVector(vdd_x, row.at(OUTER))))
+    draw.box("topmetal1", 15, row.at(OUTER) - 0.82, vdd_x, row.at(OUTER) + 0.82)
+    draw.place("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2},
+               pya.DTrans(pya.DVector(sense_x, row.at(INNER))))
+    draw.box("metal5", 16, row.at(INNER) - 0.3, sense_x, row.at(INNER) + 0.3)
+
+    # wiring between the two halves
+    metal3(draw, 5, [row.at(MIDDLE), row.at(NEAR)])
+    metal3(draw, vdd_x, [row.at(OUTER), 37])
+    metal3(draw, sense_x, [row.at(INNER), row.at(FAR), sense_track])
+    metal3(draw, chain_gate, [1, vss_pad])
+    metal3(draw, hold, [6, hold_track])
+
+    # supplies and ports, in the schematic's order, then the nets that the decks read
+    draw.label("metal2_label", "vdd", 27, 37)
+    draw.label("metal2_label", "vss", 20, 1)
+    draw.label("metal2_label", "nbias", 10, row.at(NEAR))
+    draw.label("metal2_label", "gate", 38, gate_track)
+    draw.label("metal2_label", "sense", 27, sense_track)
+    draw.label("metal2_label", "hold", 36, hold_track)
+    return draw
+
+
 if __name__ == "__main__":
     error_amp().write()
     ptat_bias().write()
+    bias_startup().write()
