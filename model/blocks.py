@@ -85,12 +85,15 @@ def port_run(driven, quiet, conductances=(), capacitances=()):
 def amplifier_circuit(header, netlist, vdd, vref, gate, bias):
     if bias == "ptat":
         source = ("xbias vdd 0 nbias pbias ptat_bias\n"
-                  "xstart vdd 0 nbias pbias hold bias_startup\n"
+                  "xstart vdd 0 nbias hold bias_startup\n"
                   "* start-up hold output, loaded like the pass gate\n"
                   "chold hold 0 6p\n"
                   "* the running state; the beta multiplier also has a zero-current one\n"
                   f".nodeset v(nbias)=0.55 v(pbias)={vdd - 0.85:.3f} v(xbias.source)=0.06 "
-                  f"v(xstart.sense)=0 v(hold)={vdd:.3f}\n")
+                  f"v(xstart.sense)=0 v(hold)={vdd:.3f}\n"
+                  "* The charge chain's nodes need their own, because its currents are tenths of a uA.\n"
+                  f".nodeset v(xstart.c1)={vdd - 0.08:.3f} v(xstart.c2)={vdd - 0.17:.3f} "
+                  f"v(xstart.c3)={vdd - 0.3:.3f}\n")
     elif bias == "fixed":
         source = ("* fixed bias for comparison: the diode M1 of ptat_bias fed from an ideal source\n"
                   f"ibias vdd nbias dc {FIXED_BIAS:g}\n"

@@ -34,6 +34,9 @@ def rows(config):
 def drawn_cells(config):
     """Cells that a configuration simulates from their layout."""
     data = tomllib.loads(Path(config).read_text())
+    library = data.get("library", {})
+    if "layout" in library:
+        return list(library.get("cells", []))
     return [cell["name"] for cell in data.get("cell", []) if "layout" in cell]
 
 
