@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Picture of the drawn core cells side by side: doc/core_layout.png [GDS_DIR, default build/gds]."""
+"""Picture of the drawn blocks side by side: doc/core_layout.png [GDS_DIR, default build/gds]."""
 import os
 import struct
 import sys
@@ -10,13 +10,13 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["error_amp", "ptat_bias"]
+ROWS = [["error_amp", "ptat_bias"], ["pass_stage", "bias_startup"]]
 OUTPUT = ROOT / "doc" / "core_layout.png"
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 WIDTH = 1200
 
-# NWell, Activ, GatPoly, pSD, Metal1, Metal2, and our own layer for the titles
-SHOWN = {(31, 0), (1, 0), (5, 0), (14, 0), (8, 0), (10, 0)}
+# NWell, Activ, GatPoly, pSD, Metal1, Metal2, MIM, and our own layer for the titles
+SHOWN = {(31, 0), (1, 0), (5, 0), (14, 0), (8, 0), (10, 0), (36, 0)}
 TITLE = (1000, 0)
 
 
@@ -42,24 +42,29 @@ def sheet(gds_dir):
     layout.dbu = 0.001
     page = layout.create_cell("core_layout")
     title_layer = layout.layer(*TITLE)
-    sources = [read(gds_dir / f"{name}.gds") for name in CELLS]
-    spread = sum(source.top_cell().dbbox().width() for source in sources)
-    letter = 0.04 * spread
-    gap = 0.1 * spread
+    sources = {name: read(gds_dir / f"{name}.gds") for row in ROWS for name in row}
+    spread = max(sum(sources[name].top_cell().dbbox().width() for name in row) for row in ROWS)
+    letter = 0.03 * spread
+    gap = 0.08 * spread
 
-    # cells left to right, bottoms aligned, each with its title above
-    x = 0.0
-    for name, source in zip(CELLS, sources):
-        box = source.top_cell().dbbox()
-        title = f"{name}  {box.width():.1f} x {box.height():.1f} um"
-        text = db.TextGenerator.default_generator().text(title, layout.dbu, letter)
-        target = layout.create_cell(name)
-        target.copy_tree(source.top_cell())
-        origin = db.DVector(x - box.left, -box.bottom)
-        page.insert(db.DCellInstArray(target.cell_index(), db.DTrans(origin)))
-        lift = db.DVector(x, box.height() + 0.5 * letter)
-        page.shapes(title_layer).insert(text, db.DCplxTrans(lift))
-        x += max(box.width(), text.bbox().width() * layout.dbu) + gap
+    # rows of cells from the top down, bottoms aligned in a row, each cell with its title above
+    y = 0.0
+    for row in ROWS:
+        x = 0.0
+        tallest = max(sources[name].top_cell().dbbox().height() for name in row)
+        y -= tallest + 2 * letter
+        for name in row:
+            box = sources[name].top_cell().dbbox()
+            title = f"{name}  {box.width():.1f} x {box.height():.1f} um"
+            text = db.TextGenerator.default_generator().text(title, layout.dbu, letter)
+            target = layout.create_cell(name)
+            target.copy_tree(sources[name].top_cell())
+            origin = db.DVector(x - box.left, y - box.bottom)
+            page.insert(db.DCellInstArray(target.cell_index(), db.DTrans(origin)))
+            lift = db.DVector(x, y + box.height() + 0.5 * letter)
+            page.shapes(title_layer).insert(text, db.DCplxTrans(lift))
+            x += max(box.width(), text.bbox().width() * layout.dbu) + gap
+        y -= gap / 2
     return layout, page
 
 
