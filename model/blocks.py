@@ -13,8 +13,16 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 FIXED_BIAS = 5e-6
 # five tail units at the 1 uA floor of the bias branch, far above the zero-current state
 LEAST_TAIL = 5e-6
-# Newton from nodesets only: a fallback would hide a failed operating point and cost minutes
+# Newton from nodesets only: a fallback would hide a failed operating point and cost minutes.
+# optran's first three words override noopiter, gminsteps and srcsteps, and its zero step
+# deselects the transient op.
 NEWTON = ".options itl1=1000 gminsteps=0 srcsteps=0\n"
+NEWTON_CONTROL = "optran 1 0 0 0 1u 0"
+FAILED_OP = """  if $sim_status <> 0
+    echo "error: no Newton operating point"
+    quit 1
+  end
+"""
 FALLBACKS = ("gmin stepping", "source stepping", "Transient op")
 # largest rppd string of the bias (44.4 squares at the wcs sheet, hot), so 13 mV on its top
 # means at least 1 uA in the branch
@@ -135,11 +143,12 @@ def amplifier_deck(header, netlist, vdd, vref, gates, bias="ptat"):
 {amplifier_circuit(header, netlist, vdd, vref, gates[0], bias)}
 .control
 set num_threads=1
+{NEWTON_CONTROL}
 save all
 foreach gate {points}
   alter @vhold[dc] = $gate
   op
-{check}  let tail = i(vtailmeter)
+{FAILED_OP}{check}  let tail = i(vtailmeter)
   let ut = v(thermal)
   set held = $curplot
 
@@ -183,6 +192,7 @@ xpass vdd 0 gate out pass_stage
 
 .control
 set num_threads=1
+{NEWTON_CONTROL}
 dc vgate 0 {vdd} 1m
 let current = i(vhold)
 set swept = $curplot
@@ -193,7 +203,7 @@ foreach load {currents}
   set gate_value = $&gate_v
   alter @vgate[dc] = $gate_value
   op
-  let current = i(vhold)
+{FAILED_OP}  let current = i(vhold)
   set held = $curplot
 
   * gate drive: gm_p at 1 kHz, whole gate capacitance at 1 MHz
