@@ -2,7 +2,7 @@
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/load.spice
 
-vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
+vsupply supply 0 dc {vdd}
 rsupply supply vdd 0.1
 xdut vdd vout vout vref 0 ldo
 

@@ -2,7 +2,7 @@
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/load.spice
 
-vsupply supply 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
+vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 0.1
 xdut vdd vout vout vref 0 ldo
 

@@ -2,41 +2,32 @@
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/load.spice
 
-vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
+vsupply supply 0 dc {vdd}
 rsupply supply vdd 0.1
 xdut vdd vout vsense vref 0 ldo
 vinject vsense vout dc 0 ac 0
 iinject 0 vsense dc 0 ac 0
 
+.include $ROOT/benches/newton.spice
+
 .control
 let ugf_all = vector(6) * 0
+let bias_source = vector(6) * 0
+let sense = vector(6) * 0
+let vout_offset = vector(6) * 0
 let index = 0
-optran 0 0 0 20n 30u 10u
 foreach temperature -20 6 32 58 84 110
-  * reset restores the input ramp and the header's .temp, so the temperature follows it
-  reset
   option temp = $temperature
 
-  * operating point: transient op, checked against a plain transient from the ramp
-  * This repeats operating_point.spice inside the loop, because ngspice's control language has
-  * no procedures and that file's control block runs once, at one temperature.
-  save vout supply xdut.nbias xdut.gate
-  tran 20n 30u
-  let last = length(vout) - 1
-  let settled_nbias = v(xdut.nbias)[last]
-  let settled_gate = v(xdut.gate)[last]
-  let settled_vout = vout[last]
-  let supply_final = v(supply)[last]
-  set ramped = $curplot
-  alter @vsupply[pwl] = [ 0 $&supply_final 1 $&supply_final ]
+  * operating point, checked with the others after the loop
   op
-  let drift_mv = 1e3 * (abs(v(xdut.nbias) - {$ramped}.settled_nbias) + abs(v(xdut.gate) - {$ramped}.settled_gate) + abs(vout - {$ramped}.settled_vout))
-  echo "op_drift_mv at $temperature C: $&drift_mv"
-  if drift_mv > 2
-    echo "operating point at $temperature C differs from the settled transient by more than 2 mV"
+  if $sim_status <> 0
+    echo "no Newton operating point from the nodesets at $temperature C"
     quit 1
   end
-  save all
+  let const.bias_source[const.index] = v(xdut.xbias.source)
+  let const.sense[const.index] = v(xdut.xstart.sense)
+  let const.vout_offset[const.index] = v(vout) - v(vref)
 
   alter @vinject[acmag] = 0
   alter @iinject[acmag] = 1
@@ -57,8 +48,12 @@ foreach temperature -20 6 32 58 84 110
   let const.ugf_all[const.index] = ugf_at
   let const.index = const.index + 1
 end
-
 setplot const
+.endc
+
+.include $ROOT/benches/running_state.spice
+
+.control
 if vecmin(ugf_all) <= 0
   echo "no unity-gain crossing at one of the temperatures"
   quit 1
