@@ -1,16 +1,15 @@
-* dc_error: settled output after the input ramp
+* dc_error: output less the reference at the Newton operating point
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/load.spice
 
-vsupply supply 0 pwl(0 0 10u {vdd})
+vsupply supply 0 dc {vdd}
 rsupply supply vdd 0.1
 xdut vdd vout vout vref 0 ldo
 
+.include $ROOT/benches/operating_point.spice
+
 .control
-save vout supply
-tran 50n 40u
-set wr_singlescale
-set wr_vecnames
-wrdata dc_error.txt vout supply
+let error_mv = 1e3 * (v(vout) - v(vref))
+echo "error_mv = $&error_mv"
 .endc
 .end

@@ -135,13 +135,6 @@ def load_step(path):
     return step_figures(time, wave["vout"], wave["step"])
 
 
-def dc_error(path):
-    time, wave = read_waveform(path, ["vout", "supply"])
-    end = window(time, time[-1] - 1e-6, time[-1] + 1e-12)
-    return {"error_mv": 1e3 * (float(np.mean(wave["vout"][end])) - VREF),
-            "ramp_min_v": lowest_in_ramp(time, wave["vout"], wave["supply"])}
-
-
 def startup(path):
     time, wave = read_waveform(path, ["vout", "supply"])
     ramp = ramp_end(time, wave["supply"])
@@ -168,8 +161,8 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
-BENCHES = {"function": function, "load_step": load_step, "dc_error": dc_error,
-           "startup": startup, "bias_startup": bias_startup}
+BENCHES = {"function": function, "load_step": load_step, "startup": startup,
+           "bias_startup": bias_startup}
 
 
 def main(argv):

@@ -128,14 +128,6 @@ def test_startup_from_a_file(tmp_path):
     assert figures["settle_us"] == pytest.approx(np.log(0.2 / 0.024), rel=0.02)
 
 
-def test_dc_error_sign(tmp_path):
-    time = np.arange(0, 40e-6, STEP)
-    supply = ramp(time, 0, 10e-6, 1.62)
-    figures = measure.dc_error(write(tmp_path / "dc_error.txt", time=time, vout=np.full_like(time, 1.19),
-                                     supply=supply))
-    assert figures["error_mv"] == pytest.approx(-10)
-
-
 def test_missing_waveform_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "load_step"]) == 1
