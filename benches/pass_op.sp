@@ -4,7 +4,7 @@
 
 .param iload=1m
 
-vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
+vsupply supply 0 dc {vdd}
 rsupply supply vdd 0.1
 xdut vdd vout vout vref 0 ldo
 
@@ -15,29 +15,26 @@ vgatedrive alone_gate 0 dc 0 ac 0
 vouthold alone_out 0 dc 1.2 ac 0
 xalone alone_vdd 0 alone_gate alone_out pass_stage
 
-.control
-save vdd xdut.xpass.source xdut.xpass.inner xdut.xpass.drain xdut.pass_out
-.endc
-
 .include $ROOT/benches/operating_point.spice
 
 .control
-* PMOS in the regulating LDO
-setplot tran1
-let last = length(vout) - 1
-let vsg_v = v(xdut.xpass.source)[last] - v(xdut.xpass.inner)[last]
-let vsd_v = v(xdut.xpass.source)[last] - v(xdut.xpass.drain)[last]
-let gate_v = v(xdut.gate)[last]
-let vout_v = vout[last]
-let pass_out = v(xdut.pass_out)[last]
-let supply_v = v(vdd)[last]
+* pass stage in the regulating LDO, at its ports
+let supply_v = v(vdd)
+let gate_v = v(xdut.gate)
+let vout_v = v(vout)
+let vsg_v = supply_v - gate_v
+let vsd_v = supply_v - vout_v
 set regulating = $curplot
 
 * second pass stage at the same point
 alter @valonesupply[dc] = $&supply_v
 alter @vgatedrive[dc] = $&gate_v
-alter @vouthold[dc] = $&pass_out
+alter @vouthold[dc] = $&vout_v
 op
+if $sim_status <> 0
+  echo "no Newton operating point with the second pass stage held"
+  quit 1
+end
 let current_ma = 1e3 * i(vouthold)
 set held = $curplot
 
