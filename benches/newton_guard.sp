@@ -1,0 +1,30 @@
+* newton_guard: Newton operating point against the state settled after the input ramp
+.include $ROOT/cells/ldo.spice
+.include $ROOT/benches/load.spice
+
+.param iload=1m
+
+* the op takes the dc value, the transient the ramp
+vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
+rsupply supply vdd 0.1
+xdut vdd vout vout vref 0 ldo
+
+.include $ROOT/benches/operating_point.spice
+
+.control
+let newton_nbias = v(xdut.nbias)
+let newton_gate = v(xdut.gate)
+let newton_vout = v(vout)
+set newton = $curplot
+
+save vout xdut.nbias xdut.gate
+tran 20n 30u
+let last = length(vout) - 1
+let nbias_mv = 1e3 * abs(v(xdut.nbias)[last] - {$newton}.newton_nbias)
+let gate_mv = 1e3 * abs(v(xdut.gate)[last] - {$newton}.newton_gate)
+let vout_mv = 1e3 * abs(vout[last] - {$newton}.newton_vout)
+echo "nbias_mv = $&nbias_mv"
+echo "gate_mv = $&gate_mv"
+echo "vout_mv = $&vout_mv"
+.endc
+.end
