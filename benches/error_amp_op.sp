@@ -13,7 +13,7 @@ xdut vdd vout vout vref 0 ldo
 * runs. On the bench's 1 kOhm reference node its inputs would move the mirror pole.
 vreplicameter vdd replica_vdd 0
 xreplicabias replica_vdd 0 replica_nbias replica_pbias ptat_bias
-xreplicastart replica_vdd 0 replica_nbias replica_pbias replica_hold bias_startup
+xreplicastart replica_vdd 0 replica_nbias replica_hold bias_startup
 * start-up hold output, loaded like the pass gate
 chold replica_hold 0 6p
 vreplicareference replica_reference 0 {vref}
