@@ -26,8 +26,8 @@ vhold replica_out 0 dc 0.9 ac 0
 imirror 0 xreplica.mirror dc 0 ac 0
 
 * replica nodes start where the regulating LDO's do
-.nodeset v(replica_nbias)=0.52 v(replica_pbias)={vdd-0.81} v(xreplicabias.source)=0.062
-+ v(xreplica.tail)={vref-0.66} v(xreplica.mirror)={vdd-0.6} v(xreplicastart.sense)=0
+.nodeset v(replica_nbias)=0.6 v(replica_pbias)={vdd-0.86} v(xreplicabias.source)=0.05
++ v(xreplica.tail)={vref-0.74} v(xreplica.mirror)={vdd-0.7} v(xreplicastart.sense)=0
 + v(replica_hold)={vdd} v(xreplicastart.c1)={vdd-0.1} v(xreplicastart.c2)={vdd-0.22}
 + v(xreplicastart.c3)={vdd-0.4}
 

@@ -1,9 +1,11 @@
 * Newton from nodesets at the running LDO's main nodes
-* Each value lies within 0.15 V of the state settled after the input ramp at every corner,
-* from -20 to 110 C and 1 to 10 mA. With nodesets on the top-level nets only, Newton failed.
+* Each value lies at the slow, cold end of the state settled after the input ramp, at most 0.27 V
+* from it at any corner from -20 to 110 C and 1 to 10 mA. Values from the middle of that range
+* start about 0.1 V on the hot side at slow_cold and -20 C, and Newton diverged there. With
+* nodesets on the top-level nets only, it failed too.
 .options itl1=1000 gminsteps=0 srcsteps=0
-.nodeset v(xdut.nbias)=0.52 v(xdut.pbias)={vdd-0.81} v(xdut.xbias.source)=0.062
-+ v(xdut.xamp.tail)={vref-0.66} v(xdut.xamp.mirror)={vdd-0.6} v(xdut.gate)={vdd-0.6-25*iload}
+.nodeset v(xdut.nbias)=0.6 v(xdut.pbias)={vdd-0.86} v(xdut.xbias.source)=0.05
++ v(xdut.xamp.tail)={vref-0.74} v(xdut.xamp.mirror)={vdd-0.7} v(xdut.gate)={vdd-0.72-25*iload}
 + v(vout)={vref} v(xdut.xstart.sense)=0 v(xdut.xstart.hold)={vdd}
 
 * The start-up's charge chain conducts next to nothing with its inner nodes at 0 V, and at
