@@ -1,10 +1,17 @@
 # Draws the LDO's blocks from the kit's PCells into build/gds
 import os
 import sys
+import tempfile
 from collections import namedtuple
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
+
+# The kit's PCell library writes each preprocessed module to one fixed name in the temp folder
+# and deletes it after loading, so two builds at once (the planted faults) break each other.
+# Each build gets a temp folder of its own.
+SCRATCH = tempfile.TemporaryDirectory(prefix="pycells-")
+tempfile.tempdir = SCRATCH.name
 
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
