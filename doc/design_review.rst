@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before any circuit was built, by reviewers who had only the
 requirements and the plan. Each case below was worked by hand against the plan, and the
 plan was fixed. A case was raised later against the plan and the benches (the static load). A second
-review, the last eight rows, read the plan, the first-cut schematics and the kit's PCells
-and rule deck without simulating any circuit.
+review, the eight rows after it, read the plan, the first-cut schematics and the kit's PCells
+and rule deck without simulating any circuit. A third review read the landed design and ran
+the model bench with probe decks added (findings on the model, the three rows after that). A
+fourth review read the plan for the whole regulator drawn and for Newton operating points,
+without simulating (the last five rows).
 The last column names the bench or run that now covers each case. Figures quoted here
 come from the runs named in the README's table of results.
 
@@ -35,8 +38,9 @@ come from the runs named in the README's table of results.
      - The bench load is a sink whose current fades to zero below about 0.3 V and has no
        small-signal conductance near 1.2 V. Only the 9 mA increment is a plain source
        with 1 us edges.
-     - ``function`` and ``dc_error`` print ramp_min_v, the lowest vout during the ramp
-       (-0.04 V or above at every corner).
+     - ``function`` prints ramp_min_v, the lowest vout during the ramp (-0.04 V or above
+       at every corner), held by the row ramp_undershoot. dc_error now starts from a
+       Newton operating point and no longer ramps.
    * - The recovery window of the load step reaches into the release, so the release
        overshoot is reported as a failed recovery.
      - moderate
@@ -140,3 +144,56 @@ come from the runs named in the README's table of results.
      - note
      - ptat_bias draws M3 and M4 in their own n-well, ringed by ntap1.
      - drc and lvs of ptat_bias in ``signoff run signoff/core.toml``.
+   * - The model's amplifier misses about 3 deg at crossover. Its mirror pole was read at
+       the -3 dB point of the mirror node's voltage, and the droop run had no amplifier
+       dynamics. The model's phase margin read 2.9 to 3.6 deg above the transistors'.
+     - moderate
+     - The model fits a pole and a zero to the amplifier's own transadmittance from 1 kHz
+       to 30 MHz, with the reference's 1 kOhm in the block deck, and carries that pole as
+       a state in the droop run.
+     - model bench (pm_error_deg at each corner, row model_pm). Tests of the fit on
+       known transfer functions in tests/test_model.py.
+   * - pass_stage's drain capacitance was an artefact of the 20 Ohm gate-wire estimate,
+       6.9 to 27.6 pF rising with current.
+     - moderate
+     - pass_stage is drawn and its estimates are gone, so the block deck drives the gate
+       at the port with no resistance in series. c_drain is now 1.2 to 1.4 pF.
+     - model bench (c_drain figures it prints).
+   * - error_amp_op's mirror pole was set by the bench's 1 kOhm reference node.
+     - moderate
+     - The replica has a reference of its own and the mirror node is read by current
+       injection: 23.3 MHz and 1.73 pF at tt, against 27.5 MHz and 1.46 pF before.
+     - ``error_amp_op`` (mirror_pole_mhz, mirror_c_pf).
+   * - Drawing pass_stage breaks the Miller fault and pass_op, and leaves unlabelled ports.
+     - serious
+     - The Miller fault cuts Cc in the drawing and the schematic alike and rebuilds the
+       layout. pass_op reads Vsg as v(vdd) - v(gate). pass_stage's vss is the cell's ptap1
+       ring, and bias_startup's unused pbias port left the schematic and the top.
+     - The faults miller_quarter_model and miller_quarter_loop of signoff/ldo.toml;
+       pass_headroom on the extracted pass stage; lvs in ``signoff run signoff/core.toml``.
+   * - Pass fingers of 20 to 40 um leave the kit's model range and break LU.a.
+     - serious
+     - 10 um fingers, 400 in eight units of 50, in four rows with ntap1 strips between
+       them.
+     - drc of pass_stage in ``signoff run signoff/core.toml``. The run times of the
+       extracted regulator are in the design notes.
+   * - The Newton state check reused the figure under test, and the guard saw only vout.
+     - moderate
+     - Every Newton deck checks a bias branch of at least 1 uA, sense below 0.2 V and
+       vout within 0.1 V of vref. The guard compares nbias, gate and vout, each on its
+       own.
+     - rows newton_nbias, newton_gate and newton_vout (bench newton_guard) at each corner,
+       at -20 and 110 C.
+   * - A flat top extracted as capacitance only would be blind to its wiring, and removing
+       the 0.5 Ohm estimate from ldo.spice would leave no bench exercising the Kelvin
+       sense.
+     - moderate
+     - The top cell is not drawn in this release. ldo.spice keeps its 0.5 Ohm estimate
+       between the pass stage and the output, with vsense taken at the load.
+     - Open: the top cell and its configuration are listed in signoff/pending.
+   * - A failed Newton falls back silently to gmin stepping, source stepping or a
+       transient operating point.
+     - note
+     - gminsteps=0 and srcsteps=0, and optran with a zero step deselects the transient
+       op. A failed Newton stops its deck with an error.
+     - CI run time printed by .ci/run; every Newton deck stops on sim_status.

@@ -47,10 +47,11 @@ def layout_commands(config):
 
 
 def netlist_text(label, drawn, measured_on_gds=False):
-    # a models run labels every figure schematic, though its drawn cells are simulated as extracted
+    # A models run labels its figures schematic, or configured once every cell has its layout,
+    # though its drawn cells are simulated as extracted either way.
     if label == "layout":
         return "drawn GDS" if measured_on_gds else "extracted"
-    if label == "schematic" and drawn:
+    if label in ("schematic", "configured") and drawn:
         return f"extracted ({', '.join(drawn)})"
     return label
 

@@ -82,6 +82,7 @@ def test_missing_block_fails():
     ("layout", [], True, "drawn GDS"),
     ("schematic", ["error_amp", "ptat_bias"], False, "extracted (error_amp, ptat_bias)"),
     ("schematic", [], False, "schematic"),
+    ("configured", ["error_amp", "pass_stage"], False, "extracted (error_amp, pass_stage)"),
 ])
 def test_netlist_text(label, drawn, on_gds, text):
     assert results_table.netlist_text(label, drawn, on_gds) == text
@@ -94,3 +95,13 @@ def test_only_benches_without_corners_read_the_gds(tmp_path):
                       '[[bench]]\nname = "model"\ncommand = "python3 model/bench.py"\n\n'
                       '[[bench]]\nname = "noise"\ndeck = "benches/noise.sp"\n')
     assert results_table.layout_commands(config) == {"latchup"}
+
+
+def test_drawn_cells_from_the_library_and_from_single_cells(tmp_path):
+    library = tmp_path / "library.toml"
+    library.write_text('[library]\ncells = ["ptat_bias", "pass_stage"]\nlayout = "build/gds/{cell}.gds"\n')
+    assert results_table.drawn_cells(library) == ["ptat_bias", "pass_stage"]
+    single = tmp_path / "single.toml"
+    single.write_text('[library]\ncells = ["ptat_bias", "pass_stage"]\n\n'
+                      '[[cell]]\nname = "pass_stage"\nlayout = "build/gds/pass_stage.gds"\n')
+    assert results_table.drawn_cells(single) == ["pass_stage"]
