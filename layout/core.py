@@ -300,6 +300,8 @@ def error_amp():
     draw.label("metal3_label", "inp", centre - 100, 34)
     draw.label("metal3_label", "inn", centre + 100, 33)
     draw.label("metal3_label", "out", centre + 40, 33)
+    draw.label("metal3_label", "mirror", centre - 40, 33)
+    draw.label("metal3_label", "tail", centre, 25)
     draw.label("metal2_label", "nbias", centre - 20, tail_row.at(NEAR))
     return draw
 
@@ -366,6 +368,7 @@ def ptat_bias():
     draw.label("metal2_label", "vss", centre, 1)
     draw.label("metal3_label", "nbias", nbias, 30)
     draw.label("metal3_label", "pbias", pbias, 30)
+    draw.label("metal3_label", "source", source, 30)
     return draw
 
 
@@ -422,8 +425,9 @@ def bias_startup():
         left, right, gate = single(draw, "pmosHV", 0.4, 10, 19.5, y)
         chain_gate = gate_contact(draw, sum(gate) / 2 - 0.31, sum(gate) / 2 + 0.31, y + 0.4)
     strip(draw, left, 20.5, chain[0])
-    for bottom, top, x in zip(chain, chain[1:], (right, left, right)):
+    for index, (bottom, top, x) in enumerate(zip(chain, chain[1:], (right, left, right)), start=1):
         strip(draw, x, bottom, top + 0.4)
+        draw.label("metal1_label", f"c{index}", x, bottom + 1.2)
     riser(draw, left, chain[-1], sense_track)
     riser(draw, chain_gate, chain[0] + 0.76, vss_pad, pad=True)
 
