@@ -69,9 +69,9 @@ results: venv
 
 # runs behind the datasheet's table; report.json records neither the command nor the commit
 LDO_RUN ?= signoff run --release signoff/ldo.toml
-LDO_COMMIT ?= 7839150
+LDO_COMMIT ?= 74857ac
 CORE_RUN ?= signoff run --release signoff/core.toml
-CORE_COMMIT ?= 7839150
+CORE_COMMIT ?= 74857ac
 
 datasheet: venv
 	$(PYTHON) scripts/datasheet_table.py --write --run ldo="$(LDO_RUN)" --commit ldo=$(LDO_COMMIT) \

@@ -36,7 +36,8 @@ bias_startup
    is far too weak to. While sense is high, a source follower injects into nbias and an
    inverter turns on a PMOS that holds the pass gate at vdd, so vout stays low until the
    bias runs. Once nbias is up, half an M1 unit pulls sense to a few millivolts, which ends the
-   injection and releases the hold. The cell draws 0.2 uA once running.
+   injection and releases the hold. The cell draws 0.14 to 0.25 uA once running (row
+   startup_idle_current of signoff/core.toml).
 
 error_amp
    The pair is 880 um a side at L 2 um, as four units a side, for IC 0.1 at 12.5 uA in the
@@ -48,18 +49,59 @@ error_amp
    the node's 1.54 pF scaled by width and gm at 18 times the 17.9 uA of each side).
 
 pass_stage
-   The pass device is L 0.45 um and 4000 um as 400 fingers. At 10 mA, 1.62 V and slow_cold
-   Vsg is 0.97 V, so the gate sits at 0.65 V, above the lowest level the amplifier reaches.
-   Cc is eight 37.6 um squares. The second pole is 8.1 MHz at 1 mA and fast_hot, the worst
-   case, which leaves 57.6 deg of phase margin (loop_gain, fast_hot, 1 mA, 110 C).
+   The pass device is L 0.45 um and 4000 um as 400 fingers of 10 um, drawn as eight units of
+   50 fingers. At 10 mA, 1.62 V and slow_cold Vsg is 0.966 V, so the gate sits at 0.65 V,
+   above the lowest level the amplifier reaches. Cc is eight 37.6 um squares. The worst phase
+   margin is 58.6 deg, at fast_hot, 1 mA and 110 C (loop_gain).
 
 Operating points
 ----------------
 
 The beta multiplier has a zero-current solution and the start-up cell a latched one, so the
-small-signal benches never take a bare .op. They run ngspice's transient operating point with
-every source ramped up over 10 us and check it against a plain transient from the input
-ramp. The two must agree within 2 mV on nbias, the gate and vout, or the run fails.
+small-signal and DC benches (loop_gain, ugf_temp, noise, psrr, dc_error, error_amp_op,
+pass_op and the model's block decks) start Newton iteration from .nodeset values of the main
+nodes: nbias, pbias, the bias source, tail, mirror, gate, vout, the start-up's sense and hold,
+and its charge chain c1 to c3 (benches/newton.spice). itl1 is 1000, gmin and source stepping
+are off, and optran with a zero step deselects ngspice's transient operating point, so a
+failed Newton stops the deck with an error that names it instead of costing minutes.
+
+Newton from nodesets can still land in a wrong state, so each deck then checks the state it
+converged to (benches/running_state.spice). The bias branch must carry at least 1 uA, read as
+the voltage on the bias source net over 13.1 kOhm, the string's highest resistance (wcs sheet,
+110 C). sense must be below 0.2 V, and vout within 0.1 V of vref. That window is wide on
+purpose: a dead or held-off output is 1.2 V away, and a window of a few millivolts would
+quietly tighten output_error.
+
+The nodesets sit at the slow, cold end of each node's range (within 0.27 V of the settled
+state at every corner, -20 to 110 C and 1 to 10 mA), because values from the middle of the
+range diverged at slow_cold and -20 C. The chain nodes start near vdd, since from 0 V its
+devices conduct next to nothing and the first Newton step gave NaN on every node at -20 C.
+
+The newton_guard bench keeps the old check as three rows of our own. At each corner, at -20
+and 110 C and 1 mA, the Newton operating point and the state 20 us after the input ramp
+agree on nbias, gate and vout, each within 2 mV. The worst difference is 0.0026 mV, on
+nbias at slow_cold and 110 C. ground_current and every bench about the ramp (function,
+load_step, startup, bias_startup) stay transients from the input ramp.
+
+With Newton the benches run 4 to 37 times faster. The times are one run each at tt with
+``signoff sim -j 1`` on the same netlist (error_amp and ptat_bias extracted, the other two
+blocks still schematic), before and after:
+
+=================================  ============  ============
+Bench                              transient op  Newton
+=================================  ============  ============
+loop_gain, 1 mA, 27 C              50.7 s        3.9 s
+ugf_temp, 5 mA, six temperatures   405.0 s       10.8 s
+noise, 5 mA                        36.4 s        2.8 s
+psrr, 5 mA                         59.0 s        2.7 s
+dc_error, 10 mA, 1.62 V            9.7 s         1.8 s
+error_amp_op                       213.9 s       26.9 s
+pass_op, 10 mA                     63.8 s        2.8 s
+=================================  ============  ============
+
+About 19 s of error_amp_op is its 1 ms slope-factor ramp. At fast_hot, 1 mA and 110 C the
+phase margin is 57.7012 deg both ways, and a dc_error sample at fast_hot, 10 mA and 1.62 V
+gives the same output to 0.005 uV.
 
 Measuring at ports
 ------------------
@@ -70,8 +112,12 @@ run. Currents come from 0 V ammeters in the supply feed of a block: the bias bra
 the current into ptat_bias's vdd, and the tail is the current out of error_amp's vss.
 error_amp_op and pass_op carry a second copy of the block beside the regulating LDO, with its
 output (or its gate and output) held at the LDO's own voltages, and take gm, output
-conductance, the mirror pole and the gate capacitances from small ac runs at its ports. The
-slope factor comes from a slow gate ramp on one replica finger, as d ln(ID)/dVG.
+conductance and the gate capacitances from small ac runs at its ports. The replica amplifier
+has a reference source of its own, and its mirror pole and capacitance come from a current
+injected into the mirror node. pass_op reads Vsg as v(vdd) - v(gate). The slope factor comes
+from a slow gate ramp on one replica finger, as d ln(ID)/dVG. The inner nets that decks read
+(the bias source, tail, mirror, sense, hold and c1 to c3) keep their schematic names in the
+extracted netlists.
 
 The figures agree with the device probes of the first cut (``signoff sim`` at tt on the
 schematic, both trees):
@@ -91,7 +137,10 @@ C1 at 10 mA                            6.43 pF         6.59 pF
 second pole at 10 mA                   39.1 MHz        38.7 MHz
 =====================================  ==============  ==============
 
-gm_p now includes the 0.2 Ohm source wire estimate, which degenerates it by 1.4%. The slope
+In that table gm_p included the 0.2 Ohm source wire estimate of the first cut, which
+degenerated it by 1.4%, and the mirror pole was read at the -3 dB point of the mirror node's
+voltage, which the bench's 1 kOhm reference set. Driven by a current the node is 23.3 MHz and
+1.73 pF at tt (error_amp_op today). The slope
 factor from the ramp reads 0.5% below the one from the model's gm output, and the inversion
 coefficient formula turns that into 15%. The bias settling time now follows the bias cell's
 own branches (0.08 us at tt) rather than M1, whose current also carried the start-up's
@@ -102,10 +151,10 @@ noise, 0.048 nV/rtHz at tt and 5 mA, which showed that the rppd model makes nois
 was read through the resistors' instance names, which the extracted core does not keep, so
 the bench no longer prints it.
 
-The drawn core
---------------
+The drawn blocks
+----------------
 
-error_amp and ptat_bias are drawn by layout/core.py (`make layout`), which places the kit's
+All four blocks are drawn by layout/core.py (`make layout`), which places the kit's
 PCells and draws straight wires between them; the GDS stays in build/gds. Each schematic unit
 is one PCell with the schematic's w, l and ng in 10 um fingers. The script draws a contacted
 poly bar across each unit's gates, source and drain buses on Metal1 with Metal2 tracks along
@@ -120,7 +169,19 @@ error_amp       309.2 x 72.0 um (376)           tail D T T T T T D; pair D B A A
 ptat_bias       192.4 x 72.0 um (242)           M2 M2 M2, M2 M1 M2, M2 M2 M2 with a dummy at each row
                                                 end; rppd dummy, four segments, dummy; M3 and M4
                                                 between dummies in their own n-well
+pass_stage      268.4 x 102.1 um (416 and       four rows of D P P D (P a 500/0.45 unit of 50
+                8 cap_cmim)                     fingers) in one n-well, ntap1 strips between the
+                                                rows; Cc as a 2 by 4 array of cap_cmim beside them;
+                                                a ptap1 ring on vss round the cell
+bias_startup    40.1 x 38.0 um (20 and one      discharge and injection NMOS in one row with the
+                cap_cmim)                       inverter's NMOS beside them, the MIM over them;
+                                                the four chain PMOS stacked, with the inverter's
+                                                PMOS and the hold, in their own n-well
 ==============  ==============================  ====================================================
+
+The extracted regulator holds 1,054 MOS (dummies included) against 45 MOS instances in the
+schematics, 416 of them in the pass device. pass_stage and bias_startup carry no dummies
+beyond the pass rows' ends, because nothing in them is matched.
 
 A dummy is the same PCell with two fingers, every terminal on vss (NMOS) or vdd (PMOS), and
 LVS drops it. The ptat_bias array has dummies at the row ends but no dummy rows above and
@@ -137,69 +198,105 @@ and 70 um either side. In the extracted netlist inp carries 363 fF and inn 364 f
 42 fF is between them. The mirror node carries 241 fF of wiring and the output 140 fF,
 against about 1.5 pF of mirror gates and 7.5 pF of pass gate.
 
+The pass stage carries 10 mA on wide metal, at 1 mA per um of width or less everywhere, a
+conservative figure for aluminium at 110 C that the kit's deck does not check. vdd runs below
+the rows and vout above, each a 12 um bus on Metal3, Metal4 and Metal5, and between them six
+vdd and six vout Metal3 columns 3 um wide. Each row's vout Metal2 is 9.2 um wide and each vdd
+strap 3.6 um, for the 2.5 mA of one row. The gate has a Via1 in every gap between fingers on
+its poly bar and a Metal4 strap over each row, joined at the right edge and taken up to
+TopMetal1, where it meets the MIM top plates. An rc extraction of the stage (a throwaway
+configuration with parasitics = "rc", not committed) put 0.31 Ohm of wiring in the gate at
+tt, and about 0.13 Ohm of poly fingers comes on top, so the gate resistance is near 0.45 Ohm.
+The same extraction moved Vsg at 10 mA and slow_cold from 0.9658 to 0.9675 V. ntap1 strips
+between the rows keep every P+ within about 10 um of a tie. With the upper strips removed the
+kit's deck reported 10 LU.a errors, so that rule is live in the drc check.
+
+All four cells pass LU.b with 7.5 um and have no wide-metal violation (core.toml). pass_stage's
+vss port is its ptap1 ring, and LVS matches it though no device uses it. bias_startup lost
+its pbias port, which no device used, in the schematic and the top alike.
+
 Three kit rules shaped the drawing. Where a ring side meets a tap rail the side stops 0.4 um
 short and the two join on Metal1, because two abutted tap PCells put contacts closer than
 Cnt.b. Every Via1 sits on a 0.26 um Metal1 pad (V1.c). One ThickGateOx shape covers each
 array, because each PCell's own shape breaks TGO.e between units 0.54 to 1.4 um apart, and
-the ntap1 rings lie outside it (NW.e). DRC has no error and LVS matches for both cells in
+the ntap1 rings lie outside it (NW.e). DRC has no error and LVS matches for all four cells in
 `signoff run signoff/core.toml`.
 
-The extracted core
-------------------
+The extracted regulator
+-----------------------
 
-signoff/ldo.toml gives error_amp and ptat_bias their layout, so every locked row simulates
-Magic's extraction of the drawn cells (devices and wiring capacitance, no resistance) with
-bias_startup and pass_stage as schematics with their estimated wire loads. The extracted
-netlist holds one device a finger, 618 devices in the two cells (dummies included) against 32
-instances in their schematics, so a run takes much longer. The two single runs below were timed at tt with
-`signoff sim` before the layout key was added, and the whole runs are those of the results
-in the README (wall time):
+signoff/ldo.toml gives all four blocks their layout, so every locked row simulates Magic's
+extraction of the drawn cells (devices and wiring capacitance, no resistance). The only wire
+estimate left is the 0.5 Ohm in ldo.spice between the pass stage and the output pin, which
+stays until the top cell is drawn. The decks read the extracted netlists that signoff writes
+in build/signoff/ldo/netlists.
 
-==================================================  ==============  ==============
-Run                                                 schematic       extracted
-==================================================  ==============  ==============
-dc_error, 10 mA, 1.62 V, no mismatch sample         about 1 s       18.7 s
-loop_gain, 1 mA, 110 C                              not timed       81 s
-whole `signoff run signoff/ldo.toml`, 8 cores       not recorded    19 min 3 s
-whole `signoff run signoff/core.toml`, 8 cores      no layout       15 s
-whole `signoff run --release signoff/ldo.toml`      not run         32 min 40 s
-==================================================  ==============  ==============
+Each stage of the drawing was timed before it entered CI. With only error_amp and ptat_bias
+extracted (618 MOS), a transient dc_error run took 18.7 s against about 1 s on the
+schematic. With the pass stage extracted too (1,034 MOS, still on the transient operating
+point), one dc_error run took 18 to 20 s against 10 to 12 s, and one function run 61 s
+against 31 s (``signoff sim -j 1`` at tt, 10 mA and 1.62 V for dc_error). On Newton
+operating points the whole run is shorter than it was with two blocks extracted. The mean
+ngspice time per run below is taken from the run folders of the whole run on 8 cores, so it
+includes the load of the other runs:
 
-The last line is the release run on 7839150, which adds the model bench (about 1 min a corner)
-and the three planted circuit faults. The faults took 866 s of it, most of that in the 36
-loop_gain runs with Cc cut to a quarter. Those runs took 48 s each on average (54 s for the
-clean runs of the same row, from the run folders' file times), so the fault check ran them
-about two at a time. That puts the whole CI run over the 30 minutes it aims at.
+=================  ====  ==============  =================================
+Bench              runs  mean per run    operating point
+=================  ====  ==============  =================================
+function           3     61 s            transient from the ramp
+load_step          3     88 s            transient from the ramp
+startup            6     64 s            transient from the ramp
+bias_startup       3     46 s            transient from the ramp
+ground_current     1     19 s            transient from the ramp
+newton_guard       6     29 s            Newton and a 30 us ramp
+error_amp_op       3     42 s            Newton (19 s of slope ramp)
+model              3     26 s            Newton
+ugf_temp           3     28 s            Newton, six temperatures
+pass_op            1     8 s             Newton
+loop_gain          36    6.2 s           Newton
+psrr               3     5.4 s           Newton
+noise              3     4.1 s           Newton
+dc_error           360   2.9 s           Newton
+=================  ====  ==============  =================================
 
-The whole run stays well under the 30 minutes that CI aims at, so the 40 us transient of
-dc_error was kept. The start-up settles within 2.3 us of the end of the 10 us ramp at every
-corner, so a shorter run would also have served.
+The whole ``signoff run --release signoff/ldo.toml`` on 74857ac took 7 min 59 s on 8 cores (rows 358 s, faults
+120 s), against 19 min 3 s with two blocks extracted on the transient operating point,
+and 32 min 40 s for the release run on 7839150, whose faults alone took 866 s.
 
-Every binding row is met at tt, slow_cold and fast_hot on the extracted core, output_error
-with its 30 mismatch samples included. The worst figures hardly move from the schematic's
-(both from `signoff run signoff/ldo.toml`, the schematic before the layout key was added and
-the extracted core after):
+Every binding row is met at tt, slow_cold and fast_hot on the four extracted blocks,
+output_error with its 30 mismatch samples included. The worst figures, from `signoff run
+signoff/ldo.toml` on the schematic before any layout key, `signoff run --release` on 7839150
+with the core extracted, and `signoff run --release` on 74857ac with all four blocks
+extracted:
 
-===========================  =====================================  ===========  ===========
-Row                          Worst case                             schematic    extracted
-===========================  =====================================  ===========  ===========
-phase_margin                 fast_hot, 1 mA, 110 C                  57.64 deg    57.70 deg
-droop                        fast_hot                               32.53 mV     32.58 mV
-recovery                     slow_cold                              1.013 us     1.013 us
-output_error                 fast_hot, 10 mA, 1.62 V, 3 sigma       -2.59 mV     -2.23 mV
-startup_peak                 fast_hot, 1 mA                         1.234 V      1.234 V
-startup_settle               slow_cold, 10 mA                       2.22 us      2.30 us
-ugf_ratio                    fast_hot, 5 mA                         1.026        1.026
-noise                        fast_hot, 5 mA                         12.38 nV     12.32 nV
-psrr (stretch)               slow_cold, 5 mA                        27.75 dB     27.53 dB
-===========================  =====================================  ===========  ===========
+===========================  =================================  =========  ==============  ===========
+Row                          Worst case (four extracted)        schematic  core extracted  all four
+===========================  =================================  =========  ==============  ===========
+phase_margin                 fast_hot, 1 mA, 110 C              57.64 deg  57.70 deg       58.64 deg
+droop                        slow_cold (fast_hot before)                        32.53 mV   32.58 mV        29.80 mV
+recovery                     slow_cold                          1.013 us   1.013 us        1.006 us
+output_error                 fast_hot, 10 mA, 1.62 V, 3 sigma   -2.59 mV   -2.23 mV        -2.12 mV
+startup_peak                 fast_hot, 1 mA                     1.234 V    1.234 V         1.231 V
+startup_settle               slow_cold, 10 mA                   2.22 us    2.30 us         2.10 us
+ugf_ratio                    fast_hot, 5 mA                     1.026      1.026           1.026
+noise                        fast_hot, 5 mA                     12.38 nV   12.32 nV        12.32 nV
+psrr (stretch)               slow_cold, 5 mA                    27.75 dB   27.53 dB        27.80 dB
+===========================  =================================  =========  ==============  ===========
+
+The schematic's droop was worst at fast_hot, and with all four blocks extracted it is
+worst at slow_cold. Drawing the pass stage took the 0.5 pF and 20 Ohm gate-wire estimate
+off the gate, whose capacitance to the supply and substrate fell from 5.4 to 3.9 pF at 1 mA
+and tt (model bench), so the gate slews faster through the step and the droop falls by about
+3 mV. The phase margin gains about 1 deg for the same reason, because the second pole rises
+with a smaller C1. Supply rejection gains 0.3 dB at slow_cold.
 
 The pair's gm (342.1 uS at tt) and the amplifier's gain (47.94 dB in error_amp_op) are the
-same on both netlists. The mirror pole moves from 26.2 to 27.5 MHz at tt, so the phase margin
-gains a little rather than losing it. The mirror node's capacitance in error_amp_op falls from
-1.54 to 1.46 pF although 241 fF of wiring was added, because the extracted fingers carry the
-junction areas that Magic measures and the schematic carries the model's own, larger
-estimate (error_amp_op at tt, `signoff sim` with and without --schematic).
+same on every netlist. The notes on the core extraction said that the mirror pole moved from
+26.2 to 27.5 MHz and its node capacitance fell from 1.54 to 1.46 pF, and put the fall down to
+junction areas. Both figures were read from the mirror node's voltage with the replica's
+inputs on the bench's 1 kOhm reference node, which set the pole. With its own reference and a
+current injected into the node, error_amp_op reads 23.3 MHz and 1.73 pF at tt, which includes
+the 241 fF of wiring.
 
 The extracted netlist has one device a finger, and each device takes its own mismatch draw,
 so the 30 samples of output_error are other draws than the schematic's and its 3-sigma figure
@@ -216,23 +313,28 @@ python-control. The gate is node 1 and the output node 2::
 
    T(s) = gm_ea(s) (gm_p - s Cm) / [(g1 + s (C1 + Cm)) (gds_p + s (C2 + Cm)) + s Cm (gm_p - s Cm)]
 
-g1 is the amplifier's output conductance, C1 the pass device's Cgs and Cgb with the gate wire
-estimate and the amplifier's own output capacitance, and C2 the 200 pF plus the pass device's
-drain capacitance. Cm is Cc and Cgd together, because both run from gate to output and the
-ports see only their sum. The right-half-plane zero sits at gm_p/Cm. The static load is the
-benches' current sink, so it adds no conductance. gm_ea(s) carries the mirror's pole and its
-zero at twice the pole frequency. control.margin gives the unity-gain frequency and the
-phase margin.
+g1 is the amplifier's output conductance, C1 the pass device's Cgs and Cgb with their wiring
+and the amplifier's own output capacitance, and C2 the 200 pF plus the pass device's drain
+capacitance. Cm is Cc and Cgd together, because both run from gate to output and the ports
+see only their sum. The right-half-plane zero sits at gm_p/Cm. The static load is the
+benches' current sink, so it adds no conductance. gm_ea(s) = gm_ea (1 + s/wz)/(1 + s/wp) is
+fitted to the amplifier's own transadmittance, as described below. control.margin gives the
+unity-gain frequency and the phase margin.
 
 The model bench (model/bench.py, bench ``model`` in signoff/ldo.toml) takes every parameter
 from block simulations of the run's own cells, so the core is the extracted one. pass_stage
 alone has its gate swept with the output held at vref. At the gate voltage of each load (1,
 2, 5 and 10 mA) small ac runs at its ports give gm_p, gds_p, the whole gate capacitance, the
-gate-to-output capacitance and the output capacitance. error_amp alone, on its own ptat_bias
-and bias_startup, then has its output held at each of those gate voltages and gives gm_ea,
-g1, its output capacitance, the mirror pole (from the mirror net) and the tail current. The
-bench then runs the transistor loop gain of benches/loop_gain.sp at 5 mA on the same netlist
-and prints the distances as magnitudes.
+gate-to-output capacitance and the output capacitance. The gate is driven at the port, and
+the drawn stage has no resistance in series with it, so the drain capacitance is the
+device's own (1.2 to 1.4 pF). error_amp alone, on its own ptat_bias and bias_startup and with
+the reference through the regulator benches' 1 kOhm, then has its output held at each of
+those gate voltages. Its short-circuit transadmittance from 1 kHz to 30 MHz (23 points) is
+fitted with one pole and one zero by weighted least squares (Sanathanan and Koerner, five
+rounds), and the same runs give g1, its output capacitance and the tail current. Every block
+deck starts from a Newton operating point with the checks of the benches. The bench then
+runs the transistor loop gain of benches/loop_gain.sp at 5 mA on the same netlist and prints
+the distances as magnitudes.
 
 The slope factor the model prints, n_pair = I_tail/(2 gm_ea UT), is 1.415 at tt. It is the
 pair's effective value at its inversion level and source bias, and reads above the 1.33 that
@@ -241,45 +343,58 @@ error_amp_op measures on one finger at Vsb = 0.
 The droop is a run of the model's own closed loop under the 1 to 10 mA step with 1 us edges
 (ldo_model.load_step, a python-control NonlinearIOSystem). The pass current follows a cubic
 Hermite curve through the four block points, with -gm_p as its slope, and gds_p and the
-capacitances are scheduled with the pass current. The amplifier's output current is
-I_tail tanh(gm_ea vin/I_tail), the large-signal law of a weak-inversion pair. The waveform
-goes through the same measure functions as load_step.
+capacitances are scheduled with the pass current. The pair's current is
+I_tail tanh(gm_ea vin/I_tail), the large-signal law of a weak-inversion pair, and it reaches
+the gate through the fitted pole and zero, carried as a third state. The waveform goes
+through the same measure functions as load_step.
 
-Model against transistors, from `signoff sim signoff/ldo.toml model` at each corner on
-ce1eaa3 (the same figures as the first run on e9ddcb1 and as `signoff run --release
-signoff/ldo.toml` on 7839150). The transistor phase margin at 1 mA is
-loop_gain's at the corner's own temperature, from the run named in the README:
+Model against transistors, from `signoff run --release signoff/ldo.toml` on 74857ac with all
+four blocks extracted. The transistor phase margin at 1 mA is loop_gain's at the corner's own
+temperature, and the droop, release overshoot and recovery are load_step's, from the same run:
 
 ========================================  =============  =============  =============
 Figure                                    tt             slow_cold      fast_hot
 ========================================  =============  =============  =============
-unity-gain frequency, 5 mA, model         3.009 MHz      2.431 MHz      3.684 MHz
-unity-gain frequency, 5 mA, transistor    3.001 MHz      2.427 MHz      3.672 MHz
-ugf_error_pct                             0.24           0.16           0.31
-phase margin, 5 mA, model                 79.53 deg      81.74 deg      76.13 deg
-phase margin, 5 mA, transistor            76.33 deg      78.85 deg      72.54 deg
-pm_error_deg                              3.20           2.88           3.59
-phase margin, 1 mA, model                 68.27 deg      73.02 deg      61.17 deg
-phase margin, 1 mA, loop_gain             65.05 deg      70.09 deg      57.70 deg
-droop, model                              28.28 mV       29.98 mV       29.42 mV
-droop, load_step                          30.98 mV       32.35 mV       32.58 mV
-release overshoot, model                  32.13 mV       35.81 mV       31.29 mV
-release overshoot, load_step              32.74 mV       36.37 mV       31.93 mV
-recovery, model                           0.97 us        1.01 us        0.80 us
-recovery, load_step                       1.00 us        1.01 us        0.84 us
+unity-gain frequency, 5 mA, model         3.035 MHz      2.449 MHz      3.726 MHz
+unity-gain frequency, 5 mA, transistor    3.034 MHz      2.449 MHz      3.722 MHz
+ugf_error_pct                             0.05           0.02           0.11
+phase margin, 5 mA, model                 77.19 deg      79.56 deg      73.63 deg
+phase margin, 5 mA, transistor            76.80 deg      79.21 deg      73.19 deg
+pm_error_deg                              0.38           0.35           0.44
+phase margin, 1 mA, model                 66.32 deg      71.17 deg      59.12 deg
+phase margin, 1 mA, loop_gain             65.88 deg      70.76 deg      58.64 deg
+fitted amplifier pole                     27.2 MHz       25.5 MHz       28.2 MHz
+fitted amplifier zero                     998 MHz        2790 MHz       599 MHz
+droop, model                              27.38 mV       28.81 mV       28.77 mV
+droop, load_step                          28.38 mV       29.80 mV       29.74 mV
+release overshoot, model                  30.19 mV       33.67 mV       29.36 mV
+release overshoot, load_step              30.25 mV       33.67 mV       29.41 mV
+recovery, model                           0.79 us        1.00 us        0.65 us
+recovery, load_step                       0.84 us        1.01 us        0.68 us
 ========================================  =============  =============  =============
 
+The unity-gain frequency agrees within 0.11% and the phase margin within 0.44 deg at every
+corner. The first model read its phase margin 2.9 to 3.6 deg high (pm_error_deg 3.20, 2.88
+and 3.59 on 7839150). It took the amplifier's pole from the -3 dB point of the mirror node's
+voltage (30.2 MHz at tt) and put the mirror's zero at twice that frequency, while the
+transadmittance that reaches the gate lags more: 6.0 deg at 2.9 MHz at tt, which the fitted
+pole of 27.2 MHz and its zero far out reproduce. The fitted zero lies between 0.6 and 2.8 GHz
+in the left half-plane at every corner, so over the loop's band the amplifier is one pole.
+The fit, the reference's 1 kOhm in the block deck and the drawn pass stage (whose drain
+capacitance is now 1.2 to 1.3 pF, with no gate-wire artefact) came in together, and we did
+not run them one at a time. With the fit and the 1 kOhm alone, on the earlier netlist with
+the pass stage still schematic, the model read 76.21 deg at 5 mA and tt (``signoff sim`` of
+model_sweep_ptat at tt), against 76.33 deg from the transistors on that netlist in the
+release run on 7839150.
 
-The unity-gain frequency agrees within 0.4%. The model's phase margin reads 2.9 to 3.6 deg
-high at every corner and load. The model leaves out the 20 Ohm gate wire, the supply and
-output wire resistances and every pole above the mirror's. We have not traced which of them
-costs those degrees. The model's droop is 2.4 to 3.2 mV (8 to 10%) below load_step's, and
-the release overshoot and recovery agree within 0.6 mV and 0.04 us. The linear bound
-S (Cc + Cgd + C1)/(gm_ea gm_p) at 1 mA gives 55 mV, nearly twice either figure, because gm_p
-rises from 16 to 68 mS along the step.
+The model's droop is 1.0 mV (3.5%) below load_step's at every corner, against 2.4 to 3.2 mV
+before the amplifier's pole entered the droop run. The release overshoot agrees within
+0.06 mV and the recovery within 0.05 us. The linear bound S (Cc + Cgd + C1)/(gm_ea gm_p) at
+1 mA and tt gives 36 mV (22.1 pF, 342 uS and 15.9 mS from the block decks), above both,
+because gm_p rises from 16 to 68 mS along the step.
 
-Three block runs and the transistor loop gain take about 65 s a corner on the extracted core
-at tt, 45 s of it in the loop gain.
+Three block decks and the transistor loop gain take about 26 s a corner in the whole run,
+against about 65 s on the transient operating point.
 
 Temperature and load sweep of the model
 ---------------------------------------
