@@ -24,13 +24,14 @@ moves by only 2 to 3% over the junction range. The design notes explain each blo
     kick, then     beta multiplier    NMOS pair,          PMOS pass device,
     hold the       K = 8, rppd R      PMOS mirror,        Cc on cap_cmim
     pass gate      5 uA a branch      tail 25 uA          from gate to vout
-      |  nbias, pbias |                 |  out = gate       |
+      |  nbias        |                 |  out = gate       |
       +-------------->+------ nbias --->+------------------>+------ vout --> 200 pF, 1 to 10 mA
                                         ^                                |
                                         +---------- vsense <-------------+  (Kelvin sense at the load)
 
-The top level is ``cells/ldo.spice``. error_amp and ptat_bias are drawn (``layout/core.py``),
-and bias_startup and pass_stage exist as schematics with estimated wire loads.
+The top level is ``cells/ldo.spice``. All four blocks are drawn (``layout/core.py``). The top
+cell, which places them and wires them together, is not drawn yet, so the 0.5 Ohm from the
+pass stage to the output pin is still an estimate in ``cells/ldo.spice``.
 
 Pins
 ----
@@ -74,11 +75,12 @@ supplies. Typ is the value at tt, and where the row has several conditions at tt
 one closest to the limit. Status compares the worst value with the limit. A stretch row is
 printed but gates nothing.
 
-The Source column says what was simulated. "extracted (error_amp, ptat_bias)" is the whole
-regulator with those two blocks as Magic extracts them from the GDS (devices and wiring
-capacitance) and the other two as schematics. The core rows run on one extracted block
-alone, and "drawn GDS" rows are measured on the layout by our own scripts. "model" rows
-compare the Python loop model with the transistors.
+The Source column says what was simulated. "extracted (ptat_bias, bias_startup, error_amp,
+pass_stage)" is the whole regulator with all four blocks as Magic extracts them from the GDS
+(devices and wiring capacitance, no resistance). The rows of the drawn blocks alone run on one
+extracted block, and "drawn GDS" rows are measured on the layout by our own scripts. The
+model rows compare the Python loop model, built from block simulations of the same extracted
+netlist, with the transistors.
 
 A few rows need a word:
 
@@ -90,6 +92,9 @@ A few rows need a word:
   at 5 mA, and model_pm_1ma is the model's own phase margin at 1 mA. The model's parameters
   come from block simulations of the same run.
 - pass_headroom runs at slow_cold only, where the pass device needs the largest Vsg.
+- newton_nbias, newton_gate and newton_vout compare the Newton operating point that the
+  small-signal and DC rows start from with the state after the input ramp.
+- lu_b_pass_stage is 0 because the pass stage has no N+ active outside its n-well.
 
 ``make datasheet`` rewrites the table from ``build/signoff/ldo`` and ``build/signoff/core``.
 After a new sign-off run, give its command and commit (``make datasheet LDO_COMMIT=...``).
@@ -150,40 +155,40 @@ the benches leave in the sign-off run's folders.
 
 .. figure:: load_step.png
 
-   Load step of 1 to 10 mA and back at the three corners (load_step, ``signoff run --release signoff/ldo.toml`` at 7839150).
+   Load step of 1 to 10 mA and back at the three corners (load_step, ``signoff run --release signoff/ldo.toml`` at 74857ac).
 
-The droop is 31 to 33 mV and the output is back within 10 mV of its final value in about 1 us.
+The droop is 28 to 30 mV and the output is back within 10 mV of its final value in 0.7 to 1.0 us.
 
 .. figure:: loop_gain.png
 
-   Loop gain at 1, 5 and 10 mA at tt and 27 C, and at fast_hot, 1 mA and 110 C (loop_gain, ``signoff run --release signoff/ldo.toml`` at 7839150).
+   Loop gain at 1, 5 and 10 mA at tt and 27 C, and at fast_hot, 1 mA and 110 C (loop_gain, ``signoff run --release signoff/ldo.toml`` at 74857ac).
 
 The light load is the hard case for stability, because the pass device's gm and with it the
-second pole drop with the current. The worst phase margin is 57.7 deg, at fast_hot, 1 mA and
+second pole drop with the current. The worst phase margin is 58.6 deg, at fast_hot, 1 mA and
 110 C. At tt the unity-gain frequency is 2.9 to 3.0 MHz at every load, and over the corners
-and temperatures it spans 2.3 to 3.8 MHz.
+and temperatures it spans 2.4 to 3.8 MHz.
 
 .. figure:: psrr.png
 
-   Supply rejection at 5 mA at the three corners, 30 dB dashed (psrr, ``signoff run --release signoff/ldo.toml`` at 7839150).
+   Supply rejection at 5 mA at the three corners, 30 dB dashed (psrr, ``signoff run --release signoff/ldo.toml`` at 74857ac).
 
-Below 1 kHz the loop rejects 65 to 77 dB of the supply. From there the rejection falls by
+Below 1 kHz the loop rejects 63 to 77 dB of the supply. From there the rejection falls by
 20 dB a decade with the loop gain and reaches its lowest, about -1 dB, near 8 MHz, above the
 unity-gain frequency. There the output follows the input with a little peaking. Above that the
 200 pF takes over.
 
 .. figure:: startup.png
 
-   Start-up from the 10 us input ramp at 1 mA (dashed) and 10 mA, input in light lines (startup, ``signoff run --release signoff/ldo.toml`` at 7839150).
+   Start-up from the 10 us input ramp at 1 mA (dashed) and 10 mA, input in light lines (startup, ``signoff run --release signoff/ldo.toml`` at 74857ac).
 
 The start-up cell holds the pass gate at vdd until the bias runs, so vout stays near 0 V while
 the input rises. The output then rises to 1.2 V in 0.5 to 1.2 us, 7 to 12 us after the input
-starts, so at slow_cold it settles 2.3 us after the ramp ends. The highest output is 1.234 V
+starts, so at slow_cold it settles 2.1 us after the ramp ends. The highest output is 1.231 V
 (fast_hot, 1 mA).
 
 .. figure:: core_layout.png
 
-   error_amp and ptat_bias as drawn by ``layout/core.py`` (``make layout-picture``, redrawn unchanged from the GDS at 4952939).
+   The four blocks as drawn by ``layout/core.py`` (``make layout-picture`` at 74857ac).
 
 The next two plots come from the loop model's sweep (``make model-sweep`` on 32619f2), which
 runs the model with block simulations at twelve junction temperatures, at each corner, once with
@@ -216,7 +221,8 @@ This release has no logic, trim or power-down. It therefore has no logic testben
 test, OpenROAD flow or logic fault. A digital load-current trim and a power-down with a
 defined wake-up follow in a later release.
 
-One item is still open (``signoff/pending``): the psrr stretch row, missed at tt and slow_cold
-as the table shows. It is a stretch row and gates nothing.
+Two items are still open (``signoff/pending``). The psrr stretch row is missed at tt and
+slow_cold as the table shows. It is a stretch row and gates nothing. The top cell, with its
+LEF and symbol, is not drawn yet.
 
 bias_startup and pass_stage are not drawn, so there is no GDS of the whole regulator yet.

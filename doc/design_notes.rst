@@ -488,21 +488,23 @@ Supply rejection and its stretch row
 
 Cc ties the pass gate to vout, so ripple on vdd reaches the pass device's Vsg and only the
 loop gain removes it. At 100 kHz the rejection is then close to 20 log(f_u/100 kHz). With
-Cc of 17 pF the unity-gain frequency at 5 mA is 2.43 MHz at slow_cold, and the psrr bench
-reads 27.53 dB there (29.38 dB at tt, 31.18 dB at fast_hot, `signoff run --release
-signoff/ldo.toml` on 7839150). 30 dB at slow_cold needs f_u near 3.2 MHz, so Cc near 13 pF.
+Cc of 17 pF the unity-gain frequency at 5 mA is 2.45 MHz at slow_cold, and the psrr bench
+reads 27.80 dB there (29.69 dB at tt, 31.52 dB at fast_hot, `signoff run --release
+signoff/ldo.toml` on 74857ac with all four blocks extracted). 30 dB at slow_cold needs f_u
+near 3.2 MHz, so Cc near 13 pF.
 Every corner's f_u rises with it, and the worst phase margin, at fast_hot, 1 mA and 110 C,
 falls with it.
 
 Three attempts were made on a copy with fewer Cc units, each run as `signoff sim` of psrr at
 the three corners and of loop_gain at 1 mA (-20, 27 and 110 C) on the extracted core at
-7839150:
+7839150, before the pass stage was drawn. The drawn pass stage moved the figures of the full
+Cc by 0.3 dB and 0.9 deg, so the trade below still holds:
 
 ===================================  ===================  =========================  ========================
 Cc                                   psrr at slow_cold    psrr at tt / fast_hot      phase margin, fast_hot,
                                                                                      1 mA, 110 C
 ===================================  ===================  =========================  ========================
-8 units, 17.0 pF (this release)      27.53 dB             29.38 / 31.18 dB           57.70 deg
+8 units, 17.0 pF (core extracted)    27.53 dB             29.38 / 31.18 dB           57.70 deg
 6 units, 12.7 pF                     29.83 dB             31.67 / 33.44 dB           49.68 deg
 5 units, 10.6 pF                     31.27 dB             33.09 / 34.84 dB           44.33 deg (row missed)
 5 units and one half unit, 11.7 pF   30.52 dB             32.35 / 34.11 dB           47.14 deg
@@ -585,10 +587,12 @@ Bias current low with R taken from 54 mV
 Small-signal operating point in the wrong state
    With nodesets on the top-level nets only, Newton iteration failed and ngspice's fallback
    landed in the zero-current state at several loads and temperatures (2.4 to 2.9 V away
-   from the transient). The drift check caught it. The benches now use ngspice's transient
+   from the transient). The drift check caught it. The benches then took ngspice's transient
    operating point with a 10 us source ramp. Its first attempt held the input at 0 V, because
-   the transient op takes the ramp's value at time zero, so the ramp is replaced by a constant
-   before the operating point is taken.
+   the transient op takes the ramp's value at time zero, so the ramp was replaced by a
+   constant before the operating point was taken. Newton from nodesets on every main node,
+   with the fallbacks off and the state checked, later replaced the transient op (Operating
+   points).
 
 All six temperatures of ugf_temp ran at 27 C
    `reset` reapplies the header's .temp, which undid the temperature set before it. The
@@ -659,6 +663,42 @@ Supply-rejection plot with a stand-in folder
    single-bench `signoff sim`, which can be older than the run that the plot names. Found at
    the same review. The plot now reads only the whole run's folder and fails if it is missing.
 
+Newton's first step gave NaN at -20 C
+   With the start-up's charge chain c1 to c3 left at 0 V, its devices conduct next to nothing
+   and Newton's first step gave NaN on every node at -20 C (the bias cell and start-up alone
+   at tt reproduced it). The chain nodes now start near vdd.
+
+Newton diverged at slow_cold and -20 C
+   Nodesets from the middle of each node's range diverged there. Tail, mirror or gate alone
+   0.08 to 0.13 V high, or the bias nodes together, was enough. The nodesets now sit at the
+   slow, cold end of each range. Each of seven nodesets moved by 0.04 V either way, one at a
+   time, still converged in all 60 loop_gain cases of the check.
+
+Every slow_cold run failed in the first whole run on four extracted blocks
+   That run still had the mid-range nodesets. Every Newton deck at slow_cold stopped with NaN
+   or a singular matrix, and 120 of the 360 dc_error runs gave no value. Setting the nodes one
+   group at a time to the settled state showed that the bias nodes, and the gate with the
+   output, had to start close. With the nodesets at the slow, cold end every Newton bench
+   converged at slow_cold, and the next whole run passed.
+
+The model's amplifier deck ran for 16 minutes
+   At slow_cold and -20 C (make model-sweep) Newton failed from the deck's nodesets, and with
+   gmin and source stepping off ngspice went on to its transient operating point, which had
+   not finished after 16 minutes. The deck now deselects the transient op with optran, stops on
+   sim_status, and sets the charge chain's nodes near vdd. The bench also fails on any line
+   that shows a fallback. The same deck now fails in 6 s when Newton fails.
+
+Guard transient at fast_hot and -20 C
+   With Newton alone, the transient's own operating point at zero supply left vout floating and
+   the transient of newton_guard aborted. The ramp now starts from every node at 0 V (uic).
+
+Planted-fault builds broke each other
+   The first whole run with the Miller fault in the drawing failed the fault's build: the
+   kit's PCell library writes each preprocessed module under one fixed name in the temp folder
+   and deletes it after loading, and the three faults' builds ran at once. layout/core.py
+   now gives its process a temp folder of its own. Four builds at once then loaded the
+   library without error.
+
 Measurement limits
 ------------------
 
@@ -669,5 +709,6 @@ slightly negative (-0.002) with the first cut's device probes and 0.0002 at the 
 extracted core, which only says that the pair is in deep weak inversion there.
 The row that holds it (IC 0.1 or less) is judged at tt, where it reads 0.066.
 
-The pass stage's C1 is 5.3 to 6.5 pF (pass_op), below the plan's estimate of 7 pF. A smaller
-C1 only raises the second pole.
+The pass stage's C1 is 3.8 to 3.9 pF at 1 mA in the model bench and 4.6 pF at 10 mA and
+slow_cold in pass_op, below the plan's estimate of 7 pF, which included 0.5 pF of estimated
+gate wire. A smaller C1 only raises the second pole.

@@ -22,7 +22,7 @@ factor of 1.51, over the same range.
  kick, then     beta multiplier    NMOS pair,          PMOS pass device,
  hold the       K = 8, rppd R      PMOS mirror,        Cc on cap_cmim
  pass gate      5 uA a branch      tail 25 uA          from gate to vout
-   |  nbias, pbias |                 |  out = gate       |
+   |  nbias        |                 |  out = gate       |
    +-------------->+------ nbias --->+------------------>+------ vout --> 200 pF, 1 to 10 mA
                                      ^                                |
                                      +---------- vsense <-------------+  (Kelvin sense at the load)
