@@ -56,7 +56,7 @@ below is made from the GDS by `make layout-picture`.
 ![Drawn blocks](doc/core_layout.png)
 
 The loop model (`model/ldo_model.py`, on python-control) is the two-stage Miller loop with its
-right-half-plane zero and the mirror's pole and zero. The `model` bench of `signoff/ldo.toml`
+right-half-plane zero and the amplifier's pole and zero, fitted to its own transadmittance. The `model` bench of `signoff/ldo.toml`
 (`model/bench.py`) takes every parameter from block simulations of the run's own cells at the
 run's corner: pass_stage alone at 1, 2, 5 and 10 mA, and error_amp alone on its own bias at
 each of those gate voltages. It runs the transistor loop gain at 5 mA on the same netlist and
