@@ -53,7 +53,7 @@ SWEEP_TEMPS := -20,-7,6,19,27,32,45,58,71,84,97,110
 SWEEP_RUN := build/signoff/model_sweep
 SWEEP_SIM := signoff sim $(CONFIG) model_sweep_ptat model_sweep_fixed --corner $(SWEEP_CORNERS) --at temp=$(SWEEP_TEMPS) --out $(SWEEP_RUN)
 # transistor points come from the last whole run in build/signoff/ldo, which records no commit
-LDO_RUN_LABEL ?= signoff run, a219141
+LDO_RUN_LABEL ?= signoff run --release, 74857ac
 
 # A failed point must still reach the table as failed, so every step runs and the target fails after.
 .PHONY: model-sweep

@@ -190,29 +190,29 @@ starts, so at slow_cold it settles 2.1 us after the ramp ends. The highest outpu
 
    The four blocks as drawn by ``layout/core.py`` (``make layout-picture`` at 74857ac).
 
-The next two plots come from the loop model's sweep (``make model-sweep`` on 32619f2), which
+The next two plots come from the loop model's sweep (``make model-sweep`` on 6984665), which
 runs the model with block simulations at twelve junction temperatures, at each corner, once with
 the PTAT bias and once with a fixed 5 uA in its place. Lines are the model and points the
-transistor benches of ``signoff run signoff/ldo.toml`` at a219141. The design notes discuss
-both.
+transistor benches of ``signoff run --release signoff/ldo.toml`` at 74857ac. The design notes
+discuss both.
 
 .. figure:: ugf_vs_temp.png
 
    Unity-gain frequency at 5 mA against junction temperature, PTAT and fixed bias (loop model,
-   ``make model-sweep`` on 32619f2; points from ugf_temp and loop_gain).
+   ``make model-sweep`` on 6984665; points from ugf_temp and loop_gain).
 
-With the PTAT bias the unity-gain frequency moves by 1.6 to 2.7% from -20 to 110 C at each
+With the PTAT bias the unity-gain frequency moves by 1.7 to 2.5% from -20 to 110 C at each
 corner. With a fixed bias it would fall by a factor of 1.43.
 
 .. figure:: droop_vs_temp.png
 
    Droop of the 1 to 10 mA step against junction temperature and against load (loop model,
-   ``make model-sweep`` on 32619f2; points from load_step).
+   ``make model-sweep`` on 6984665; points from load_step).
 
 The droop still grows with temperature, by about 1.3 times from -20 to 110 C with the PTAT
 bias (1.65 with a fixed bias), because the hot pass device needs a larger gate swing for the
-same step. With the PTAT bias it stays below 39 mV everywhere, against the limit of 100 mV. The model reads 7 to
-10% below the transistors.
+same step. With the PTAT bias it stays below 38 mV everywhere, against the limit of 100 mV.
+The model reads 3.5% below the transistors.
 
 Not in this release
 -------------------

@@ -401,24 +401,23 @@ Temperature and load sweep of the model
 
 The loop model carries the sweep that CI has no time for. ``make model-sweep`` runs the model
 bench at 12 junction temperatures from -20 to 110 C at the process, supply and passives of tt,
-slow_cold and fast_hot, once with
-the PTAT bias and once with a fixed 5 uA fed into the bias diode M1 in its place. Each point
-runs its own block simulations of the extracted error_amp and ptat_bias and the schematic
-pass_stage, at the temperature that ``signoff sim --at temp`` writes into the header, and
-builds the model at 1, 2, 5 and 10 mA. The droop is taken for the steps from 1 mA to 2, 5 and
-10 mA with 1 us edges into 200 pF. The fixed current gives the same tail at 27 C as the PTAT
-bias does (24.97 against 25.04 uA at tt), so the two runs differ only in how the tail moves
-with temperature. Every row is in ``doc/model_sweep.csv``.
+slow_cold and fast_hot, once with the PTAT bias and once with a fixed 5 uA fed into the bias
+diode M1 in its place. Each point runs its own block simulations of the four extracted blocks,
+at the temperature that ``signoff sim --at temp`` writes into the header, and builds the model
+at 1, 2, 5 and 10 mA. The droop is taken for the steps from 1 mA to 2, 5 and 10 mA with 1 us
+edges into 200 pF. The fixed current gives the same tail at 27 C as the PTAT bias does (24.97
+against 25.04 uA at tt), so the two runs differ only in how the tail moves with temperature.
+Every row is in ``doc/model_sweep.csv``.
 
 The sweep's two benches (model_sweep_ptat and model_sweep_fixed) sit in signoff/ldo.toml
 with no row, so they run on exactly the cells and options of the sign-off. ``signoff run``
 leaves out a bench that no row uses and says so in a note, so they never run in CI.
 
-Unless named otherwise, every figure below comes from ``make model-sweep`` on commit 32619f2
+Unless named otherwise, every figure below comes from ``make model-sweep`` on commit 6984665
 (``signoff sim signoff/ldo.toml model_sweep_ptat model_sweep_fixed --corner
-tt,slow_cold,fast_hot --at temp=-20,-7,6,19,27,32,45,58,71,84,97,110``, 72 runs, 6 min 33 s
-on 8 cores). The transistor figures come from the last whole ``signoff run
-signoff/ldo.toml``, whose inputs match commit a219141 (the run behind the README's results).
+tt,slow_cold,fast_hot --at temp=-20,-7,6,19,27,32,45,58,71,84,97,110``, 72 runs, 3 min 20 s
+on 8 cores, every point passed). The transistor figures come from ``signoff run --release
+signoff/ldo.toml`` on 74857ac, whose netlist and model are the same.
 
 Bandwidth
 ~~~~~~~~~
@@ -430,25 +429,25 @@ bias it falls by a factor of 1.43:
 ===========  ==============  ==============  =====================  ==================
 Corner       model, PTAT     model, fixed    transistors, PTAT      ugf at 27 C, PTAT
 ===========  ==============  ==============  =====================  ==================
-tt           1.019           1.432           1.019                  3.01 MHz
-slow_cold    1.016           1.430           1.016                  2.43 MHz
-fast_hot     1.027           1.438           1.026                  3.76 MHz
+tt           1.018           1.431           1.019                  3.03 MHz
+slow_cold    1.017           1.429           1.016                  2.45 MHz
+fast_hot     1.025           1.437           1.026                  3.80 MHz
 ===========  ==============  ==============  =====================  ==================
 
 The ratio is the largest over the smallest unity-gain frequency at 5 mA between -20 and
 110 C. The fixed bias falls short of the 1.51 that 1/T predicts because the pair's slope
-factor drops from 1.445 to 1.395 over the range and the fixed tail rises from 24.76 to
+factor drops from 1.445 to 1.394 over the range and the fixed tail rises from 24.76 to
 25.23 uA (tt), which together take 5% off. With the PTAT bias gm_ea stays within 1.4% at tt
-(342.3 uS at -20 C, 337.7 uS at 110 C), while the tail current rises from 21.2 to 31.7 uA.
+(342.2 uS at -20 C, 337.6 uS at 110 C), while the tail current rises from 21.2 to 31.7 uA.
 
 .. image:: ugf_vs_temp.png
 
 The model agrees with the transistor loop gain at all 36 points of the loop_gain bench (three
-corners, four loads, -20, 27 and 110 C). Its unity-gain frequency lies 0.1 to 0.4% above the
-transistors' and its phase margin 2.5 to 4.1 deg above. With the PTAT bias the lowest margin
-is at 1 mA and 110 C at every corner. There the model gives 65.6 deg at tt, 69.3 deg at
-slow_cold and 61.2 deg at fast_hot, against 62.6, 66.7 and 57.7 deg from loop_gain. With the
-fixed bias the lowest margins are 67.6, 69.7 and 65.2 deg, at 1 mA and -20 C, where the fixed
+corners, four loads, -20, 27 and 110 C). Its unity-gain frequency lies 0 to 0.3% above the
+transistors' and its phase margin 0.3 to 0.5 deg above. With the PTAT bias the lowest margin
+is at 1 mA and 110 C at every corner. There the model gives 63.9 deg at tt, 67.9 deg at
+slow_cold and 59.1 deg at fast_hot, against 63.5, 67.4 and 58.6 deg from loop_gain. With the
+fixed bias the lowest margins are 65.1, 67.4 and 62.4 deg, at 1 mA and -20 C, where the fixed
 bias runs its highest gm_ea.
 
 Droop
@@ -461,21 +460,21 @@ fixed one:
 ===========  ==========================  ==========================  ========================
 Corner       PTAT, -20 C to 110 C        fixed, -20 C to 110 C       load_step (transistors)
 ===========  ==========================  ==========================  ========================
-tt           25.8 to 33.7 mV             23.4 to 38.9 mV             31.0 mV at 27 C
-slow_cold    30.0 to 38.5 mV             25.3 to 41.6 mV             32.3 mV at -20 C
-fast_hot     22.2 to 29.4 mV             21.7 to 36.4 mV             32.6 mV at 110 C
+tt           24.9 to 32.8 mV             22.7 to 37.6 mV             28.4 mV at 27 C
+slow_cold    28.8 to 37.4 mV             24.5 to 40.3 mV             29.8 mV at -20 C
+fast_hot     21.5 to 28.8 mV             21.1 to 35.2 mV             29.7 mV at 110 C
 ===========  ==========================  ==========================  ========================
 
 We put the growth with the PTAT bias down to the pass device rather than the loop. The loop's
 bandwidth hardly moves, but the gate must swing further for the same step when the device is
-hot. At tt the pass_stage block runs of the sweep put the gate 204 mV apart between 1 and
-10 mA at -20 C and 255 mV apart at 110 C, a ratio of 1.25 against 1.31 for the droop. With
+hot. At tt the pass_stage block runs of the sweep put the gate 203 mV apart between 1 and
+10 mA at -20 C and 253 mV apart at 110 C, a ratio of 1.25 against 1.32 for the droop. With
 the fixed bias the loop slows down as well, so the two effects add.
 
-The model reads 7 to 10% below the load_step bench at the corner's own temperature (28.3
-against 31.0 mV at tt, 30.0 against 32.3 mV at slow_cold, 29.4 against 32.6 mV at fast_hot).
-Against load the droop grows a little more slowly than the step height. At tt and 27 C the steps of 1, 4
-and 9 mA (to 2, 5 and 10 mA) give 4.1, 14.4 and 28.3 mV.
+The model reads 1.0 mV (3.5%) below the load_step bench at the corner's own temperature
+(27.4 against 28.4 mV at tt, 28.8 against 29.8 mV at slow_cold, 28.8 against 29.7 mV at
+fast_hot). Against load the droop grows a little more slowly than the step height. At tt and
+27 C the steps of 1, 4 and 9 mA (to 2, 5 and 10 mA) give 3.9, 13.9 and 27.4 mV.
 
 .. image:: droop_vs_temp.png
 

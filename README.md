@@ -67,9 +67,10 @@ each corner, with the PTAT bias and with a fixed 5 uA in its place. Its table is
 
 ![Unity-gain frequency against temperature](doc/ugf_vs_temp.png)
 
-The plot comes from `make model-sweep` on commit 32619f2, with transistor points from
-`signoff run signoff/ldo.toml` on a219141. At 5 mA the model's unity-gain frequency moves by a factor of 1.016 to
-1.027 over the range with the PTAT bias, and by 1.43 with the fixed bias.
+The plot comes from `make model-sweep` on commit 6984665, with transistor points from
+`signoff run --release signoff/ldo.toml` on 74857ac. At 5 mA the model's unity-gain frequency
+moves by a factor of 1.017 to 1.025 over the range with the PTAT bias, and by 1.43 with the
+fixed bias.
 
 ## Results
 
