@@ -527,28 +527,40 @@ headroom is 1.10 to 1.18 V at the three corners and at most 1.21 V at the crossi
 The short benches were run once outside CI at eight crossings of the specification's ranges
 with `make crossings`: ss at 110 C, ff at -20 C and at 110 C with 1.62 V, fs at 110 C and
 1.98 V, fs at -20 C and 1.62 V, sf at 110 C and 1.62 V, ss cold with bcs passives, and ff hot
-with wcs passives. The first cut ran them on the schematic, and they were run again on the
-extracted core (error_amp and ptat_bias extracted, the rest schematic). Every block works at
-every crossing on both netlists, and no row is missed:
+with wcs passives. The first cut ran them on the schematic, then on the extracted core, and
+now on all four blocks extracted (`make crossings` on 6984665, 7 min 3 s on 8 cores). Every
+block works at every crossing on every netlist, and no row is missed:
 
-===========================  ====================  ============  ============
-Figure                       Worst crossing        schematic     extracted
-===========================  ====================  ============  ============
-start-up peak, 1 mA          fs_hot                1.236 V       1.235 V
-phase margin, 1 mA           fs_hot                57.6 deg      57.6 deg
-droop, 1 to 10 mA            slow_hot              41.6 mV       41.6 mV
-recovery to 10 mV            slow_hot              1.02 us       1.03 us
-lowest vout in the ramp      fs_cold_low           -0.035 V      -0.035 V
-start-up headroom            fs_cold_low           1.21 V        1.21 V
-===========================  ====================  ============  ============
+===========================  ====================  ============  ==============  ============
+Figure                       Worst crossing        schematic     core extracted  all four
+===========================  ====================  ============  ==============  ============
+start-up peak, 1 mA          fs_hot                1.236 V       1.235 V         1.234 V
+phase margin, 1 mA           fs_hot                57.6 deg      57.6 deg        58.5 deg
+droop, 1 to 10 mA            slow_hot              41.6 mV       41.6 mV         38.6 mV
+recovery to 10 mV            slow_hot              1.02 us       1.03 us         1.02 us
+lowest vout in the ramp      fs_cold_low           -0.035 V      -0.035 V        -0.035 V
+start-up headroom            fs_cold_low           1.21 V        1.21 V          1.21 V
+largest Vsg at 10 mA         fs_cold_low           not printed   not printed     0.931 V
+===========================  ====================  ============  ==============  ============
+
+Each block's own figures at the crossings, all four extracted: the bias branch carries 3.8 to
+7.0 uA and settles within 0.13 us of the ramp's end (bias_startup), and the start-up draws
+0.11 to 0.25 uA once running with sense at 1.5 to 3.4 mV. The amplifier's gm is 301 to 388 uS
+with its mirror pole at 20 to 26 MHz (error_amp_op). The pass stage's largest Vsg at 10 mA
+is 0.931 V, at fs_cold_low, and its C1 3.7 to 4.9 pF (pass_op). The whole function's largest
+excursion is 42.0 mV, at slow_hot. At fast_cold_low (ff, -20 C, 1.62 V) error_amp_op reads a
+pair inversion coefficient of 0.106. The row pair_inversion holds 0.1 at tt only, where the
+pair is sized, and the figure reads low or high by the slope factor of a replica at Vsb = 0
+(Measurement limits), so it is listed here rather than kept as a row.
 
 The start-up runs that the review asked for, at fast_hot, give these highest outputs
-(startup bench, crossings configuration, extracted core, schematic in brackets):
+(startup bench, crossings configuration, all four blocks extracted, the core-only extraction
+in brackets):
 
 ================================================  ==================  ==================
 Run                                               1 mA                10 mA
 ================================================  ==================  ==================
-input ramped to 1.62 V in 10 us (fast_hot_low)    1.229 V (1.227 V)   1.206 V (1.206 V)
+input ramped to 1.62 V in 10 us (fast_hot_low)    1.222 V (1.229 V)   1.206 V (1.206 V)
 input ramped to 1.98 V in 1 ms                    1.200 V (1.200 V)   1.199 V (1.199 V)
 ================================================  ==================  ==================
 
