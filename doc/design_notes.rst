@@ -545,7 +545,7 @@ largest Vsg at 10 mA         fs_cold_low           not printed   not printed    
 
 Each block's own figures at the crossings, all four extracted: the bias branch carries 3.8 to
 7.0 uA and settles within 0.13 us of the ramp's end (bias_startup), and the start-up draws
-0.11 to 0.25 uA once running with sense at 1.5 to 3.4 mV. The amplifier's gm is 301 to 388 uS
+0.11 to 0.25 uA once running with sense at 1.5 to 3.4 mV. The amplifier's gm is 301 to 382 uS
 with its mirror pole at 20 to 26 MHz (error_amp_op). The pass stage's largest Vsg at 10 mA
 is 0.931 V, at fs_cold_low, and its C1 3.7 to 4.9 pF (pass_op). The whole function's largest
 excursion is 42.0 mV, at slow_hot. At fast_cold_low (ff, -20 C, 1.62 V) error_amp_op reads a
