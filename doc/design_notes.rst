@@ -14,8 +14,9 @@ branch current. In the beta multiplier M2 has its bulk on vss, and in weak inver
 I R = (kT/q) ln K. The pair runs in weak inversion too, where gm = I/(n kT/q), so
 gm_ea = (m/2) ln K / (n_pair R) and kT/q drops out. What is left moves with the rppd
 resistor (170 ppm/K), the MIM capacitor and n_pair. The ugf_temp bench shows the result:
-at 5 mA the unity-gain frequency moves from 3.01 to 2.95 MHz between -20 and 110 C at tt,
-a ratio of 1.019 (1.017 at slow_cold, 1.026 at fast_hot), from `signoff run`.
+at 5 mA the unity-gain frequency moves from 3.04 to 2.98 MHz between -20 and 110 C at tt,
+a ratio of 1.019 (1.016 at slow_cold, 1.026 at fast_hot), from `signoff run --release
+signoff/ldo.toml` on 74857ac.
 
 The bias current itself is PTAT and moves with the resistor's corner: 5.0 uA at tt,
 3.8 uA at slow_cold and 7.1 uA at fast_hot (bias_startup). I R comes out 8 to 10% above
