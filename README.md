@@ -202,8 +202,11 @@ space. Each runs as a bench of `signoff/core.toml` with a row on each cell.
 The tools are ngspice 45, Magic, Netgen, KLayout with its Python module, the IHP SG13G2 kit
 under `$PDK_ROOT`, Python 3.11 and `signoff`.
 
-`.ci/run` on a fresh clone of 74857ac with an empty HOME took CI_TIME on 8 cores: the
-gm/ID tables, the layout and the tests, then both configurations whole.
+`.ci/run` on a fresh clone of f361947 with an empty HOME took 526 s (8 min 46 s) on 8 cores:
+the gm/ID tables, the layout and the tests, then both configurations whole, of which
+signoff/ldo.toml's rows took 351 s and its faults 117 s. Both verdicts were SIGNOFF PASS, and
+every figure of signoff/ldo.toml equalled the release run's on 74857ac. The lock check is N/A
+in a clone with nothing beside it.
 
 ## Documents
 
