@@ -180,7 +180,7 @@ bias_startup    40.1 x 38.0 um (20 and one      discharge and injection NMOS in 
                                                 PMOS and the hold, in their own n-well
 ==============  ==============================  ====================================================
 
-The extracted regulator holds 1,054 MOS (dummies included) against 45 MOS instances in the
+The extracted regulator holds 1,048 MOS (dummies included) against 45 MOS instances in the
 schematics, 416 of them in the pass device. pass_stage and bias_startup carry no dummies
 beyond the pass rows' ends, because nothing in them is matched.
 
@@ -233,10 +233,11 @@ stays until the top cell is drawn. The decks read the extracted netlists that si
 in build/signoff/ldo/netlists.
 
 Each stage of the drawing was timed before it entered CI. With only error_amp and ptat_bias
-extracted (618 MOS), a transient dc_error run took 18.7 s against about 1 s on the
-schematic. With the pass stage extracted too (1,034 MOS, still on the transient operating
-point), one dc_error run took 18 to 20 s against 10 to 12 s, and one function run 61 s
-against 31 s (``signoff sim -j 1`` at tt, 10 mA and 1.62 V for dc_error). On Newton
+extracted (612 MOS), a transient dc_error run took 18.7 s against about 1 s on the
+schematic. With the pass stage extracted too (1,028 MOS in three blocks, still on the
+transient operating point), one dc_error run took 18 to 20 s against 10 to 12 s with two
+blocks, and one function run 61 s against 31 s (``signoff sim -j 1`` at tt, 10 mA and 1.62 V
+for dc_error). On Newton
 operating points the whole run is shorter than it was with two blocks extracted. The mean
 ngspice time per run below is taken from the run folders of the whole run on 8 cores, so it
 includes the load of the other runs:
