@@ -22,5 +22,11 @@ let current_ua = vmeter#branch[last] * 1e6
 let sense_mv = v(xstart.sense)[last] * 1e3
 echo "current_ua = $&current_ua"
 echo "sense_mv = $&sense_mv"
+
+* The current row has only an upper limit, so a sign slip must not read as a pass.
+if current_ua le 0
+  echo "the start-up draws no current from vdd"
+  quit 1
+end
 .endc
 .end
