@@ -23,7 +23,7 @@ xmi vdd sense nbias vss sg13_hv_nmos w=10u l=0.5u
 
 * pass-gate hold while the bias is off, minimum inverter
 * The amplifier has no tail current while the hold is on, so 10 um only has to follow the
-* 10 us ramp on the pass gate's 6 pF and the 17 pF of Cc to the low output, about 4 uA.
+* 10 us ramp on the pass gate's 4 to 5 pF and the 17 pF of Cc to the low output, about 4 uA.
 xmn hold sense vss vss sg13_hv_nmos w=1u l=1u
 xmp hold sense vdd vdd sg13_hv_pmos w=1u l=1u
 xmh gate hold vdd vdd sg13_hv_pmos w=10u l=0.45u

@@ -21,7 +21,7 @@ xmn4 out inn tail vss sg13_hv_nmos w=220u l=2u ng=22
 
 * Mirror at 0.040 uA/um (tt table, L 1 um, gm/ID 20, Vsg 0.625 V), so 320 um a side in 2 units.
 * At fast_hot it runs near 0.056 uA/um and gm/ID 15. Reaching 18 there (0.014 uA/um) would take 1300 um
-* a side and pull the mirror pole from 28 to about 8 MHz, and the headroom holds without it.
+* a side and pull the mirror pole from 25 to about 7 MHz, and the headroom holds without it.
 xml1 mirror mirror vdd vdd sg13_hv_pmos w=160u l=1u ng=16
 xml2 mirror mirror vdd vdd sg13_hv_pmos w=160u l=1u ng=16
 xmr1 out mirror vdd vdd sg13_hv_pmos w=160u l=1u ng=16

@@ -46,8 +46,9 @@ error_amp
    amplifier near 42 dB. The mirror is 320 um a side at L 1 um, at gm/ID 20 at tt and 15 at
    fast_hot. It is that close to weak inversion to keep vref + Vsg(mirror) - Vgs(pair) low,
    which is what keeps the start-up peak down (next section). A wider mirror would reach
-   gm/ID 18 at fast_hot but move its pole from 28 MHz to about 8 MHz (1300 um a side, with
-   the node's 1.54 pF scaled by width and gm at 18 times the 17.9 uA of each side).
+   gm/ID 18 at fast_hot but move its pole from 25 MHz to about 7 MHz (1300 um a side, with
+   the node's 1.78 pF at fast_hot, read by current injection in error_amp_op, scaled by width
+   and gm at 18 times the 17.9 uA of each side).
 
 pass_stage
    The pass device is L 0.45 um and 4000 um as 400 fingers of 10 um, drawn as eight units of
