@@ -96,17 +96,16 @@ def amplifier_circuit(header, netlist, vdd, vref, gate, bias):
                   "xstart vdd 0 nbias hold bias_startup\n"
                   "* start-up hold output, loaded like the pass gate\n"
                   "chold hold 0 6p\n"
-                  "* the running state; the beta multiplier also has a zero-current one\n"
-                  f".nodeset v(nbias)=0.55 v(pbias)={vdd - 0.85:.3f} v(xbias.source)=0.06 "
-                  f"v(xstart.sense)=0 v(hold)={vdd:.3f}\n"
-                  "* The charge chain's nodes need their own, because its currents are tenths of a uA.\n"
-                  f".nodeset v(xstart.c1)={vdd - 0.08:.3f} v(xstart.c2)={vdd - 0.17:.3f} "
-                  f"v(xstart.c3)={vdd - 0.3:.3f}\n")
+                  "* the running state, from the values of benches/newton.spice\n"
+                  f".nodeset v(nbias)=0.6 v(pbias)={vdd - 0.86:.3f} v(xbias.source)=0.05 "
+                  f"v(xstart.sense)=0 v(xstart.hold)={vdd:.3f} v(hold)={vdd:.3f}\n"
+                  f".nodeset v(xstart.c1)={vdd - 0.1:.3f} v(xstart.c2)={vdd - 0.22:.3f} "
+                  f"v(xstart.c3)={vdd - 0.4:.3f}\n")
     elif bias == "fixed":
         source = ("* fixed bias for comparison: the diode M1 of ptat_bias fed from an ideal source\n"
                   f"ibias vdd nbias dc {FIXED_BIAS:g}\n"
                   "xdiode nbias nbias 0 0 sg13_hv_nmos w=240u l=2u ng=24\n"
-                  ".nodeset v(nbias)=0.55\n")
+                  ".nodeset v(nbias)=0.6\n")
     else:
         raise BlockError(f"unknown bias {bias}")
     return f"""{head(header, netlist)}{NEWTON}
@@ -119,7 +118,7 @@ xamp vdd amp_vss inp vref out nbias error_amp
 vinput inp 0 dc {vref} ac 0
 vhold out 0 dc {gate:.6f} ac 0
 bthermal thermal 0 v = {BOLTZMANN_OVER_Q} * (temper + 273.15)
-.nodeset v(xamp.tail)={vref - 0.55:.3f} v(xamp.mirror)={vdd - 0.6:.3f}
+.nodeset v(xamp.tail)={vref - 0.74:.3f} v(xamp.mirror)={vdd - 0.7:.3f}
 """
 
 
