@@ -713,6 +713,12 @@ Planted-fault builds broke each other
    now gives its process a temp folder of its own. Four builds at once then loaded the
    library without error.
 
+Start-up current with no sign check
+   startup_idle_current has only an upper limit, so a sign slip in the ammeter would have read
+   as a pass. Found at the review of this change, with no such run seen. The bench now stops
+   on a current of zero or below, which a run with the ammeter reversed (-0.203 uA at tt)
+   confirmed.
+
 Measurement limits
 ------------------
 
