@@ -202,11 +202,13 @@ space. Each runs as a bench of `signoff/core.toml` with a row on each cell.
 The tools are ngspice 45, Magic, Netgen, KLayout with its Python module, the IHP SG13G2 kit
 under `$PDK_ROOT`, Python 3.11 and `signoff`.
 
-`.ci/run` on a fresh clone of f361947 with an empty HOME took 526 s (8 min 46 s) on 8 cores:
+`.ci/run` on a fresh clone of f8510d5 with an empty HOME took 560 s (9 min 20 s) on 8 cores:
 the gm/ID tables, the layout and the tests, then both configurations whole, of which
-signoff/ldo.toml's rows took 351 s and its faults 117 s. Both verdicts were SIGNOFF PASS, and
-every figure of signoff/ldo.toml equalled the release run's on 74857ac. The lock check is N/A
-in a clone with nothing beside it.
+signoff/ldo.toml's rows took 378 s and its faults 122 s. Both verdicts were SIGNOFF PASS.
+Every figure of signoff/ldo.toml equalled the release run's on 74857ac except the model's
+agreement rows (model_ugf by up to 0.004 points of a percent, model_pm by up to 0.002 deg),
+because the model's decks took the nodeset values of the benches in between and Newton
+stopped a few microvolts elsewhere. The lock check is N/A in a clone with nothing beside it.
 
 ## Documents
 
