@@ -6,7 +6,7 @@
 
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 0.1
-xdut vdd vout vout vref 0 ldo
+xdut vdd vout_pin vout vref 0 ldo
 
 * Second amplifier on its own bias, start-up and reference, inputs at vref and output held at
 * the regulating gate voltage, so that its gm, output conductance and mirror pole come from ac

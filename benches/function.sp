@@ -5,7 +5,7 @@
 
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 0.1
-xdut vdd vout vout vref 0 ldo
+xdut vdd vout_pin vout vref 0 ldo
 
 * 9 mA increment, 1 us edges
 istep vout 0 pwl(0 0 40u 0 41u 9m 60u 9m 61u 0)

@@ -4,7 +4,7 @@
 
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 0.1
-xdut vdd vout vout vref 0 ldo
+xdut vdd vout_pin vout vref 0 ldo
 
 .control
 save vout vsupply#branch vstatic#branch

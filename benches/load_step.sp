@@ -5,7 +5,7 @@
 
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 0.1
-xdut vdd vout vout vref 0 ldo
+xdut vdd vout_pin vout vref 0 ldo
 
 * 9 mA increment, 14 us plateau, released well after the 2 us recovery window
 istep vout 0 pwl(0 0 30u 0 31u 9m 45u 9m 46u 0)

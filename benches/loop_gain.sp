@@ -4,7 +4,7 @@
 
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 0.1
-xdut vdd vout vsense vref 0 ldo
+xdut vdd vout_pin vsense vref 0 ldo
 
 * injection at the sense point, both zero at DC
 vinject vsense vout dc 0 ac 0

@@ -7,7 +7,7 @@
 * the op takes the dc value, the transient the ramp
 vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vdd 0.1
-xdut vdd vout vout vref 0 ldo
+xdut vdd vout_pin vout vref 0 ldo
 
 .include $ROOT/benches/operating_point.spice
 

@@ -4,7 +4,7 @@
 
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 0.1
-xdut vdd vout vout vref 0 ldo
+xdut vdd vout_pin vout vref 0 ldo
 
 .include $ROOT/benches/operating_point.spice
 

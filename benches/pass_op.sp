@@ -6,7 +6,7 @@
 
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 0.1
-xdut vdd vout vout vref 0 ldo
+xdut vdd vout_pin vout vref 0 ldo
 
 * Second pass stage with its gate and output held at the regulating LDO's voltages, so
 * that gm, gds and the gate's capacitances come from ac runs at its ports.
@@ -21,7 +21,7 @@ xalone alone_vdd 0 alone_gate alone_out pass_stage
 * pass stage in the regulating LDO, at its ports
 let supply_v = v(vdd)
 let gate_v = v(xdut.gate)
-let vout_v = v(vout)
+let vout_v = v(vout_pin)
 let vsg_v = supply_v - gate_v
 let vsd_v = supply_v - vout_v
 set regulating = $curplot

@@ -5,7 +5,7 @@
 
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 0.1
-xdut vdd vout vout vref 0 ldo
+xdut vdd vout_pin vout vref 0 ldo
 
 .tran {ramp / 1000} {ramp + 30u}
 .control

@@ -3,8 +3,5 @@
 xbias vdd vss nbias pbias ptat_bias
 xstart vdd vss nbias gate bias_startup
 xamp vdd vss vsense vref gate nbias error_amp
-xpass vdd vss gate pass_out pass_stage
-
-* wire-load estimate, pass device to the load point
-rwo pass_out vout 0.5
+xpass vdd vss gate vout pass_stage
 .ends ldo
