@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHON_EXE
 
-.PHONY: all sim venv gmid layout layout-picture test crossings results plots datasheet
+.PHONY: all sim venv gmid layout layout-picture test crossings results plots datasheet release
 
 # the whole LDO at the typical corner
 all: sim
@@ -52,8 +52,8 @@ SWEEP_CORNERS := tt,slow_cold,fast_hot
 SWEEP_TEMPS := -20,-7,6,19,27,32,45,58,71,84,97,110
 SWEEP_RUN := build/signoff/model_sweep
 SWEEP_SIM := signoff sim $(CONFIG) model_sweep_ptat model_sweep_fixed --corner $(SWEEP_CORNERS) --at temp=$(SWEEP_TEMPS) --out $(SWEEP_RUN)
-# transistor points come from the last whole run in build/signoff/ldo, which records no commit
-LDO_RUN_LABEL ?= signoff run --release, 74857ac
+# transistor points come from the last release run in build/signoff/ldo, named by its record
+LDO_RUN_LABEL = $(shell python3 scripts/release.py --describe ldo)
 
 # A failed point must still reach the table as failed, so every step runs and the target fails after.
 .PHONY: model-sweep
@@ -61,21 +61,19 @@ model-sweep: venv layout
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(SWEEP_SIM); sim=$$?; \
 	$(PYTHON) model/sweep.py --run $(SWEEP_RUN)/spec --corners $(SWEEP_CORNERS) --temps=$(SWEEP_TEMPS) \
 		--command "$(SWEEP_SIM)"; sweep=$$?; \
-	$(PYTHON) model/sweep_plots.py --label "$(LDO_RUN_LABEL)"; plots=$$?; \
+	label="$(LDO_RUN_LABEL)"; [ -n "$$label" ] && $(PYTHON) model/sweep_plots.py --label "$$label"; plots=$$?; \
 	[ $$sim -eq 0 ] && [ $$sweep -eq 0 ] && [ $$plots -eq 0 ]
 
 results: venv
 	$(PYTHON) scripts/results_table.py --readme
 
-# runs behind the datasheet's table; report.json records neither the command nor the commit
-LDO_RUN ?= signoff run --release signoff/ldo.toml
-LDO_COMMIT ?= 74857ac
-CORE_RUN ?= signoff run --release signoff/core.toml
-CORE_COMMIT ?= 74857ac
+# A release run writes build/signoff/NAME/record.toml with its command, commit, verdict and
+# wall time; results, datasheet and plots name their run from it.
+release: venv layout
+	python3 scripts/release.py $(CONFIG)
 
 datasheet: venv
-	$(PYTHON) scripts/datasheet_table.py --write --run ldo="$(LDO_RUN)" --commit ldo=$(LDO_COMMIT) \
-		--run core="$(CORE_RUN)" --commit core=$(CORE_COMMIT)
+	$(PYTHON) scripts/datasheet_table.py --write
 
 plots: gmid
 	$(PYTHON) scripts/plots.py

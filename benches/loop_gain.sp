@@ -36,10 +36,17 @@ if abs(loop_phase[0]) > 45
   echo "loop phase at 10 Hz is not that of negative feedback"
   quit 1
 end
+
+* A run in dropout keeps vout near vref and the bias running, so the state check passes it,
+* but its loop has no gain and its margin means nothing.
+let dc_gain_db = loop_db[0]
+if dc_gain_db lt 40
+  echo "loop gain of only $&dc_gain_db dB at 10 Hz, so the loop is not regulating"
+  quit 1
+end
 meas ac ugf_hz when loop_db=0 fall=1
 meas ac phase_at_ugf find loop_phase at=ugf_hz
 let pm_deg = 180 + phase_at_ugf
-let dc_gain_db = loop_db[0]
 echo "pm_deg = $&pm_deg"
 echo "dc_gain_db = $&dc_gain_db"
 echo "load_conductance_us = $&load_conductance_us"

@@ -41,6 +41,14 @@ foreach temperature -20 6 32 58 84 110
   let loop = (voltage_ratio * {$injected}.current_ratio - 1) / (voltage_ratio + {$injected}.current_ratio + 2)
   let loop_db = db(loop)
 
+  * A run in dropout keeps vout near vref and the bias running, so the state check passes it,
+  * but its loop has no gain and its crossing means nothing.
+  let low_gain_db = loop_db[0]
+  if low_gain_db lt 40
+    echo "loop gain of only $&low_gain_db dB at 1 kHz and $temperature C, so the loop is not regulating"
+    quit 1
+  end
+
   * a failed meas keeps the old value, so start from an impossible one
   let ugf_at = -1
   meas ac ugf_at when loop_db=0 fall=1

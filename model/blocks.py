@@ -24,9 +24,9 @@ FAILED_OP = """  if $sim_status <> 0
   end
 """
 FALLBACKS = ("gmin stepping", "source stepping", "Transient op")
-# largest rppd string of the bias (44.4 squares at the wcs sheet, hot), so 13 mV on its top
-# means at least 1 uA in the branch
-BIAS_RESISTOR = 13e3
+# largest rppd string of the bias (44.4 squares at the wcs sheet, hot), the value that
+# benches/running_state.spice takes, so 13.1 mV on its top means at least 1 uA in the branch
+BIAS_RESISTOR = 13.1e3
 # transadmittance fitted up to here, past the unity-gain frequency and the mirror pole
 FIT_LIMIT = 30e6
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

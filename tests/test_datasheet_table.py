@@ -9,9 +9,15 @@ import results_table  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 CONFIG = CASES / "datasheet.toml"
-RUN = "signoff run signoff/ldo.toml at a219141"
-RUN_ARGUMENTS = ["--run", "ldo=signoff run signoff/ldo.toml", "--commit", "ldo=a219141",
-                 "--run", "core=signoff run signoff/core.toml", "--commit", "core=2f207e2"]
+RUN = "`signoff run --release signoff/ldo.toml` on a219141"
+
+
+def write_records(root, names=("ldo", "top", "core")):
+    for name in names:
+        folder = root / "build" / "signoff" / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "record.toml").write_text(f'command = "signoff run --release signoff/{name}.toml"\n'
+                                            f'commit = "a219141"\nverdict = "SIGNOFF PASS"\nwall_s = 20\n')
 
 
 def table(values_file="datasheet_values.csv"):
@@ -64,8 +70,9 @@ def test_garbled_values_fail(values_file):
 
 
 def test_missing_values_file_fails(tmp_path, monkeypatch, capsys):
+    write_records(tmp_path)
     monkeypatch.setattr(datasheet_table, "ROOT", tmp_path)
-    assert datasheet_table.main(["datasheet_table.py"] + RUN_ARGUMENTS) == 1
+    assert datasheet_table.main(["datasheet_table.py"]) == 1
     assert "values.csv: no values" in capsys.readouterr().err
 
 
@@ -73,14 +80,17 @@ def test_garbled_values_file_fails(tmp_path, monkeypatch, capsys):
     values = tmp_path / "build" / "signoff" / "ldo" / "spec" / "values.csv"
     values.parent.mkdir(parents=True)
     values.write_text((CASES / "datasheet_garbled_value.csv").read_text())
+    write_records(tmp_path)
     monkeypatch.setattr(datasheet_table, "ROOT", tmp_path)
-    assert datasheet_table.main(["datasheet_table.py"] + RUN_ARGUMENTS) == 1
+    assert datasheet_table.main(["datasheet_table.py"]) == 1
     assert "unreadable value 'thirty-two' for droop" in capsys.readouterr().err
 
 
-def test_run_and_commit_are_required(capsys):
-    assert datasheet_table.main(["datasheet_table.py", "--run", "ldo=signoff run signoff/ldo.toml"]) == 1
-    assert "--commit ldo=COMMIT" in capsys.readouterr().err
+def test_run_record_is_required(tmp_path, monkeypatch, capsys):
+    write_records(tmp_path, ["top", "core"])
+    monkeypatch.setattr(datasheet_table, "ROOT", tmp_path)
+    assert datasheet_table.main(["datasheet_table.py"]) == 1
+    assert "build/signoff/ldo/record.toml is missing" in capsys.readouterr().err
 
 
 def test_table_is_valid_simple_table():
