@@ -64,6 +64,11 @@ model-sweep: venv layout
 	label="$(LDO_RUN_LABEL)"; [ -n "$$label" ] && $(PYTHON) model/sweep_plots.py --label "$$label"; plots=$$?; \
 	[ $$sim -eq 0 ] && [ $$sweep -eq 0 ] && [ $$plots -eq 0 ]
 
+# worst phase margin with the extracted devices' overlap capacitance put back, outside CI
+.PHONY: overlap
+overlap: venv layout
+	$(PYTHON) scripts/overlap.py
+
 results: venv
 	$(PYTHON) scripts/results_table.py --readme
 

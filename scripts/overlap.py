@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""Worst phase margin with the extracted devices' overlap capacitance left out and put back (make overlap)."""
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RUN = ROOT / "build" / "overlap"
+RECORD = ROOT / "doc" / "overlap.txt"
+CORNER, LOAD, TEMP = "fast_hot", "0.001", "110"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class CompareError(Exception):
+    pass
+
+
+def figures(log):
+    text = log.read_text() if log.is_file() else ""
+    found = {}
+    for name in ("pm_deg", "ugf_hz"):
+        match = re.search(rf"^{name}\s*=\s*({NUMBER})\s*$", text, re.MULTILINE)
+        if not match:
+            raise CompareError(f"{log.relative_to(ROOT)} has no {name}")
+        found[name] = float(match.group(1))
+    return found
+
+
+def main():
+    command = ["signoff", "sim", "signoff/ldo.toml", "loop_gain", "--corner", CORNER,
+               "--at", f"iload={LOAD}", "--at", f"temp={TEMP}", "--out", str(RUN.relative_to(ROOT)), "-j", "1"]
+    try:
+        if subprocess.run(command, cwd=ROOT).returncode != 0:
+            raise CompareError(f"{' '.join(command)} failed")
+        runs = [path.parent for path in (RUN / "spec" / "loop_gain").glob("*/run.sp")]
+        if len(runs) != 1:
+            raise CompareError(f"expected one loop_gain run in {RUN.relative_to(ROOT)}, found {len(runs)}")
+        extracted = runs[0]
+
+        # Magic writes pre_layout=0 on every device, which drops the HV model's gate overlap terms.
+        # The copy puts them back on every extracted device and changes nothing else.
+        restored = RUN / "pre_layout_1"
+        if restored.exists():
+            shutil.rmtree(restored)
+        shutil.copytree(extracted, restored)
+        # the kit's OSDI models come from signoff's .spiceinit, which ngspice reads from its folder
+        shutil.copy(RUN / "spice" / ".spiceinit", restored / ".spiceinit")
+        cells = (restored / "cells.spice").read_text()
+        count = cells.count("pre_layout=0")
+        if count == 0:
+            raise CompareError("the extracted netlist has no pre_layout=0")
+        (restored / "cells.spice").write_text(cells.replace("pre_layout=0", "pre_layout=1"))
+        deck = (restored / "run.sp").read_text().replace(str(extracted), str(restored))
+        (restored / "run.sp").write_text(deck)
+        with open(restored / "run.log", "w") as log:
+            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=restored, stdout=log, stderr=subprocess.STDOUT)
+        if status.returncode != 0:
+            raise CompareError(f"ngspice failed on {restored.relative_to(ROOT)}/run.sp")
+
+        before, after = figures(extracted / "run.log"), figures(restored / "run.log")
+    except (CompareError, OSError) as error:
+        print(f"overlap.py: {error}", file=sys.stderr)
+        return 1
+
+    commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+    where = (commit.stdout.strip() or "an unknown commit") + (" with uncommitted changes" if changed else "")
+    lines = [
+        "# written by make overlap (scripts/overlap.py), do not edit by hand",
+        f"# loop_gain at {CORNER}, {float(LOAD) * 1e3:g} mA, {TEMP} C, on {where}",
+        f"# {count} extracted devices, pre_layout=0 as Magic writes them, against the same netlist with pre_layout=1",
+        "pre_layout  pm_deg   ugf_mhz",
+        f"0           {before['pm_deg']:.2f}    {before['ugf_hz'] / 1e6:.3f}",
+        f"1           {after['pm_deg']:.2f}    {after['ugf_hz'] / 1e6:.3f}",
+    ]
+    RECORD.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
