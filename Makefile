@@ -1,6 +1,7 @@
 # Capless LDO on IHP SG13G2
 CONFIG := signoff/ldo.toml
 CORE := signoff/core.toml
+TOP := signoff/top.toml
 CORNER ?= tt
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -39,7 +40,8 @@ test: gmid layout
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items and unmet figures (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CORE); core=$$?; signoff run $(CONFIG); ldo=$$?; [ $$core -eq 0 ] && [ $$ldo -eq 0 ]
+	signoff run $(CORE); core=$$?; signoff run $(CONFIG); ldo=$$?; signoff run $(TOP); top=$$?; \
+		[ $$core -eq 0 ] && [ $$ldo -eq 0 ] && [ $$top -eq 0 ]
 
 # runs outside CI at the crossings of the specification's ranges
 CROSSINGS := slow_hot,fast_cold_low,fast_hot_low,fs_hot,fs_cold_low,sf_hot_low,slow_cold_bcs,fast_hot_wcs,fast_hot_slow_ramp
