@@ -14,5 +14,18 @@ noise v(vout) vrefsource lin 1 100k 100k 1
 setplot noise1
 let density_nv = 1e9 * onoise_spectrum
 echo "density_nv = $&density_nv"
+
+* spectrum for the datasheet
+* noise leaves its integrated plot current, and the spectrum is the plot made just before it
+noise v(vout) vrefsource dec 20 100 10meg
+setplot previous
+let density_nv = 1e9 * onoise_spectrum
+if length(density_nv) <> 101
+  echo "no noise spectrum of 101 points"
+  quit 1
+end
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt density_nv
 .endc
 .end
