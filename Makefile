@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHON_EXE
 
-.PHONY: all sim venv gmid layout layout-picture test crossings results plots datasheet
+.PHONY: all sim venv gmid layout layout-picture lef test crossings results plots datasheet
 
 # the whole LDO at the typical corner
 all: sim
@@ -34,6 +34,25 @@ layout:
 
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py
+
+# LEF abstract of the top cell: lef/ holds the committed copy, build/lef the fresh one that CI compares with it
+LEF_CELL ?= ldo
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+lef: layout
+	$(MAKE) build/lef/$(LEF_CELL).lef
+	mkdir -p lef
+	cp build/lef/$(LEF_CELL).lef lef/$(LEF_CELL).lef
+
+build/lef/%.lef: build/gds/%.gds cells/%.spice layout/lef.tcl layout/port_shapes.py
+	@mkdir -p build/lef
+	@rm -f $@
+	LEF_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/$*.log 2>&1 \
+		|| { tail -n 20 build/lef/$*.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@, see build/lef/$*.log"; exit 1; }
+
+build/gds/%.gds:
+	@echo "$@ is missing, and make layout does not draw it"; exit 1
 
 test: gmid layout
 	$(PYTHON) -m pytest -q tests
