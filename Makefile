@@ -56,6 +56,7 @@ build/gds/%.gds:
 	@echo "$@ is missing, and make layout does not draw it"; exit 1
 
 test: gmid layout
+	$(MAKE) build/lef/ldo.lef
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items and unmet figures (signoff/pending):"
 	@cat signoff/pending

@@ -198,7 +198,9 @@ The pair's Metal3 wiring is mirror-symmetric about the cell's centre: inp and in
 rows 100 um either side of it, mirror and out 40 um either side, and the tail at the centre
 and 70 um either side. In the extracted netlist inp carries 363 fF and inn 364 fF, of which
 42 fF is between them. The mirror node carries 241 fF of wiring and the output 140 fF,
-against about 1.5 pF of mirror gates and 7.5 pF of pass gate.
+against about 1.5 pF of mirror gates and 3.8 to 4.9 pF of pass gate (C1 of the drawn pass
+stage in the model bench at 1 mA and in pass_op at 10 mA). An earlier version of this note
+gave 7.5 pF, an estimate from before the stage was drawn, which included 0.5 pF of gate wire.
 
 The pass stage carries 10 mA on wide metal, at 1 mA per um of width or less everywhere, a
 conservative figure for aluminium at 110 C that the kit's deck does not check. vdd runs below
@@ -228,10 +230,12 @@ The extracted regulator
 -----------------------
 
 signoff/ldo.toml gives all four blocks their layout, so every locked row simulates Magic's
-extraction of the drawn cells (devices and wiring capacitance, no resistance). The only wire
-estimate left is the 0.5 Ohm in ldo.spice between the pass stage and the output pin, which
-stays until the top cell is drawn. The decks read the extracted netlists that signoff writes
-in build/signoff/ldo/netlists.
+extraction of the drawn cells (devices and wiring capacitance, no resistance). ldo.spice holds
+no ideal element: the 0.5 Ohm wire estimate from the vout pin to the tile's load point is part
+of the bench load (benches/load.spice), and every bench takes vsense at the load point, so the
+loop regulates across that wire in every run. The wiring between the blocks is in top.toml's
+flat rc extraction (The top cell, below). The decks read the extracted netlists that signoff
+writes in build/signoff/ldo/netlists.
 
 Each stage of the drawing was timed before it entered CI. With only error_amp and ptat_bias
 extracted (612 MOS), a transient dc_error run took 18.7 s against about 1 s on the

@@ -31,13 +31,18 @@ proc write_abstract {cell} {
         lassign $line name layer left bottom right top
         incr index
         findlabel $name
-        select clear
-        select area labels
-        if {[lindex [setlabel text] 0] ne $name} {
-            error "Magic finds no label $name in $cell"
+        # A label on a pin shape is already a port after gds read, and that shape is its pin.
+        # A bare label takes the rectangle of metal under it.
+        if {![port $name exists]} {
+            select clear
+            select area labels
+            if {[lindex [setlabel text] 0] ne $name} {
+                error "Magic finds no label $name in $cell"
+            }
+            setlabel box ${left}um ${bottom}um ${right}um ${top}um
+            port make $index
         }
-        setlabel box ${left}um ${bottom}um ${right}um ${top}um
-        port make $index
+        port $name index $index
         if {[info exists port_kind($name)]} {
             lassign $port_kind($name) direction use
         } else {

@@ -40,7 +40,7 @@ def load_step():
         axis.plot(1e6 * wave["time"][shown], 1e3 * (wave["vout"][shown] - 1.2), label=corner)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("vout - 1.2 V (mV)")
-    axis.set_title("1 to 10 mA and back, 1 us edges, 200 pF (load_step, extracted core)")
+    axis.set_title("1 to 10 mA and back, 1 us edges, 200 pF (load_step, four extracted blocks)")
     axis.grid(True, alpha=0.3)
     axis.legend()
     save(figure, "load_step.png", RUNS / "load_step")
@@ -54,7 +54,7 @@ def loop_gain():
         magnitude.semilogx(wave["frequency"], wave["loop_db"], label=label)
         phase.semilogx(wave["frequency"], wave["loop_phase"], label=label)
     magnitude.set_ylabel("loop gain (dB)")
-    magnitude.set_title("Loop gain broken at vsense (loop_gain, extracted core)")
+    magnitude.set_title("Loop gain broken at vsense (loop_gain, four extracted blocks)")
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     for axis in (magnitude, phase):
@@ -75,7 +75,7 @@ def psrr():
     axis.axhline(30, color="black", linewidth=0.8, linestyle="--")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("vdd / vout (dB)")
-    axis.set_title("Supply rejection at 5 mA (psrr, extracted core)")
+    axis.set_title("Supply rejection at 5 mA (psrr, four extracted blocks)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
     save(figure, "psrr.png", runs)
@@ -91,10 +91,25 @@ def startup():
         axis.plot(1e6 * light["time"], light["vout"], color=color, linestyle="--", label=f"{corner}, 1 mA")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("voltage (V)")
-    axis.set_title("Start-up from a 10 us input ramp, 200 pF (startup, extracted core)")
+    axis.set_title("Start-up from a 10 us input ramp, 200 pF (startup, four extracted blocks)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, ncol=3, loc="lower right")
     save(figure, "startup.png", RUNS / "startup")
+
+
+def noise():
+    runs = RUNS / "noise"
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        wave = waveform(runs / f"{corner}_iload_0.005" / "noise.txt")
+        axis.loglog(wave["frequency"], wave["density_nv"], label=corner)
+    axis.axhline(150, color="black", linewidth=0.8, linestyle="--")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (nV/rtHz)")
+    axis.set_title("Output noise density at 5 mA, .noise estimate (noise, four extracted blocks)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend()
+    save(figure, "noise.png", runs)
 
 
 if __name__ == "__main__":
@@ -102,3 +117,4 @@ if __name__ == "__main__":
     loop_gain()
     psrr()
     startup()
+    noise()

@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -109,3 +110,46 @@ def test_block_is_replaced_between_the_markers():
 def test_datasheet_holds_the_markers_once():
     content = datasheet_table.DATASHEET.read_text()
     assert content.count(datasheet_table.BEGIN) == 1 and content.count(datasheet_table.END) == 1
+
+
+@pytest.mark.parametrize("row, simulated, source", [
+    ("droop", "flat rc-extracted top", "flat rc-extracted top"),
+    ("noise", "four extracted blocks", "four extracted blocks, estimate from .noise"),
+    ("lu_b_error_amp", "extracted block", "drawn GDS"),
+    ("model_pm", "four extracted blocks", "model"),
+])
+def test_source_names_what_the_configuration_simulates(row, simulated, source):
+    path = CASES / "datasheet_values.csv"
+    lines = datasheet_table.characteristics(results_table.rows(CONFIG), results_table.read_values(path), RUN,
+                                            results_table.drawn_cells(CONFIG), results_table.layout_commands(CONFIG),
+                                            path, simulated)
+    assert {cells[0]: cells[7] for cells in lines}[row] == source
+
+
+def write_reports(root, figures):
+    for name in ("core", "top"):
+        folder = root / "build" / "signoff" / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "report.json").write_text(json.dumps({"figures": figures}))
+
+
+def test_areas_name_their_run(tmp_path):
+    write_records(tmp_path)
+    write_reports(tmp_path, {"error_amp.area_um2": 22287.4, "ptat_bias.area_um2": 13867, "bias_startup.area_um2": 1523.5,
+                             "pass_stage.area_um2": 27391, "ldo.area_um2": 94689.405})
+    lines = datasheet_table.areas(tmp_path).splitlines()
+    assert lines[3].split()[:2] == ["error_amp", "22287"]
+    assert lines[7].split()[:2] == ["ldo", "94689"]
+    assert lines[7].endswith("`signoff run --release signoff/top.toml` on a219141")
+
+
+def test_area_missing_from_the_report_fails(tmp_path):
+    write_records(tmp_path)
+    write_reports(tmp_path, {"error_amp.area_um2": 22287.4})
+    with pytest.raises(results_table.TableError, match="no figure ptat_bias.area_um2"):
+        datasheet_table.areas(tmp_path)
+
+
+def test_garbled_lef_fails():
+    with pytest.raises(results_table.TableError, match="not a number"):
+        datasheet_table.pins(CASES / "lef" / "garbled_number.lef")

@@ -1,0 +1,30 @@
+* top_output: output less the reference at the Newton operating point, on the flat top cell
+.include $ROOT/cells/ldo.spice
+.include $ROOT/benches/load.spice
+
+vsupply supply 0 dc {vdd}
+rsupply supply vdd 0.1
+xdut vdd vout_pin vout vref 0 ldo
+
+.include $ROOT/benches/newton_top.spice
+
+.control
+op
+if $sim_status <> 0
+  echo "no Newton operating point from the nodesets"
+  quit 1
+end
+let bias_source = v(xdut.xbias_source)
+let sense = v(xdut.xstart_sense)
+let vout_offset = v(vout) - v(vref)
+.endc
+
+.include $ROOT/benches/running_state.spice
+
+.control
+let error_mv = 1e3 * (v(vout) - v(vref))
+let pin_drop_mv = 1e3 * (v(vout_pin) - v(vout))
+echo "error_mv = $&error_mv"
+echo "pin_drop_mv = $&pin_drop_mv"
+.endc
+.end
