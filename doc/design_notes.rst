@@ -309,6 +309,128 @@ The extracted netlist has one device a finger, and each device takes its own mis
 so the 30 samples of output_error are other draws than the schematic's and its 3-sigma figure
 is not expected to repeat exactly.
 
+Gate overlap of the extracted devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic writes pre_layout=0 on every device it extracts, and the kit's HV model then leaves out
+the gate overlap capacitance that a schematic device carries (pre_layout=1 is its default).
+``make overlap`` (scripts/overlap.py) runs loop_gain at fast_hot, 1 mA and 110 C, the worst
+case of phase_margin, on the four extracted blocks twice: as Magic wrote them and with
+pre_layout=1 on every device. Its record is doc/overlap.txt:
+
+==========  ============  ====================
+pre_layout  phase margin  unity-gain frequency
+==========  ============  ====================
+0           58.64 deg     3.474 MHz
+1           56.61 deg     3.336 MHz
+==========  ============  ====================
+
+The design review measured the drawn pass stage at 3.4 pF from gate to source and bulk as
+extracted, against 4.9 pF as a schematic. With the overlap back, the gate-drain overlap in
+parallel with Cc lowers the unity-gain frequency by 4% (about 0.7 pF beside the 17 pF, read
+from that fall), and the larger gate capacitance lowers the second pole, so the margin falls
+by 2.0 deg. The notes above credit the 1 deg that the
+margin gained when the pass stage was drawn to the gate-wire estimate leaving. Part of that
+gain is this overlap, which the drawn stage's extraction no longer carries. The sign-off rows
+keep the extraction as Magic writes it; the datasheet quotes 56.61 deg as the conservative
+worst margin. Both lie more than 11 deg above the binding 45 deg.
+
+The top cell
+------------
+
+``layout/core.py`` draws the top cell ldo from the four block GDS, placed as subcells with
+straight wires (``doc/ldo_layout.png``). It is 344.3 by 275.1 um, 94,689 um2, of which the
+four blocks take 65,069 um2. ptat_bias and bias_startup sit along the bottom, error_amp above
+them and the pass stage on top. bias_startup and the pass stage are mirrored left to right, so
+that error_amp's output column, bias_startup's gate port and the pass stage's gate stack lie on
+one vertical line. The gate runs up that line on Metal4 and enters the pass stage from below,
+away from the vout bus above the rows. nbias runs on Metal4 from ptat_bias's column to the
+tail gates of error_amp and the discharge gate of bias_startup. vsense and vref each run on
+their own Metal4 line from a pin at the left or right edge to error_amp's inp or inn, and
+vsense is joined to vout nowhere in the cell. vss is a TopMetal1 trunk down the left edge
+with a Metal2 bar to each block's strap or ring. vdd enters at the right edge on TopMetal1,
+which lies over the pass stage's vdd bus with a TopVia1 array along it; a TopMetal1 trunk down
+the right edge feeds a Metal5 strap over the small blocks. vout leaves on TopMetal1 from the
+pass stage's output bus to the top edge, where its pin spans 94 um. Each port is labelled on
+its pin shape in the schematic's order: vdd, vout, vsense, vref, vss. signoff/top.toml lists
+ldo alone with cells/ldo.spice and the four block files as its schematic, and DRC has no
+error and LVS matches the whole top (``signoff run signoff/top.toml``).
+
+The 10 mA paths
+~~~~~~~~~~~~~~~
+
+The kit's Magic technology gives, at its typical corner, 110 mOhm a square for Metal1,
+88 mOhm for Metal2 to Metal5 and 18 mOhm for TopMetal1, 9 Ohm for each Via1 to Via4 and
+2.2 Ohm for each TopVia1. Counted by hand over the main segments, with the current shared
+evenly by the 400 fingers:
+
+=====================================================  ============  ============
+Segment                                                vdd           vout
+=====================================================  ============  ============
+TopMetal1 from the pin to the pass stage's bus         0.046 Ohm     under 0.01 Ohm
+bus, TopMetal1 over Metal3 to Metal5, 95 um by 12 um   0.03 Ohm      0.01 Ohm
+via stack from TopMetal1 to Metal3, spread evenly      0.02 Ohm      0.02 Ohm
+six Metal3 columns 3 um wide                           0.117 Ohm     0.127 Ohm
+Via2 arrays, row straps and finger strips              0.015 Ohm     0.01 Ohm
+sum                                                    about 0.23    about 0.17
+=====================================================  ============  ============
+
+The columns dominate: each is about 70 um long and carries a sixth of the current, which it
+hands to the rows along its length. The bench path_resistance of top.toml measures the same on
+the run's own rc extraction (scripts/path_resistance.py): it injects 10 mA at the pin node,
+draws it evenly from the 400 fingers' source or drain terminals and solves the extracted
+resistor network (``signoff run --release signoff/top.toml`` on e7becb0). The mean drop over
+the current is 0.279 Ohm for vdd (0.285 Ohm to the worst finger) and 0.233 Ohm for vout
+(0.282 Ohm), both within the plan's 0.5 Ohm (rows top_vdd_path and top_vout_path). We take the
+hand count to be lower mainly because it spreads the current through the via stacks over the
+whole bus, where in the extraction it gathers at the six columns. At 10 mA the two paths drop
+5.1 mV, which adds to the dropout; the Kelvin sense regulates out the vout path's share.
+
+The top on its flat rc extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+top.toml simulates the flat rc extraction of the whole top: 13,311 resistors and 280
+capacitors of wiring with the 1,048 MOS. Its decks name inner nets flat
+(xdut.xbias_source for xdut.xbias.source), and the rc extraction keeps that bare name on one
+piece of each net, so benches/newton_top.spice holds the same nodesets as newton.spice under
+those names. Two rows of our own run on it beside the same figures of ldo.toml, which
+simulates the four blocks extracted with capacitance alone and no wiring between them:
+
+=======================================  ==========  ==========  ==========
+Figure                                   tt          slow_cold   fast_hot
+=======================================  ==========  ==========  ==========
+droop, 1 to 10 mA, top (top_droop)       28.67 mV    30.12 mV    30.02 mV
+droop, four blocks (droop)               28.38 mV    29.80 mV    29.74 mV
+output at 10 mA, 1.62 V, top             -1.093 mV   -1.090 mV   -1.228 mV
+output at 10 mA, 1.62 V, four blocks     -1.086 mV   -1.083 mV   -1.219 mV
+=======================================  ==========  ==========  ==========
+
+The wiring between the blocks adds 0.3 mV of droop at every corner. We put it down to the
+resistance of the gate run and of the vdd and vout paths, which the four blocks' extraction
+does not carry; no run separated the two. The output moves by 7 to 9 uV. vsense is taken at
+the load point, beyond the vout path's 2.3 mV and the bench's 5 mV of wire, and the loop's
+gain of more than 70 dB regulates both out; the vdd path's 2.8 mV only takes headroom. The
+figures come from ``signoff run --release`` of signoff/top.toml and signoff/ldo.toml on
+e7becb0 (rows top_droop, top_output, droop and output_nominal).
+
+load_step starts from the input ramp and runs 60 us. On the flat top its tt run took 13 min
+of ngspice (``signoff sim -j 4``) and gave 28.674 mV of droop, 0.874 us of recovery and
+30.538 mV of release overshoot. top_load_step starts from the Newton operating point at
+1 mA and runs 12 us, and gave the same three figures to the printed digits in 2.5 min, so
+top.toml runs it instead.
+
+Views for integration
+~~~~~~~~~~~~~~~~~~~~~
+
+``make lef`` runs Magic on the top's GDS (layout/lef.tcl). layout/port_shapes.py takes the
+port order from cells/ldo.spice and checks that each port has one label on metal in the top
+cell. The labels sit on pin shapes, which Magic reads as ports, so each takes its index and
+its pin is that shape; ``lef write -hide`` puts every other shape under OBS. lef/ldo.lef is the
+committed copy, and top.toml's lef check and its rebuilt entry compare it with the layout and
+with build/lef/ldo.lef, which ``make test`` builds afresh. cells/ldo.sym is a hand-written
+xschem symbol with the five pins in the schematic's order; tests/test_ldo_symbol.py checks
+the order against the .subckt line and netlists an instance of it with xschem.
+
 The loop model
 --------------
 
@@ -523,6 +645,42 @@ start-up, output error) were not run for that value. We keep 17 pF, so the stret
 missed at tt and slow_cold, and it stays in signoff/pending with its best figure of 27.53 dB
 at slow_cold.
 
+Regulation, dropout and noise
+-----------------------------
+
+Three benches give the datasheet's regulation figures, each from Newton operating points with
+the state check of the other DC benches. load_regulation takes the output at 10 and at 1 mA at
+the corner's input; line_regulation takes it at 1.98 and at 1.62 V input, at 10 mA and at 1 mA,
+and prints the larger slope. dropout takes the operating point at the corner's input and
+10 mA, then sweeps the input down in 2 mV steps to 1.15 V, each point starting from the one
+before, and reads the input at which the output at the load point has fallen 1% below its
+regulated value. The sweep checks the bias branch and the start-up's sense at the crossing
+too, so a crossing reached by a bias that collapsed would stop the run. Rows of our own hold
+each one to the specification: dropout at most 420 mV (1.62 V less 1.2 V), load regulation
+within 25 mV over 9 mA, and line regulation within 25 mV over 0.36 V.
+
+=========================================  ============  ============  ============
+Figure                                     tt            slow_cold     fast_hot
+=========================================  ============  ============  ============
+dropout at 10 mA (input less output)       240.1 mV      260.4 mV      227.7 mV
+the same between the pins                  234.1 mV      254.4 mV      221.7 mV
+load regulation, 1 to 10 mA                -0.097 mV/mA  -0.105 mV/mA  -0.110 mV/mA
+line regulation at 10 mA                   0.51 mV/V     0.55 mV/V     0.57 mV/V
+line regulation at 1 mA                    0.05 mV/V     0.07 mV/V     0.04 mV/V
+output noise at 100 kHz, 5 mA              11.5 nV/rtHz  11.3 nV/rtHz  12.3 nV/rtHz
+=========================================  ============  ============  ============
+
+At the 1% point the 4000 um pass device runs in its linear region, so the dropout is mostly
+its on-resistance with the gate near its lowest voltage: 25 Ohm at slow_cold (254 mV between
+the pins at 10 mA). The input and
+output are taken at the bench's sources, so the dropout between the pins leaves out the 0.1 Ohm
+of supply and the 0.5 Ohm of wire, 6 mV at 10 mA. The loop's gain holds the output within
+1 mV over the load range and within 0.2 mV over the input range. The noise bench's spectrum
+(.noise from 100 Hz to 10 MHz, 20 points a decade) falls from 112 to 127 nV/rtHz at 100 Hz,
+in the devices' 1/f region, to a floor of about 11 nV/rtHz from 30 kHz to
+1 MHz, and rolls off above the unity-gain frequency. The figures are from ``signoff run
+--release signoff/ldo.toml`` on e7becb0.
+
 Start-up and the crossings
 --------------------------
 
@@ -722,6 +880,19 @@ Start-up current with no sign check
    as a pass. Found at the review of this change, with no such run seen. The bench now stops
    on a current of zero or below, which a run with the ammeter reversed (-0.203 uA at tt)
    confirmed.
+
+Magic refused the top cell's ports in the LEF flow
+   The first layout/lef.tcl selected the labels in each port's box and made the port there.
+   On the top cell that box also caught pass_stage's vdd label under the vdd strap, and a
+   label on a pin shape is already a port once Magic reads the GDS, so ``port make`` stopped
+   with "Exactly one label may be present under the cursor box". A label that Magic already
+   made a port now only takes its index in the schematic's order, and its pin shape is its pin.
+
+The ramp-started load step on the flat top took 13 minutes
+   load_step's 60 us from the input ramp ran 13 min of ngspice at tt on the flat rc
+   extraction, which would have put three such runs at the end of every CI. top_load_step
+   starts from the Newton operating point and runs 12 us; it gives the same droop, recovery
+   and release overshoot to the printed digits (The top cell).
 
 Measurement limits
 ------------------

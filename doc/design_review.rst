@@ -8,7 +8,9 @@ review, the eight rows after it, read the plan, the first-cut schematics and the
 and rule deck without simulating any circuit. A third review read the landed design and ran
 the model bench with probe decks added (findings on the model, the three rows after that). A
 fourth review read the plan for the whole regulator drawn and for Newton operating points,
-without simulating (the last five rows).
+without simulating (the five rows after that). A fifth review read the landed design with
+every block drawn and ran the loop-gain deck twice on the extracted pass stage; it found no
+fault that makes the regulator miss its specification (the last six rows).
 The last column names the bench or run that now covers each case. Figures quoted here
 come from the runs named in the README's table of results.
 
@@ -188,12 +190,52 @@ come from the runs named in the README's table of results.
        the 0.5 Ohm estimate from ldo.spice would leave no bench exercising the Kelvin
        sense.
      - moderate
-     - The top cell is not drawn in this release. ldo.spice keeps its 0.5 Ohm estimate
-       between the pass stage and the output, with vsense taken at the load.
-     - Open: the top cell and its configuration are listed in signoff/pending.
+     - The 0.5 Ohm left ldo.spice for benches/load.spice, between the vout pin and the
+       load point, and every bench takes vsense at the load point, so the loop regulates
+       across it in every run, the loop-gain break included. The top cell is drawn and
+       signoff/top.toml simulates its flat extraction with parasitics = "rc".
+     - Rows top_droop and top_output of signoff/top.toml, printed beside droop and
+       output_nominal of signoff/ldo.toml and compared in the design notes (The top cell);
+       rows top_vdd_path and top_vout_path measure the two 10 mA paths.
    * - A failed Newton falls back silently to gmin stepping, source stepping or a
        transient operating point.
      - note
      - gminsteps=0 and srcsteps=0, and optran with a zero step deselects the transient
        op. A failed Newton stops its deck with an error.
      - CI run time printed by .ci/run; every Newton deck stops on sim_status.
+   * - The extracted MOS drop the kit's gate overlap capacitance (pre_layout=0), which
+       flatters the worst phase margin by about 2 deg.
+     - moderate
+     - ``make overlap`` runs loop_gain at fast_hot, 1 mA and 110 C with pre_layout=0 and 1
+       and records 58.64 and 56.61 deg. The design notes state the cause; the datasheet
+       quotes 56.61 deg as the conservative worst margin.
+     - doc/overlap.txt, written by ``make overlap``; the datasheet's loop-gain curve text.
+   * - The documents disagreed with the drawing: the datasheet said bias_startup and
+       pass_stage were not drawn, and the design notes gave the pass gate as 7.5 pF.
+     - moderate
+     - Both corrected: every block and the top are drawn, and the pass gate is 3.8 to 4.9 pF
+       (model bench and pass_op).
+     - doc/datasheet.rst and doc/design_notes.rst (The drawn blocks), read against
+       signoff/core.toml and signoff/top.toml.
+   * - The running-state check cannot tell dropout, so loop_gain and ugf_temp would give a
+       margin on a loop without gain.
+     - note
+     - loop_gain and ugf_temp stop with a message when the loop gain at low frequency is
+       below 40 dB.
+     - The stop in benches/loop_gain.sp and benches/ugf_temp.sp, which a trial run with the bound
+       set to 100 dB showed to stop; the Newton guard rows.
+   * - The Miller fault's patch applied with an offset of 120 lines.
+     - note
+     - The three fault patches were regenerated against the landed files and apply with no
+       offset.
+     - The faults checks of signoff/ldo.toml and signoff/core.toml.
+   * - The 10 mA path resistance rested on a hand calculation.
+     - note
+     - scripts/path_resistance.py solves the resistor network of top.toml's rc extraction:
+       0.279 Ohm from the vdd pin to the pass device and 0.233 Ohm from it to the vout pin.
+     - Rows top_vdd_path and top_vout_path of signoff/top.toml, at most 0.5 Ohm each.
+   * - Two values of the bias floor: 13 kOhm in the model, 13.1 kOhm in the state check.
+     - note
+     - model/blocks.py takes 13.1 kOhm, the bias string's highest resistance, as
+       running_state.spice does.
+     - The model bench of signoff/ldo.toml.

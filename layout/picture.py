@@ -69,12 +69,24 @@ def sheet(gds_dir):
     return layout, page
 
 
-def render(layout, page):
+def blank_view(layout):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.show_layout(layout, False)
+    return view
+
+
+def pixels(view, page):
+    view.max_hier()
+    box = page.dbbox().enlarged(0.03 * page.dbbox().width(), 0.03 * page.dbbox().width())
+    height = round(WIDTH * box.height() / box.width())
+    return view.get_pixels_with_options(WIDTH, height, 1, 1, 0, box), height
+
+
+def render(layout, page):
+    view = blank_view(layout)
     view.load_layer_props(str(LAYER_PROPERTIES))
 
     # main layers only, so the picture stays readable and small
@@ -90,10 +102,7 @@ def render(layout, page):
     title.dither_pattern = 0
     view.insert_layer(view.end_layers(), title)
 
-    view.max_hier()
-    box = page.dbbox().enlarged(0.03 * page.dbbox().width(), 0.03 * page.dbbox().width())
-    height = round(WIDTH * box.height() / box.width())
-    return view.get_pixels_with_options(WIDTH, height, 1, 1, 0, box), height
+    return pixels(view, page)
 
 
 # the top's picture: each metal in its own colour, so the wiring between the blocks can be followed
@@ -133,11 +142,7 @@ def top_sheet(gds_dir):
 
 
 def render_top(layout, page):
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.show_layout(layout, False)
+    view = blank_view(layout)
     view.clear_layers()
     for (number, datatype), _, colour in TOP_LAYERS + [(TITLE, "title", 0x000000)]:
         node = lay.LayerPropertiesNode()
@@ -145,10 +150,7 @@ def render_top(layout, page):
         node.fill_color = node.frame_color = colour
         node.dither_pattern = 0 if (number, datatype) == TITLE else 5
         view.insert_layer(view.end_layers(), node)
-    view.max_hier()
-    box = page.dbbox().enlarged(0.03 * page.dbbox().width(), 0.03 * page.dbbox().width())
-    height = round(WIDTH * box.height() / box.width())
-    return view.get_pixels_with_options(WIDTH, height, 1, 1, 0, box), height
+    return pixels(view, page)
 
 
 def with_note(png):

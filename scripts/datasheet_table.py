@@ -41,8 +41,9 @@ def source(row, entries, drawn, commands, simulated=None):
     # a block's own row in the core run is simulated on that block's extract alone
     names = [f"extracted ({row['cell']})" if name == "extracted" and "cell" in row else name for name in names]
     if simulated and drawn and not on_gds:
-        names = [simulated + (f" ({row['cell']})" if "cell" in row else "") if name.startswith("extracted") else name
-                 for name in names]
+        # only core's rows run on one block, which the row's cell names
+        suffix = f" ({row['cell']})" if "cell" in row and simulated == SIMULATED["core"] else ""
+        names = [simulated + suffix if name.startswith("extracted") else name for name in names]
     text = "; ".join(names)
     if bench(row) == "noise":
         text += ", estimate from .noise"

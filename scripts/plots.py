@@ -65,20 +65,25 @@ def loop_gain():
     save(figure, "loop_gain.png", RUNS / "loop_gain")
 
 
-def psrr():
-    runs = RUNS / "psrr"
-    folders = [f"{corner}_iload_0.005" for corner in CORNERS]
+def spectrum(bench, column, ylabel, title, limit, name, loglog=False):
+    """One curve a corner at 5 mA against frequency, with the row's limit dashed."""
+    runs = RUNS / bench
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    for corner, folder in zip(CORNERS, folders):
-        wave = waveform(runs / folder / "psrr.txt")
-        axis.semilogx(wave["frequency"], wave["psrr_db"], label=corner)
-    axis.axhline(30, color="black", linewidth=0.8, linestyle="--")
+    for corner in CORNERS:
+        wave = waveform(runs / f"{corner}_iload_0.005" / f"{bench}.txt")
+        (axis.loglog if loglog else axis.semilogx)(wave["frequency"], wave[column], label=corner)
+    axis.axhline(limit, color="black", linewidth=0.8, linestyle="--")
     axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("vdd / vout (dB)")
-    axis.set_title("Supply rejection at 5 mA (psrr, four extracted blocks)")
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
-    save(figure, "psrr.png", runs)
+    save(figure, name, runs)
+
+
+def psrr():
+    spectrum("psrr", "psrr_db", "vdd / vout (dB)", "Supply rejection at 5 mA (psrr, four extracted blocks)", 30,
+             "psrr.png")
 
 
 def startup():
@@ -98,18 +103,9 @@ def startup():
 
 
 def noise():
-    runs = RUNS / "noise"
-    figure, axis = plt.subplots(figsize=(6, 3.2))
-    for corner in CORNERS:
-        wave = waveform(runs / f"{corner}_iload_0.005" / "noise.txt")
-        axis.loglog(wave["frequency"], wave["density_nv"], label=corner)
-    axis.axhline(150, color="black", linewidth=0.8, linestyle="--")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("output noise (nV/rtHz)")
-    axis.set_title("Output noise density at 5 mA, .noise estimate (noise, four extracted blocks)")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend()
-    save(figure, "noise.png", runs)
+    spectrum("noise", "density_nv", "output noise (nV/rtHz)",
+             "Output noise density at 5 mA, .noise estimate (noise, four extracted blocks)", 150, "noise.png",
+             loglog=True)
 
 
 if __name__ == "__main__":

@@ -47,7 +47,14 @@ def drawn_cells(config):
 def layout_commands(config):
     """Benches that read the GDS itself rather than simulate: commands that no corner bears on."""
     data = tomllib.loads(Path(config).read_text())
-    return {bench["name"] for bench in data.get("bench", []) if "command" in bench and "no_corners" in bench}
+    # a command that reads only the run's extracted netlist measures the extraction, not the GDS
+    return {bench["name"] for bench in data.get("bench", []) if "command" in bench and "no_corners" in bench
+            and ("$SIGNOFF_NETLIST" not in bench["command"] or ".gds" in bench["command"])}
+
+
+def with_resistance(config):
+    """Whether a configuration extracts its cells with wire resistance."""
+    return tomllib.loads(Path(config).read_text()).get("library", {}).get("parasitics") == "rc"
 
 
 def netlist_text(label, drawn, measured_on_gds=False):
@@ -101,7 +108,7 @@ def limit_text(row):
     return f"at least {row['min']:g}{unit}"
 
 
-def table(spec_rows, values, drawn=(), commands=()):
+def table(spec_rows, values, drawn=(), commands=(), rc=False):
     lines = ["| Row | Limit | tt | slow_cold | fast_hot | Status | Worst case (bench, condition) | Netlist |",
              "|---|---|---|---|---|---|---|---|"]
     for row in spec_rows:
@@ -119,7 +126,10 @@ def table(spec_rows, values, drawn=(), commands=()):
         if row.get("stretch"):
             status += " (stretch)"
         on_gds = row["figure"].split(".")[0] in commands
-        netlists = "; ".join(sorted({netlist_text(entry[2], drawn, on_gds) for entry in entries}))
+        names = {netlist_text(entry[2], drawn, on_gds) for entry in entries}
+        if rc:
+            names = {name.replace("extracted", "flat rc extraction", 1) for name in names}
+        netlists = "; ".join(sorted(names))
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {status} | {case} | {netlists} |")
     return "\n".join(lines)
 
@@ -141,7 +151,7 @@ def main(argv):
             values = read_values(ROOT / "build" / "signoff" / run / "spec" / "values.csv")
             config = ROOT / "signoff" / config
             text = f"From {describe(record)}, which ended in {record['verdict']}.\n\n"
-            text += table(rows(config), values, drawn_cells(config), layout_commands(config))
+            text += table(rows(config), values, drawn_cells(config), layout_commands(config), with_resistance(config))
             if argv[1:] == ["--readme"]:
                 content = replace_block(content, begin, end, text)
             else:

@@ -97,6 +97,24 @@ def test_only_benches_without_corners_read_the_gds(tmp_path):
     assert results_table.layout_commands(config) == {"latchup"}
 
 
+def test_a_command_on_the_extracted_netlist_alone_is_no_gds_measure(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[library]\nparasitics = "rc"\n\n'
+                      '[[bench]]\nname = "latchup"\ncommand = "latchup.py --netlist $SIGNOFF_NETLIST ldo.gds"\n'
+                      'no_corners = "a drawn distance"\n\n'
+                      '[[bench]]\nname = "path"\ncommand = "path_resistance.py $SIGNOFF_NETLIST"\n'
+                      'no_corners = "one extraction"\n')
+    assert results_table.layout_commands(config) == {"latchup"}
+    assert results_table.with_resistance(config)
+
+
+def test_rc_rows_name_the_flat_extraction():
+    spec_rows = [{"name": "droop", "figure": "load_step.droop_mv", "max": 100, "unit": "mV"}]
+    values = {"droop": [("tt", 28.7, "layout")]}
+    text = results_table.table(spec_rows, values, ["ldo"], set(), rc=True)
+    assert text.splitlines()[-1].endswith("| flat rc extraction |")
+
+
 def test_drawn_cells_from_the_library_and_from_single_cells(tmp_path):
     library = tmp_path / "library.toml"
     library.write_text('[library]\ncells = ["ptat_bias", "pass_stage"]\nlayout = "build/gds/{cell}.gds"\n')
