@@ -1,19 +1,8 @@
-* Newton from nodesets at the running LDO's main nodes
-* Each value lies at the slow, cold end of the state settled after the input ramp, at most 0.27 V
-* from it at any corner from -20 to 110 C and 1 to 10 mA. Values from the middle of that range
-* start about 0.1 V on the hot side at slow_cold and -20 C, and Newton diverged there. With
-* nodesets on the top-level nets only, it failed too.
-.options itl1=1000 gminsteps=0 srcsteps=0
-.nodeset v(xdut.nbias)=0.6 v(xdut.pbias)={vdd-0.86} v(xdut.xbias.source)=0.05
-+ v(xdut.xamp.tail)={vref-0.74} v(xdut.xamp.mirror)={vdd-0.7} v(xdut.gate)={vdd-0.72-25*iload}
-+ v(vout)={vref} v(xdut.xstart.sense)=0 v(xdut.xstart.hold)={vdd}
-
-* The start-up's charge chain conducts next to nothing with its inner nodes at 0 V, and at
-* -20 C the first Newton step from there ends in NaN on every node, so they start near vdd.
-.nodeset v(xdut.xstart.c1)={vdd-0.1} v(xdut.xstart.c2)={vdd-0.22} v(xdut.xstart.c3)={vdd-0.4}
-
-.control
-* The first three words override noopiter, gminsteps and srcsteps, and a zero step
-* deselects the transient op, so a failed Newton stops the run instead of falling back.
-optran 1 0 0 0 1u 0
-.endc
+* Newton from nodesets at the running LDO's main nodes (values in newton_start.spice)
+* The model bench includes this file outside the sign-off, where $ROOT is unknown, so the
+* file beside it is named relative to it.
+.include newton_start.spice
+.nodeset v(xdut.nbias)={start_nbias} v(xdut.pbias)={start_pbias} v(xdut.xbias.source)={start_source}
++ v(xdut.xamp.tail)={start_tail} v(xdut.xamp.mirror)={start_mirror} v(xdut.gate)={start_gate}
++ v(vout)={start_vout} v(xdut.xstart.sense)={start_sense} v(xdut.xstart.hold)={start_hold}
++ v(xdut.xstart.c1)={start_c1} v(xdut.xstart.c2)={start_c2} v(xdut.xstart.c3)={start_c3}

@@ -12,20 +12,7 @@ xdut vdd vout_pin vout vref 0 ldo
 * 9 mA increment, 5 us plateau, more than twice the 2 us recovery window
 istep vout 0 pwl(0 0 2u 0 3u 9m 8u 9m 9u 0)
 
-.include $ROOT/benches/newton_top.spice
-
-.control
-op
-if $sim_status <> 0
-  echo "no Newton operating point from the nodesets"
-  quit 1
-end
-let bias_source = v(xdut.xbias_source)
-let sense = v(xdut.xstart_sense)
-let vout_offset = v(vout) - v(vref)
-.endc
-
-.include $ROOT/benches/running_state.spice
+.include $ROOT/benches/operating_point_top.spice
 
 .control
 save vout supply @istep[current]

@@ -6,20 +6,7 @@ vsupply supply 0 dc {vdd}
 rsupply supply vdd 0.1
 xdut vdd vout_pin vout vref 0 ldo
 
-.include $ROOT/benches/newton_top.spice
-
-.control
-op
-if $sim_status <> 0
-  echo "no Newton operating point from the nodesets"
-  quit 1
-end
-let bias_source = v(xdut.xbias_source)
-let sense = v(xdut.xstart_sense)
-let vout_offset = v(vout) - v(vref)
-.endc
-
-.include $ROOT/benches/running_state.spice
+.include $ROOT/benches/operating_point_top.spice
 
 .control
 let error_mv = 1e3 * (v(vout) - v(vref))

@@ -61,9 +61,11 @@ Operating points
 
 The beta multiplier has a zero-current solution and the start-up cell a latched one, so the
 small-signal and DC benches (loop_gain, ugf_temp, noise, psrr, dc_error, error_amp_op,
-pass_op and the model's block decks) start Newton iteration from .nodeset values of the main
-nodes: nbias, pbias, the bias source, tail, mirror, gate, vout, the start-up's sense and hold,
-and its charge chain c1 to c3 (benches/newton.spice). itl1 is 1000, gmin and source stepping
+pass_op, dropout, load_regulation, line_regulation, top.toml's decks and the model's block
+decks) start Newton iteration from .nodeset values of the main nodes: nbias, pbias, the bias
+source, tail, mirror, gate, vout, the start-up's sense and hold, and its charge chain c1 to c3.
+The values stand once, in benches/newton_start.spice; benches/newton.spice puts them on the
+nets of the hierarchical netlists and benches/newton_top.spice on those of the flat top. itl1 is 1000, gmin and source stepping
 are off, and optran with a zero step deselects ngspice's transient operating point, so a
 failed Newton stops the deck with an error that names it instead of costing minutes.
 
@@ -392,8 +394,8 @@ The top on its flat rc extraction
 top.toml simulates the flat rc extraction of the whole top: 13,311 resistors and 280
 capacitors of wiring with the 1,048 MOS. Its decks name inner nets flat
 (xdut.xbias_source for xdut.xbias.source), and the rc extraction keeps that bare name on one
-piece of each net, so benches/newton_top.spice holds the same nodesets as newton.spice under
-those names. Two rows of our own run on it beside the same figures of ldo.toml, which
+piece of each net, so benches/newton_top.spice puts the same nodeset values on those names,
+and benches/operating_point_top.spice checks the state as on the blocks. Two rows of our own run on it beside the same figures of ldo.toml, which
 simulates the four blocks extracted with capacitance alone and no wiring between them:
 
 =======================================  ==========  ==========  ==========

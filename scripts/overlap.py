@@ -1,16 +1,17 @@
 #!/usr/bin/env python3
 """Worst phase margin with the extracted devices' overlap capacitance left out and put back (make overlap)."""
-import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+from blocks import BlockError, transistor_margins  # noqa: E402
+
 RUN = ROOT / "build" / "overlap"
 RECORD = ROOT / "doc" / "overlap.txt"
 CORNER, LOAD, TEMP = "fast_hot", "0.001", "110"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class CompareError(Exception):
@@ -18,14 +19,11 @@ class CompareError(Exception):
 
 
 def figures(log):
-    text = log.read_text() if log.is_file() else ""
-    found = {}
-    for name in ("pm_deg", "ugf_hz"):
-        match = re.search(rf"^{name}\s*=\s*({NUMBER})\s*$", text, re.MULTILINE)
-        if not match:
-            raise CompareError(f"{log.relative_to(ROOT)} has no {name}")
-        found[name] = float(match.group(1))
-    return found
+    try:
+        ugf_hz, pm_deg = transistor_margins(log.read_text() if log.is_file() else "")
+    except BlockError as error:
+        raise CompareError(f"{log.relative_to(ROOT)}: {error}") from None
+    return {"ugf_hz": ugf_hz, "pm_deg": pm_deg}
 
 
 def main():
