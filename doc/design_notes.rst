@@ -381,7 +381,7 @@ The columns dominate: each is about 70 um long and carries a sixth of the curren
 hands to the rows along its length. The bench path_resistance of top.toml measures the same on
 the run's own rc extraction (scripts/path_resistance.py): it injects 10 mA at the pin node,
 draws it evenly from the 400 fingers' source or drain terminals and solves the extracted
-resistor network (``signoff run --release signoff/top.toml`` on e7becb0). The mean drop over
+resistor network (``signoff run --release signoff/top.toml`` on a37157a). The mean drop over
 the current is 0.279 Ohm for vdd (0.285 Ohm to the worst finger) and 0.233 Ohm for vout
 (0.282 Ohm), both within the plan's 0.5 Ohm (rows top_vdd_path and top_vout_path). We take the
 hand count to be lower mainly because it spreads the current through the via stacks over the
@@ -413,7 +413,7 @@ does not carry; no run separated the two. The output moves by 7 to 9 uV. vsense 
 the load point, beyond the vout path's 2.3 mV and the bench's 5 mV of wire, and the loop's
 gain of more than 70 dB regulates both out; the vdd path's 2.8 mV only takes headroom. The
 figures come from ``signoff run --release`` of signoff/top.toml and signoff/ldo.toml on
-e7becb0 (rows top_droop, top_output, droop and output_nominal).
+a37157a (rows top_droop, top_output, droop and output_nominal).
 
 load_step starts from the input ramp and runs 60 us. On the flat top its tt run took 13 min
 of ngspice (``signoff sim -j 4``) and gave 28.674 mV of droop, 0.874 us of recovery and
@@ -681,7 +681,7 @@ of supply and the 0.5 Ohm of wire, 6 mV at 10 mA. The loop's gain holds the outp
 (.noise from 100 Hz to 10 MHz, 20 points a decade) falls from 112 to 127 nV/rtHz at 100 Hz,
 in the devices' 1/f region, to a floor of about 11 nV/rtHz from 30 kHz to
 1 MHz, and rolls off above the unity-gain frequency. The figures are from ``signoff run
---release signoff/ldo.toml`` on e7becb0.
+--release signoff/ldo.toml`` on a37157a.
 
 Start-up and the crossings
 --------------------------
