@@ -262,11 +262,11 @@ space. Each runs as a bench of `signoff/core.toml` with a row on each cell, and 
 The tools are ngspice 45, Magic, Netgen, KLayout with its Python module, xschem (for the
 symbol's test), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and `signoff`.
 
-`.ci/run` on a fresh clone of 311aecb with an empty HOME took 1238 s (20 min 38 s) on 8
+`.ci/run` on a fresh clone of c9d28a9 with an empty HOME took 1235 s (20 min 35 s) on 8
 cores: the gm/ID tables, the layout, the LEF and the 179 tests, then the three configurations
-whole, one after the other. signoff/ldo.toml's rows took 666 s and its faults 168 s;
-signoff/top.toml's rc extraction took 137 s and its rows 306 s. The three verdicts were
-SIGNOFF PASS. Every figure equalled the release runs' on e7becb0 except top_output at tt,
+whole, one after the other. signoff/ldo.toml's rows took 646 s and its faults 162 s;
+signoff/top.toml's rc extraction took 136 s and its rows 324 s. The three verdicts were
+SIGNOFF PASS. Every figure equalled the release runs' on a37157a except top_output at tt,
 which moved by 0.04 uV. The lock check is N/A in a clone with nothing beside it. The run is
 above the 15 minutes the plan expected: the same ldo.toml benches ran 1.5 to 2 times longer
 a run than in the release on 74857ac (dc_error 4.6 against 2.9 s, startup 131 against 64 s),
