@@ -31,7 +31,7 @@ gmid: venv
 
 # drawn core, GDS only in build/
 layout:
-	$(PYTHON_EXE) layout/core.py
+	$(PYTHON_EXE) layout/draw.py
 
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py

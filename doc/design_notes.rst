@@ -158,7 +158,8 @@ the bench no longer prints it.
 The drawn blocks
 ----------------
 
-All four blocks are drawn by layout/core.py (`make layout`), which places the kit's
+All four blocks are drawn by one script a cell in layout/ (`make layout` runs
+layout/draw.py; the row, tap and via helpers are in layout/rows.py), which places the kit's
 PCells and draws straight wires between them; the GDS stays in build/gds. Each schematic unit
 is one PCell with the schematic's w, l and ng in 10 um fingers. The script draws a contacted
 poly bar across each unit's gates, source and drain buses on Metal1 with Metal2 tracks along
@@ -340,7 +341,7 @@ worst margin. Both lie more than 11 deg above the binding 45 deg.
 The top cell
 ------------
 
-``layout/core.py`` draws the top cell ldo from the four block GDS, placed as subcells with
+``layout/ldo.py`` draws the top cell ldo from the four block GDS, placed as subcells with
 straight wires (``doc/ldo_layout.png``). It is 344.3 by 275.1 um, 94,689 um2, of which the
 four blocks take 65,069 um2. ptat_bias and bias_startup sit along the bottom, error_amp above
 them and the pass stage on top. bias_startup and the pass stage are mirrored left to right, so
@@ -873,8 +874,8 @@ Guard transient at fast_hot and -20 C
 Planted-fault builds broke each other
    The first whole run with the Miller fault in the drawing failed the fault's build: the
    kit's PCell library writes each preprocessed module under one fixed name in the temp folder
-   and deletes it after loading, and the three faults' builds ran at once. layout/core.py
-   now gives its process a temp folder of its own. Four builds at once then loaded the
+   and deletes it after loading, and the three faults' builds ran at once. The layout
+   helpers (layout/rows.py) now give their process a temp folder of its own. Four builds at once then loaded the
    library without error.
 
 Start-up current with no sign check

@@ -117,7 +117,7 @@ come from the runs named in the README's table of results.
    * - The kit's PCells leave their fingers apart: bare poly stripes, one Metal1 strip a
        source or drain, and a ThickGateOx shape a unit that breaks TGO.e between units.
      - moderate
-     - layout/core.py draws a contacted poly bar and source and drain buses a unit, and one
+     - the layout helpers (layout/rows.py) draw a contacted poly bar and source and drain buses a unit, and one
        ThickGateOx shape an array.
      - drc and lvs of error_amp and ptat_bias in ``signoff run signoff/core.toml``.
    * - The extracted core has one device a finger, so the locked rows take many times the

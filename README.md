@@ -44,7 +44,7 @@ drawn cell. The gm/ID tables behind the sizes come from `make gmid` (sweep deck
 `gmid/sweep.sp`, script `gmid/gmid.py`), and `doc/gmid_current_density.png` is its plot of
 gm/ID against current density at tt.
 
-All four blocks are drawn by `layout/core.py` (`make layout`, GDS in `build/gds`, never
+All four blocks are drawn by one script a cell in `layout/` (`make layout` runs `layout/draw.py`, GDS in `build/gds`, never
 committed). In error_amp the input pair sits in two common-centroid rows and the mirror in
 its own n-well ringed by ntap1. ptat_bias has its bias array 3 by 3 with M1 in the centre.
 Both have dummies at the row ends and ptap1 strips between the NMOS rows. pass_stage is the
@@ -65,7 +65,7 @@ below are made from the GDS by `make layout-picture`.
 | View | Where | Made by |
 |---|---|---|
 | SPICE netlists | `cells/ldo.spice` (top) and one file a block in `cells/` | written by hand |
-| layout script | `layout/core.py`, the four blocks and the top cell ldo | written by hand |
+| layout scripts | `layout/draw.py` with one file a cell (`layout/error_amp.py` ... `layout/ldo.py`) and the shared helpers `layout/rows.py` | written by hand |
 | GDS | `build/gds/*.gds`, built and never committed | `make layout` |
 | LEF | `lef/ldo.lef`, pins on TopMetal1 and Metal4, everything else OBS | `make lef` (Magic, `layout/lef.tcl`) |
 | symbol | `cells/ldo.sym`, xschem, the five pins in the schematic's order | written by hand |
