@@ -9,7 +9,8 @@ ibias vdd nbias 5u
 xdiode nbias nbias 0 0 sg13_hv_nmos w=240u l=2u ng=24
 
 vtailmeter amp_vss 0 0
-xamp vdd amp_vss inp vref out nbias error_amp
+* code 3: every tail group on
+xamp vdd amp_vss inp vref out nbias vdd vdd vdd error_amp
 vinput inp vref dc 0 ac 0
 vhold out 0 dc 0.9 ac 0
 

@@ -5,8 +5,9 @@ vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 0.1
 
 vbiasmeter vdd bias_vdd 0
-xbias bias_vdd 0 nbias pbias ptat_bias
-xstart vdd 0 nbias gate bias_startup
+* pd low: pd_h at vss, pd_b at vdd
+xbias bias_vdd 0 nbias pbias 0 bias_vdd ptat_bias
+xstart vdd 0 nbias gate 0 vdd ok_h bias_startup
 
 * the tail's five gates on nbias and the pass gate on the hold
 xtail tail nbias 0 0 sg13_hv_nmos w=1200u l=2u ng=120

@@ -11,11 +11,12 @@ vbiasmeter vdd bias_vdd 0
 vstartmeter vdd start_vdd 0
 
 * blocks under test
-xbias bias_vdd 0 nbias pbias ptat_bias
-xstart start_vdd 0 nbias gate bias_startup
+* pd low and code 3: pd_h at vss, pd_b and the tail groups' switches at vdd
+xbias bias_vdd 0 nbias pbias 0 bias_vdd ptat_bias
+xstart start_vdd 0 nbias gate 0 start_vdd ok_h bias_startup
 
 * load: the error amplifier's tail and the pass stage on the gate
-xamp vdd 0 vref vref gate nbias error_amp
+xamp vdd 0 vref vref gate nbias vdd vdd vdd error_amp
 xpass vdd 0 gate vout pass_stage
 
 * run temperature, read back for (kT/q) ln 8

@@ -1,24 +1,25 @@
 * error_amp_op: operating point of the error amplifier at 5 mA, from ports and named nets
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/load.spice
+.include $ROOT/benches/controls.spice
 
 .param iload=5m
 
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 0.1
-xdut vdd vout_pin vout vref 0 ldo
+xdut vdd vout_pin vout vref 0 dvdd pd shed0 shed1 shed2 bias_ok ldo
 
 * Second amplifier on its own bias, start-up and reference, inputs at vref and output held at
 * the regulating gate voltage, so that its gm, output conductance and mirror pole come from ac
 * runs. On the bench's 1 kOhm reference node its inputs would move the mirror pole.
 vreplicameter vdd replica_vdd 0
-xreplicabias replica_vdd 0 replica_nbias replica_pbias ptat_bias
-xreplicastart replica_vdd 0 replica_nbias replica_hold bias_startup
+xreplicabias replica_vdd 0 replica_nbias replica_pbias 0 replica_vdd ptat_bias
+xreplicastart replica_vdd 0 replica_nbias replica_hold 0 replica_vdd replica_ok bias_startup
 * start-up hold output, loaded like the pass gate
 chold replica_hold 0 6p
 vreplicareference replica_reference 0 {vref}
 vtailmeter replica_vss 0 0
-xreplica vdd replica_vss replica_inp replica_reference replica_out replica_nbias error_amp
+xreplica vdd replica_vss replica_inp replica_reference replica_out replica_nbias vdd vdd vdd error_amp
 vinput replica_inp replica_reference dc 0 ac 0
 vhold replica_out 0 dc 0.9 ac 0
 

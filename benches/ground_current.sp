@@ -1,10 +1,11 @@
 * ground_current: input current less load current, settled at 1 mA
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/load.spice
+.include $ROOT/benches/controls.spice
 
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 0.1
-xdut vdd vout_pin vout vref 0 ldo
+xdut vdd vout_pin vout vref 0 dvdd pd shed0 shed1 shed2 bias_ok ldo
 
 .control
 save vout vsupply#branch vstatic#branch

@@ -1,12 +1,13 @@
 * line_regulation: output change from 1.62 to 1.98 V input, at 10 mA and 1 mA
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/load.spice
+.include $ROOT/benches/controls.spice
 
 .param iload=10m
 
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 0.1
-xdut vdd vout_pin vout vref 0 ldo
+xdut vdd vout_pin vout vref 0 dvdd pd shed0 shed1 shed2 bias_ok ldo
 
 .include $ROOT/benches/newton.spice
 

@@ -1,10 +1,11 @@
 * loop_gain: loop broken at vsense, Middlebrook's voltage and current injection
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/load.spice
+.include $ROOT/benches/controls.spice
 
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 0.1
-xdut vdd vout_pin vsense vref 0 ldo
+xdut vdd vout_pin vsense vref 0 dvdd pd shed0 shed1 shed2 bias_ok ldo
 
 * injection at the sense point, both zero at DC
 vinject vsense vout dc 0 ac 0

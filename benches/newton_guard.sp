@@ -1,13 +1,14 @@
 * newton_guard: Newton operating point against the state settled after the input ramp
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/load.spice
+.include $ROOT/benches/controls.spice
 
 .param iload=1m
 
 * the op takes the dc value, the transient the ramp
 vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vdd 0.1
-xdut vdd vout_pin vout vref 0 ldo
+xdut vdd vout_pin vout vref 0 dvdd pd shed0 shed1 shed2 bias_ok ldo
 
 .include $ROOT/benches/operating_point.spice
 

@@ -1,10 +1,11 @@
 * noise: output noise density at 100 kHz and 5 mA, an estimate from .noise
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/load.spice
+.include $ROOT/benches/controls.spice
 
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 0.1
-xdut vdd vout_pin vout vref 0 ldo
+xdut vdd vout_pin vout vref 0 dvdd pd shed0 shed1 shed2 bias_ok ldo
 
 .include $ROOT/benches/operating_point.spice
 

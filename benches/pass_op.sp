@@ -1,12 +1,13 @@
 * pass_op: operating point of the pass device, from ports and named nets
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/load.spice
+.include $ROOT/benches/controls.spice
 
 .param iload=1m
 
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 0.1
-xdut vdd vout_pin vout vref 0 ldo
+xdut vdd vout_pin vout vref 0 dvdd pd shed0 shed1 shed2 bias_ok ldo
 
 * Second pass stage with its gate and output held at the regulating LDO's voltages, so
 * that gm, gds and the gate's capacitances come from ac runs at its ports.

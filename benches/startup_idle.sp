@@ -3,7 +3,8 @@ vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 0.1
 
 vmeter vdd start_vdd 0
-xstart start_vdd 0 nbias gate bias_startup
+* pd low: pd_h at vss, pd_b at vdd
+xstart start_vdd 0 nbias gate 0 start_vdd ok_h bias_startup
 
 * nbias from one M1 unit at 3.5 uA, the least branch current that the bias row admits
 ibias vdd nbias pwl(0 0 10u 3.5u)

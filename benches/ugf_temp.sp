@@ -1,10 +1,11 @@
 * ugf_temp: loop unity-gain frequency at 5 mA from -20 to 110 C in six steps
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/load.spice
+.include $ROOT/benches/controls.spice
 
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 0.1
-xdut vdd vout_pin vsense vref 0 ldo
+xdut vdd vout_pin vsense vref 0 dvdd pd shed0 shed1 shed2 bias_ok ldo
 vinject vsense vout dc 0 ac 0
 iinject 0 vsense dc 0 ac 0
 

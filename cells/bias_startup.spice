@@ -1,9 +1,9 @@
 * Start-up of the PTAT bias, with the pass-gate hold
-.subckt bias_startup vdd vss nbias gate
+.subckt bias_startup vdd vss nbias gate pd_h pd_b ok_h
 
 * always-on charge of the sense node
 * 4 x 10 um of 0.4 um PMOS with the gate on vss: 0.14 to 0.25 uA from slow_cold to fast_hot
-xmc1 c1 vss vdd vdd sg13_hv_pmos w=0.4u l=10u
+xmc1 c1 vss top vdd sg13_hv_pmos w=0.4u l=10u
 xmc2 c2 vss c1 vdd sg13_hv_pmos w=0.4u l=10u
 xmc3 c3 vss c2 vdd sg13_hv_pmos w=0.4u l=10u
 xmc4 sense vss c3 vdd sg13_hv_pmos w=0.4u l=10u
@@ -11,7 +11,7 @@ xmc4 sense vss c3 vdd sg13_hv_pmos w=0.4u l=10u
 * ramp coupling
 * The charge chain is far too weak to follow a 10 us ramp below 1 V, so 216 fF from vdd
 * keeps sense at 70 to 85% of vdd and the gate hold on from early in the ramp.
-xcr vdd sense cap_cmim w=12u l=12u
+xcr pd_b sense cap_cmim w=12u l=12u
 
 * discharge once nbias is up
 * Half a unit of M1, so it can sink 1.9 to 3.5 uA, at least 12 times the charge current.
@@ -27,5 +27,19 @@ xmi vdd sense nbias vss sg13_hv_nmos w=10u l=0.5u
 xmn hold sense vss vss sg13_hv_nmos w=1u l=1u
 xmp hold sense vdd vdd sg13_hv_pmos w=1u l=1u
 xmh gate hold vdd vdd sg13_hv_pmos w=10u l=0.45u
+
+* power-down, first cut, sized in the power-down work
+* the chain cut at its top, sense held at vss and the pass gate pulled to vdd while pd
+xmcut top pd_h vdd vdd sg13_hv_pmos w=1u l=0.4u
+xmsd sense pd_h vss vss sg13_hv_nmos w=1u l=0.45u
+xmgp gate pd_b vdd vdd sg13_hv_pmos w=10u l=0.45u
+
+* ok_h: the bias runs (hold high) and pd is low
+xmkn1 okn hold mid vss sg13_hv_nmos w=1u l=0.45u
+xmkn2 mid pd_b vss vss sg13_hv_nmos w=1u l=0.45u
+xmkp1 okn hold vdd vdd sg13_hv_pmos w=1u l=0.4u
+xmkp2 okn pd_b vdd vdd sg13_hv_pmos w=1u l=0.4u
+xmon ok_h okn vss vss sg13_hv_nmos w=1u l=0.45u
+xmop ok_h okn vdd vdd sg13_hv_pmos w=1u l=0.4u
 
 .ends bias_startup

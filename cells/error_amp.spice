@@ -1,12 +1,17 @@
 * Error amplifier: NMOS pair, PMOS mirror, tail mirrored from the bias
-.subckt error_amp vdd vss inp inn out nbias
+.subckt error_amp vdd vss inp inn out nbias on0 on1 on2
 
-* tail, 5 units of the bias diode M1, 25 uA
+* tail, 5 units of the bias diode M1, 25 uA: one always on, groups of 2, 1 and 1 on on0..on2
 xmt1 tail nbias vss vss sg13_hv_nmos w=240u l=2u ng=24
-xmt2 tail nbias vss vss sg13_hv_nmos w=240u l=2u ng=24
-xmt3 tail nbias vss vss sg13_hv_nmos w=240u l=2u ng=24
-xmt4 tail nbias vss vss sg13_hv_nmos w=240u l=2u ng=24
-xmt5 tail nbias vss vss sg13_hv_nmos w=240u l=2u ng=24
+xmt2 tail0 nbias vss vss sg13_hv_nmos w=240u l=2u ng=24
+xmt3 tail0 nbias vss vss sg13_hv_nmos w=240u l=2u ng=24
+xmt4 tail1 nbias vss vss sg13_hv_nmos w=240u l=2u ng=24
+xmt5 tail2 nbias vss vss sg13_hv_nmos w=240u l=2u ng=24
+
+* drain-side series switches at vdd level, first cut, sized in the load-range work
+xms0 tail on0 tail0 vss sg13_hv_nmos w=10u l=0.45u
+xms1 tail on1 tail1 vss sg13_hv_nmos w=10u l=0.45u
+xms2 tail on2 tail2 vss sg13_hv_nmos w=10u l=0.45u
 
 * Pair at L 2 um, because at L 1 um its gds alone holds the gain near 42 dB (tt table, gm/gds 151 at IC 0.1).
 * tt table, L 2 um, IC 0.1: 0.0148 uA/um and gm/gds 350, so 880 um a side for 12.5 uA, in 4 units

@@ -1,5 +1,5 @@
 * PTAT beta-multiplier bias
-.subckt ptat_bias vdd vss nbias pbias
+.subckt ptat_bias vdd vss nbias pbias pd_h pd_b
 
 * NMOS diode M1, one unit
 * tt table, L 2 um, IC 0.16 at 5 uA: 0.021 uA/um, so 240 um in 10 um fingers.
@@ -28,5 +28,10 @@ xr4 r3 vss vss rppd w=1u l=11.1u
 * tt table, L 2 um, 0.25 uA/um: IC 4.5, Vsg 0.82 V (0.89 V at slow_cold), gm/gds near 1000
 xm3 nbias pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 xm4 pbias pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=2
+
+* power-down: both mirror gates to their rails, so no branch carries current
+* first cut, sized in the power-down work
+xmoffn nbias pd_h vss vss sg13_hv_nmos w=1u l=0.45u
+xmoffp pbias pd_b vdd vdd sg13_hv_pmos w=1u l=0.4u
 
 .ends ptat_bias

@@ -92,8 +92,8 @@ def port_run(driven, quiet, conductances=(), capacitances=()):
 
 def amplifier_circuit(header, netlist, vdd, vref, gate, bias):
     if bias == "ptat":
-        source = ("xbias vdd 0 nbias pbias ptat_bias\n"
-                  "xstart vdd 0 nbias hold bias_startup\n"
+        source = ("xbias vdd 0 nbias pbias 0 vdd ptat_bias\n"
+                  "xstart vdd 0 nbias hold 0 vdd ok bias_startup\n"
                   "* start-up hold output, loaded like the pass gate\n"
                   "chold hold 0 6p\n"
                   "* the running state, from the values of benches/newton.spice\n"
@@ -114,7 +114,7 @@ vsupply vdd 0 dc {vdd}
 vreference reference 0 dc {vref}
 rreference reference vref 1k
 {source}vtailmeter amp_vss 0 0
-xamp vdd amp_vss inp vref out nbias error_amp
+xamp vdd amp_vss inp vref out nbias vdd vdd vdd error_amp
 vinput inp 0 dc {vref} ac 0
 vhold out 0 dc {gate:.6f} ac 0
 bthermal thermal 0 v = {BOLTZMANN_OVER_Q} * (temper + 273.15)
