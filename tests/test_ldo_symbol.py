@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SYMBOL = ROOT / "cells" / "ldo.sym"
 SCHEMATIC = ROOT / "cells" / "ldo.spice"
 CASES = ROOT / "tests" / "cases" / "symbol"
-DIRECTIONS = {"vdd": "inout", "vout": "out", "vsense": "in", "vref": "in", "vss": "inout"}
+DIRECTIONS = {"vdd": "inout", "vout": "out", "vsense": "in", "vref": "in", "vss": "inout", "dvdd": "inout",
+              "pd": "in", "shed0": "in", "shed1": "in", "shed2": "in", "bias_ok": "out"}
 
 # brace groups after the record letter, and the numbers between them
 RECORDS = {"v": (1, [0]), "G": (1, [0]), "K": (1, [0]), "V": (1, [0]), "S": (1, [0]), "E": (1, [0]),
@@ -150,5 +151,5 @@ def test_xschem_netlists_an_instance(tmp_path):
         cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
     assert result.returncode == 0, result.stderr
     netlist = (tmp_path / "ldo_instance.spice").read_text().splitlines()
-    assert [line for line in netlist if line.startswith("x")] == ["x1 vdd vout vsense vref vss ldo"]
+    assert [line for line in netlist if line.startswith("x")] == ["x1 vdd vout vsense vref vss dvdd pd shed0 shed1 shed2 bias_ok ldo"]
     assert f".include {SCHEMATIC}" in netlist
