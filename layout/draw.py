@@ -2,6 +2,7 @@
 from bias_startup import bias_startup
 from error_amp import error_amp
 from ldo import ldo
+from level_shift import level_shift
 from pass_stage import pass_stage
 from ptat_bias import ptat_bias
 
@@ -10,3 +11,4 @@ if __name__ == "__main__":
     for drawing in blocks:
         drawing.write()
     ldo(*blocks).write()
+    level_shift().write()
