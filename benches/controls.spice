@@ -2,12 +2,19 @@
 * as a standard cell's output drives them. A row's at sets code, pd or dvdd.
 * code 3: shed 000, 5 tail units; 2: 001, 3 units; 1: 011, 2 units; 0: 111, 1 unit
 .param code=3 pd=0
-vdvdd dvdd 0 dc {dvdd}
-vpd pd_drive 0 dc {pd > 0 ? dvdd : 0}
+* dvdd_start above zero holds dvdd at 0 V until then and ramps it up in 10 us, for the
+* crossing runs with the logic supply arriving after vdd
+.param dvdd_start=0
+vdvdd dvdd 0 dc {dvdd} pwl(0 {dvdd_start > 0 ? 0 : dvdd} {dvdd_start + 1n} {dvdd_start > 0 ? 0 : dvdd}
++ {dvdd_start + 10u} {dvdd})
+* a high control follows the logic supply, as a gate's output does
+.param pd_level={pd > 0 ? 1 : 0} shed0_level={code < 3 ? 1 : 0} shed1_level={code < 2 ? 1 : 0}
++ shed2_level={code < 1 ? 1 : 0}
+bpd pd_drive 0 v = v(dvdd) * pd_level
 rpd pd_drive pd 1k
-vshed0 shed0_drive 0 dc {code < 3 ? dvdd : 0}
+bshed0 shed0_drive 0 v = v(dvdd) * shed0_level
 rshed0 shed0_drive shed0 1k
-vshed1 shed1_drive 0 dc {code < 2 ? dvdd : 0}
+bshed1 shed1_drive 0 v = v(dvdd) * shed1_level
 rshed1 shed1_drive shed1 1k
-vshed2 shed2_drive 0 dc {code < 1 ? dvdd : 0}
+bshed2 shed2_drive 0 v = v(dvdd) * shed2_level
 rshed2 shed2_drive shed2 1k
