@@ -1,4 +1,4 @@
-* amplifier: error_amp alone at its 25 uA tail, output held where the mirror balances
+* amplifier: error_amp alone at its 25 uA tail, output held where the mirror balances; drop across its tail switches
 .param iload=5m
 
 vsupply vdd 0 {vdd}
@@ -42,5 +42,22 @@ let gain_db = 20 * log10({$driven}.gm / gout)
 let tail_ua = {$held}.tail_ua
 let out_v = {$held}.out_v
 print gm_us gout_us gain_db tail_ua out_v
+
+* tail switches at 8 uA a unit, the bias branch's upper limit, output rebalanced
+alter @ibias[dc] = 8u
+op
+let balanced = v(xamp.mirror)
+alter @vhold[dc] = $&balanced
+op
+let drop0_mv = 1e3 * (v(xamp.tail) - v(xamp.tail0))
+let drop1_mv = 1e3 * (v(xamp.tail) - v(xamp.tail1))
+let drop2_mv = 1e3 * (v(xamp.tail) - v(xamp.tail2))
+let drops = vector(3)
+let drops[0] = drop0_mv
+let drops[1] = drop1_mv
+let drops[2] = drop2_mv
+let switch_drop_mv = vecmax(drops)
+let high_tail_ua = 1e6 * i(vtailmeter)
+print drop0_mv drop1_mv drop2_mv switch_drop_mv high_tail_ua
 .endc
 .end

@@ -30,7 +30,9 @@ imirror 0 xreplica.mirror dc 0 ac 0
 .nodeset v(replica_nbias)=0.6 v(replica_pbias)={vdd-0.86} v(xreplicabias.source)=0.05
 + v(xreplica.tail)={vref-0.74} v(xreplica.mirror)={vdd-0.7} v(xreplicastart.sense)=0
 + v(replica_hold)={vdd} v(xreplicastart.c1)={vdd-0.1} v(xreplicastart.c2)={vdd-0.22}
-+ v(xreplicastart.c3)={vdd-0.4}
++ v(xreplicastart.c3)={vdd-0.4} v(xreplica.tail0)={vref-0.74} v(xreplica.tail1)={vref-0.74}
++ v(xreplica.tail2)={vref-0.74} v(xreplicastart.top)={vdd} v(xreplicastart.okn)=0 v(xreplicastart.mid)=0
++ v(replica_ok)={vdd}
 
 * Slope factor: one 10 um finger at L 1 um and Vds 0.6 V, swept like the gm/ID table, so
 * n = 1/(UT max gm/ID) is the table's own value at every corner and crossing.

@@ -31,9 +31,10 @@ let loop = (voltage_ratio * ac1.current_ratio - 1) / (voltage_ratio + ac1.curren
 let loop_db = db(loop)
 let loop_phase = 180 / PI * cph(loop)
 
-* Negative feedback makes the loop a positive real number well below the dominant pole. A sign
-* error starts the phase near 180 deg and would read as a large margin, so the run stops there.
-if abs(loop_phase[0]) > 45
+* Below its second pole a negative-feedback loop has a phase between 0 and -90 deg. A sign
+* error moves it by 180 deg and would read as a large margin, so the run stops there. The bound
+* is 90 deg because at code 0 and 0.1 mA the dominant pole sits near 10 Hz (-46 deg there).
+if abs(loop_phase[0]) > 90
   echo "loop phase at 10 Hz is not that of negative feedback"
   quit 1
 end

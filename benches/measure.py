@@ -155,6 +155,21 @@ def bias_startup(path):
     return {"settle_us": 1e6 * settle}
 
 
+def code_change(path):
+    """Largest distance of the output from its level before the first code step, to the end."""
+    time, wave = read_waveform(path, ["vout", "code"])
+    code = wave["code"]
+    moved = np.flatnonzero(np.abs(code - code[0]) > 0.5)
+    if moved.size == 0:
+        raise MeasureError("the code never changes")
+    if abs(code[-1] - code[0]) > 0.1 or code.min() > 0.1:
+        raise MeasureError("the code does not step down to 0 and back")
+    first = float(time[moved[0]])
+    baseline = float(np.mean(wave["vout"][window(time, first - 1e-6, first)]))
+    after = time >= first
+    return {"excursion_mv": 1e3 * float(np.max(np.abs(wave["vout"][after] - baseline)))}
+
+
 def report(figures):
     """Figures as the sign-off reads them, one 'name = value' a line."""
     for name, value in figures.items():
@@ -162,7 +177,7 @@ def report(figures):
 
 
 BENCHES = {"function": function, "load_step": load_step, "startup": startup,
-           "bias_startup": bias_startup}
+           "bias_startup": bias_startup, "code_change": code_change}
 
 
 def main(argv):

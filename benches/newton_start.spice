@@ -6,12 +6,42 @@
 * start about 0.1 V on the hot side at slow_cold and -20 C, and Newton diverged there. With
 * nodesets on the top-level nets only, it failed too.
 .options itl1=1000 gminsteps=0 srcsteps=0
-.param start_nbias=0.6 start_pbias={vdd-0.86} start_source=0.05 start_tail={vref-0.74}
-+ start_mirror={vdd-0.7} start_gate={vdd-0.72-25*iload} start_vout={vref} start_sense=0 start_hold={vdd}
+
+* tail units in the code
+* With m of the five units on, the weak-inversion pair needs n UT ln(5/m) less Vgs, so the tail
+* sits up to 37 mV higher at code 0, and the mirror's Vsg is up to 60 mV lower.
+.param start_units={code < 1 ? 1 : (code < 2 ? 2 : (code < 3 ? 3 : 5))}
+.param start_pair_shift={0.023*ln(5/start_units)} start_mirror_shift={0.037*ln(5/start_units)}
+
+.param start_nbias=0.6 start_pbias={vdd-0.86} start_source=0.05 start_tail={vref-0.74+start_pair_shift}
++ start_mirror={vdd-0.7+start_mirror_shift} start_gate={vdd-0.72-25*iload} start_vout={vref} start_sense=0 start_hold={vdd}
 
 * The start-up's charge chain conducts next to nothing with its inner nodes at 0 V, and at
 * -20 C the first Newton step from there ends in NaN on every node, so they start near vdd.
 .param start_c1={vdd-0.1} start_c2={vdd-0.22} start_c3={vdd-0.4}
+
+* switched tail groups: on, a few millivolts under the tail; off, pulled to vss by their own units
+.param start_tail0={code > 2 ? start_tail : 0} start_tail1={code > 1 ? start_tail : 0}
++ start_tail2={code > 0 ? start_tail : 0}
+
+* level shifter and the start-up's logic, at the rails that pd and the code select
+* With dvdd absent every control reads low.
+.param start_logic={dvdd > 0.5 ? 1 : 0}
+.param start_pd={pd > 0 && start_logic > 0 ? 1 : 0}
+.param start_shed0={code < 3 && start_logic > 0 ? 1 : 0} start_shed1={code < 2 && start_logic > 0 ? 1 : 0}
++ start_shed2={code < 1 && start_logic > 0 ? 1 : 0}
+.param start_pd_h={start_pd*vdd} start_pd_b={(1-start_pd)*vdd}
+.param start_shed0_h={start_shed0*vdd} start_shed0_b={(1-start_shed0)*vdd}
++ start_shed1_h={start_shed1*vdd} start_shed1_b={(1-start_shed1)*vdd}
++ start_shed2_h={start_shed2*vdd} start_shed2_b={(1-start_shed2)*vdd}
+.param start_absent={(1-start_logic)*vdd} start_absent_b={start_logic*vdd}
+.param start_ok_h={(1-start_pd)*vdd} start_okn={start_pd*vdd} start_mid=0 start_top={vdd}
+.param start_pd_i={(1-start_pd)*dvdd} start_shed0_i={(1-start_shed0)*dvdd} start_shed1_i={(1-start_shed1)*dvdd}
++ start_shed2_i={(1-start_shed2)*dvdd} start_ok_b={start_pd*dvdd} start_bias_ok={(1-start_pd)*dvdd}
+
+* The shifter's detector chain is built like the start-up's and starts the same way.
+.param start_sensed={(1-start_logic)*vdd} start_d1={start_logic > 0 ? start_c1 : vdd}
++ start_d2={start_logic > 0 ? start_c2 : vdd} start_d3={start_logic > 0 ? start_c3 : vdd}
 
 .control
 * The first three words override noopiter, gminsteps and srcsteps, and a zero step

@@ -8,10 +8,12 @@ xmt3 tail0 nbias vss vss sg13_hv_nmos w=240u l=2u ng=24
 xmt4 tail1 nbias vss vss sg13_hv_nmos w=240u l=2u ng=24
 xmt5 tail2 nbias vss vss sg13_hv_nmos w=240u l=2u ng=24
 
-* drain-side series switches at vdd level, first cut, sized in the load-range work
-xms0 tail on0 tail0 vss sg13_hv_nmos w=10u l=0.45u
-xms1 tail on1 tail1 vss sg13_hv_nmos w=10u l=0.45u
-xms2 tail on2 tail2 vss sg13_hv_nmos w=10u l=0.45u
+* Drain-side series switches at vdd level, so nbias sees no switching charge.
+* With 8 uA a unit (the bias branch's upper limit), 5 um of switch a unit drops 10.1 mV at
+* slow_cold. 20 um a unit drops 2.6 mV there and 5.3 mV in the worst case, ss at 1.62 V and 110 C.
+xms0 tail on0 tail0 vss sg13_hv_nmos w=40u l=0.45u ng=4
+xms1 tail on1 tail1 vss sg13_hv_nmos w=20u l=0.45u ng=2
+xms2 tail on2 tail2 vss sg13_hv_nmos w=20u l=0.45u ng=2
 
 * Pair at L 2 um, because at L 1 um its gds alone holds the gain near 42 dB (tt table, gm/gds 151 at IC 0.1).
 * tt table, L 2 um, IC 0.1: 0.0148 uA/um and gm/gds 350, so 880 um a side for 12.5 uA, in 4 units

@@ -78,6 +78,14 @@ def test_recovery_window_closes_before_the_release():
     assert huge["settle_us"] == pytest.approx(short["settle_us"], rel=1e-3)
 
 
+def test_a_step_of_a_tenth_gives_the_same_figures():
+    time, vout, step = load_step_wave()
+    full = measure.step_figures(time, vout, step)
+    small = measure.step_figures(time, vout, step / 10)
+    for name in full:
+        assert small[name] == pytest.approx(full[name], rel=1e-6)
+
+
 def test_droop_and_release_are_told_apart():
     deep_droop = measure.step_figures(*load_step_wave(droop=0.060, overshoot=0.020))
     deep_release = measure.step_figures(*load_step_wave(droop=0.020, overshoot=0.060))
@@ -149,3 +157,34 @@ def test_missing_column_fails(tmp_path):
 
 def test_unknown_bench_fails():
     assert measure.main(["measure.py", "nobench"]) == 2
+
+
+def code_change_wave(dip=-0.004, level=1.1985, end=12e-6):
+    """Code 3 until 2 us, one step down a microsecond to 0, back up from 5 us, with the output
+    at LEVEL before the change and a dip of DIP at the step into code 0."""
+    time = np.arange(0, end, STEP)
+    code = 3 - sum((time >= start) & (time < stop) for start, stop in ((2e-6, 7e-6), (3e-6, 6e-6), (4e-6, 5e-6)))
+    vout = np.full_like(time, level)
+    vout[(time >= 4e-6) & (time < 4.5e-6)] += dip
+    return time, vout, code.astype(float)
+
+
+@pytest.mark.parametrize("dip", [-0.004, 0.006])
+def test_code_change_excursion_from_the_level_before(tmp_path, dip):
+    time, vout, code = code_change_wave(dip=dip)
+    figures = measure.code_change(write(tmp_path / "code_change.txt", time=time, vout=vout, code=code))
+    assert figures["excursion_mv"] == pytest.approx(1e3 * abs(dip))
+
+
+def test_code_change_without_a_change_fails(tmp_path):
+    time, vout, _ = code_change_wave()
+    path = write(tmp_path / "code_change.txt", time=time, vout=vout, code=np.full_like(time, 3.0))
+    with pytest.raises(measure.MeasureError):
+        measure.code_change(path)
+
+
+def test_code_change_that_stops_short_of_code_0_fails(tmp_path):
+    time, vout, code = code_change_wave()
+    path = write(tmp_path / "code_change.txt", time=time, vout=vout, code=np.maximum(code, 1.0))
+    with pytest.raises(measure.MeasureError):
+        measure.code_change(path)
