@@ -155,6 +155,109 @@ def bias_startup(path):
     return {"settle_us": 1e6 * settle}
 
 
+WAKE_BAND = 0.02
+HELD_OFF = 0.1
+BIAS_BAND = 0.1
+OFF_SHARE = 0.01
+
+
+def crossing(time, signal, level, after, rising=True):
+    """First time from AFTER at which SIGNAL crosses LEVEL, interpolated between samples."""
+    above = signal >= level
+    steps = ~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:]
+    found = np.flatnonzero(steps & (time[1:] > after))
+    if not found.size:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {after:g} s")
+    index = int(found[0])
+    share = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return float(time[index] + share * (time[index + 1] - time[index]))
+
+
+def tail_mean(time, signal, tail=1e-6):
+    return float(np.mean(signal[window(time, time[-1] - tail, time[-1] + 1e-12)]))
+
+
+def value_at(time, signal, moment):
+    return float(np.interp(moment, time, signal))
+
+
+def running_time(time, source, start):
+    """Time from START until the bias source net stays within BIAS_BAND of its settled value."""
+    final = tail_mean(time, source)
+    if final <= 0:
+        raise MeasureError("no current in the bias at the end")
+    return settle_time(time, source, start, time[-1] + 1e-12, BIAS_BAND * final, final)
+
+
+def stopping_time(time, source, sleep, wake):
+    """Time from SLEEP until the bias source net stays under OFF_SHARE of its running value."""
+    running = float(np.mean(source[window(time, sleep - 1e-6, sleep)]))
+    inside = window(time, sleep, wake)
+    t, v = time[inside], source[inside]
+    above = np.flatnonzero(v > OFF_SHARE * running)
+    if not above.size:
+        return 0.0
+    if above[-1] == len(t) - 1:
+        raise MeasureError("the bias still runs when pd falls again")
+    return float(t[above[-1] + 1] - sleep)
+
+
+def wake_figures(time, wave, wake):
+    """Settling, peak and the bias_ok timing of a wake-up at WAKE (pd falling).
+
+    The bias runs from the moment the voltage across its resistor string (the source net) stays
+    within 10% of its settled value. bias_ok rises where it first crosses half the logic supply."""
+    vout, bias_ok = wave["vout"], wave["bias_ok"]
+    end = time[-1] + 1e-12
+    final = tail_mean(time, vout)
+    settle = settle_time(time, vout, wake, end, WAKE_BAND * final, final)
+    running = wake + running_time(time, wave["source"], wake)
+    level = 0.5 * float(wave["pd"].max())
+    if bias_ok[-1] < level:
+        raise MeasureError("bias_ok is low at the end")
+    ok = crossing(time, bias_ok, level, wake)
+    settled = wake + settle
+    return {"settle_us": 1e6 * settle, "bias_us": 1e6 * (running - wake), "ok_us": 1e6 * (ok - wake),
+            "ok_to_settled_us": 1e6 * (settled - ok),
+            "bias_ok_delay_us": 1e6 * min(ok - running, settled - ok)}
+
+
+def wakeup(path):
+    time, wave = read_waveform(path, ["vout", "pd", "bias_ok", "source"])
+    wake = crossing(time, wave["pd"], 0.5 * float(wave["pd"].max()), 0, rising=False)
+    if value_at(time, wave["vout"], wake) > HELD_OFF:
+        raise MeasureError("the output was not held off before pd fell")
+    figures = wake_figures(time, wave, wake)
+    figures["peak_v"] = float(wave["vout"].max())
+    return figures
+
+
+def rewake(path):
+    time, wave = read_waveform(path, ["vout", "pd", "bias_ok", "source"])
+    level = 0.5 * float(wave["pd"].max())
+    sleep = crossing(time, wave["pd"], level, 0)
+    wake = crossing(time, wave["pd"], level, sleep, rising=False)
+    before = value_at(time, wave["vout"], sleep)
+    if abs(before - VREF) > WAKE_BAND * VREF:
+        raise MeasureError(f"the output is at {before:.3f} V, not settled, when pd rises")
+    figures = wake_figures(time, wave, wake)
+    figures["peak_v"] = float(wave["vout"][time >= sleep].max())
+    figures["wake_v"] = value_at(time, wave["vout"], wake)
+    figures["bias_off_us"] = 1e6 * stopping_time(time, wave["source"], sleep, wake)
+    return figures
+
+
+def dvdd_loss(path):
+    time, wave = read_waveform(path, ["vout", "dvdd", "source"])
+    loss = crossing(time, wave["dvdd"], 0.99 * float(wave["dvdd"][0]), 0, rising=False)
+    if value_at(time, wave["vout"], loss) > HELD_OFF:
+        raise MeasureError("the output was not held off before dvdd fell")
+    restart = settle_time(time, wave["vout"], loss, time[-1] + 1e-12, WAKE_BAND * VREF, VREF)
+    running = loss + running_time(time, wave["source"], loss)
+    return {"restart_us": 1e6 * restart, "bias_us": 1e6 * (running - loss),
+            "peak_v": float(wave["vout"].max())}
+
+
 def report(figures):
     """Figures as the sign-off reads them, one 'name = value' a line."""
     for name, value in figures.items():
@@ -162,7 +265,7 @@ def report(figures):
 
 
 BENCHES = {"function": function, "load_step": load_step, "startup": startup,
-           "bias_startup": bias_startup}
+           "bias_startup": bias_startup, "wakeup": wakeup, "rewake": rewake, "dvdd_loss": dvdd_loss}
 
 
 def main(argv):

@@ -8,9 +8,11 @@ xmc2 c2 vss c1 vdd sg13_hv_pmos w=0.4u l=10u
 xmc3 c3 vss c2 vdd sg13_hv_pmos w=0.4u l=10u
 xmc4 sense vss c3 vdd sg13_hv_pmos w=0.4u l=10u
 
-* ramp coupling
-* The charge chain is far too weak to follow a 10 us ramp below 1 V, so 216 fF from vdd
-* keeps sense at 70 to 85% of vdd and the gate hold on from early in the ramp.
+* ramp and wake-up coupling
+* The charge chain is far too weak to follow a 10 us ramp below 1 V, so 216 fF from pd_b
+* keeps sense at 70 to 85% of vdd and the gate hold on from early in the ramp. pd_b follows
+* vdd on the ramp and rises when pd falls, which kicks sense to 1.2 V within 20 ns of a
+* wake-up at slow_cold, where the chain alone would take 1.5 us to reach 0.6 V.
 xcr pd_b sense cap_cmim w=12u l=12u
 
 * discharge once nbias is up
@@ -28,18 +30,28 @@ xmn hold sense vss vss sg13_hv_nmos w=1u l=1u
 xmp hold sense vdd vdd sg13_hv_pmos w=1u l=1u
 xmh gate hold vdd vdd sg13_hv_pmos w=10u l=0.45u
 
-* power-down, first cut, sized in the power-down work
-* the chain cut at its top, sense held at vss and the pass gate pulled to vdd while pd
-xmcut top pd_h vdd vdd sg13_hv_pmos w=1u l=0.4u
+* power-down
+* The chain is cut at its top. It carries 0.25 uA at most, a few millivolts across the
+* smallest device; L 0.45 um as in the rest of the gate logic, whose gates line up in the layout.
+xmcut top pd_h vdd vdd sg13_hv_pmos w=1u l=0.45u
+* sense held at vss against leakage alone. The smallest device is off before pd_b kicks sense,
+* because the level shifter lowers pd_h before it raises pd_b.
 xmsd sense pd_h vss vss sg13_hv_nmos w=1u l=0.45u
+* The pass gate to vdd, as wide as the hold: it takes the gate and Cc (about 24 pF) from the
+* running level to within 30 mV of vdd 0.1 us after pd at slow_cold.
 xmgp gate pd_b vdd vdd sg13_hv_pmos w=10u l=0.45u
 
-* ok_h: the bias runs (hold high) and pd is low
+* ok_h: the hold released, pd low and nbias up, from the smallest devices but xmkn3
+* While pd, sense is low and the hold high, so a gate of hold and pd_b alone pulsed ok_h for a
+* few nanoseconds as pd_b rose ahead of the kick. With nbias in the stack, okn stays up until the
+* bias runs, and at L 4 um the bias current itself discharges okn: ok_h rises 0.39 to 0.51 us
+* after the bias has settled within 10%, and 0.31 us or more before the output settles (code 3).
 xmkn1 okn hold mid vss sg13_hv_nmos w=1u l=0.45u
-xmkn2 mid pd_b vss vss sg13_hv_nmos w=1u l=0.45u
-xmkp1 okn hold vdd vdd sg13_hv_pmos w=1u l=0.4u
-xmkp2 okn pd_b vdd vdd sg13_hv_pmos w=1u l=0.4u
+xmkn2 mid pd_b low vss sg13_hv_nmos w=1u l=0.45u
+xmkn3 low nbias vss vss sg13_hv_nmos w=1u l=4u
+xmkp1 okn hold vdd vdd sg13_hv_pmos w=1u l=0.45u
+xmkp2 okn pd_b vdd vdd sg13_hv_pmos w=1u l=0.45u
 xmon ok_h okn vss vss sg13_hv_nmos w=1u l=0.45u
-xmop ok_h okn vdd vdd sg13_hv_pmos w=1u l=0.4u
+xmop ok_h okn vdd vdd sg13_hv_pmos w=1u l=0.45u
 
 .ends bias_startup

@@ -29,9 +29,12 @@ xr4 r3 vss vss rppd w=1u l=11.1u
 xm3 nbias pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 xm4 pbias pbias vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 
-* power-down: both mirror gates to their rails, so no branch carries current
-* first cut, sized in the power-down work
+* power-down: both mirror gates to their rails, so no branch and no resistor carries current
+* nbias also carries the gates of the tail and of the start-up's discharge device. The smallest
+* device takes it below 1 mV 0.21 us after pd at slow_cold, and leaks 30 pA at fast_hot while
+* the bias runs.
 xmoffn nbias pd_h vss vss sg13_hv_nmos w=1u l=0.45u
+* pbias carries only the mirror gates and M2's drains: within 10 mV of vdd 0.1 us after pd
 xmoffp pbias pd_b vdd vdd sg13_hv_pmos w=1u l=0.4u
 
 .ends ptat_bias

@@ -4,9 +4,13 @@ from rows import (
     Row,
     Unit,
     dummy,
+    gate_contact,
     metal3,
     resistor,
+    riser,
     row_width,
+    single,
+    strip,
     supplies,
     thick_oxide,
     NEAR,
@@ -73,10 +77,39 @@ def ptat_bias():
     metal3(draw, nbias, [row.at(NEAR) for row in rows] + [middle.at(OUTER), mirror.at(MIDDLE)])
     metal3(draw, pbias, [row.at(MIDDLE) for row in rows] + [mirror.at(NEAR), mirror.at(OUTER)])
 
+    # power-down: nbias to vss left of the mirror, pbias to vdd in the mirror's well widened to the right
+    top = 72
+    ground, drain, gate = single(draw, "nmosHV", 1, 0.45, 50, 57)
+    strip(draw, ground, 49.5, 57.3)
+    riser(draw, drain, 57.3, 56.2)
+    draw.box("metal2", drain - 0.3, 55.95, nbias + 0.3, 56.45)
+    draw.square("via2", nbias, 56.2)
+    pd_h = gate_contact(draw, *gate, 58)
+    riser(draw, pd_h, 58.62, 59.5, pad=True)
+    metal3(draw, pd_h, [59.5])
+    draw.box("metal3", pd_h - 0.3, 59.5, pd_h + 0.3, top)
+
+    well = mirror.x1 + 2.5
+    draw.box("nwell", well, 51.5, well + 6, 69.5)
+    supply, drain, gate = single(draw, "pmosHV", 1, 0.4, well + 2.5, 60)
+    strip(draw, supply, 58.6, 60.3)
+    draw.box("metal1", well - 0.8, 58.6, supply + 0.08, 58.9)
+    strip(draw, drain, 60.7, 62)
+    riser(draw, drain, 62, mirror.at(OUTER))
+    draw.box("metal2", mirror.x1 - 1, mirror.at(OUTER) - 0.4, drain + 0.3, mirror.at(OUTER) + 0.4)
+    middle = gate_contact(draw, *gate, 61)
+    pd_b = middle - 1.1
+    draw.box("metal1", pd_b - 0.13, 61.36, middle + 0.13, 61.62)
+    riser(draw, pd_b, 61.36, 63, pad=True)
+    metal3(draw, pd_b, [63])
+    draw.box("metal3", pd_b - 0.3, 63, pd_b + 0.3, top)
+
     # supplies and ports, in the schematic's order
     draw.label("metal2_label", "vdd", centre - 25, 68.5)
     draw.label("metal2_label", "vss", centre, 1)
     draw.label("metal3_label", "nbias", nbias, 30)
     draw.label("metal3_label", "pbias", pbias, 30)
+    draw.label("metal3_label", "pd_h", pd_h, top - 0.5)
+    draw.label("metal3_label", "pd_b", pd_b, top - 0.5)
     draw.label("metal3_label", "source", source, 30)
     return draw

@@ -149,3 +149,107 @@ def test_missing_column_fails(tmp_path):
 
 def test_unknown_bench_fails():
     assert measure.main(["measure.py", "nobench"]) == 2
+
+
+# Power-down benches
+
+WAKE = 30e-6
+
+
+def wake_wave(bias_ok_at=32.0e-6, end=60e-6, pd=1.2):
+    """pd falling at 30 us, the bias source settling from 30.5 us with a 0.2 us time constant,
+    bias_ok rising at BIAS_OK_AT and the output rising from 31 us with a 1 us time constant."""
+    time = np.arange(0, end, STEP)
+    pd_wave = np.where(time < WAKE, pd, 0.0)
+    late = np.clip(time - 30.5e-6, 0, None)
+    source = np.where(time < 30.5e-6, 0.0, 0.05 * (1 - np.exp(-late / 0.2e-6)))
+    bias_ok = np.where(time < bias_ok_at, 0.0, pd)
+    rise = np.clip(time - 31e-6, 0, None)
+    vout = np.where(time < 31e-6, 0.0, 1.2 * (1 - np.exp(-rise / 1e-6)))
+    return time, pd_wave, source, bias_ok, vout
+
+
+def test_crossing_interpolates_in_either_direction():
+    time = np.arange(0, 10e-6, STEP)
+    signal = ramp(time, 2e-6, 4e-6, 1.0) - ramp(time, 6e-6, 8e-6, 1.0)
+    assert measure.crossing(time, signal, 0.5, 0) == pytest.approx(3e-6, abs=STEP / 10)
+    assert measure.crossing(time, signal, 0.5, 0, rising=False) == pytest.approx(7e-6, abs=STEP / 10)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(time, signal, 0.5, 5e-6)
+
+
+def test_wakeup_from_a_file(tmp_path):
+    time, pd, source, bias_ok, vout = wake_wave()
+    figures = measure.wakeup(write(tmp_path / "wakeup.txt", time=time, vout=vout, pd=pd,
+                                   bias_ok=bias_ok, source=source))
+    settle = 1e-6 + 1e-6 * np.log(1 / 0.02)
+    running = 0.5e-6 + 0.2e-6 * np.log(10)
+    assert figures["settle_us"] == pytest.approx(1e6 * settle, rel=0.01)
+    assert figures["bias_us"] == pytest.approx(1e6 * running, rel=0.01)
+    assert figures["ok_us"] == pytest.approx(2.0, rel=0.01)
+    assert figures["bias_ok_delay_us"] == pytest.approx(1e6 * min(2e-6 - running, settle - 2e-6), rel=0.01)
+    assert figures["peak_v"] == pytest.approx(1.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("bias_ok_at", [30.6e-6, 36e-6])
+def test_bias_ok_delay_is_negative_before_the_bias_or_after_the_output(tmp_path, bias_ok_at):
+    time, pd, source, bias_ok, vout = wake_wave(bias_ok_at=bias_ok_at)
+    figures = measure.wakeup(write(tmp_path / "wakeup.txt", time=time, vout=vout, pd=pd,
+                                   bias_ok=bias_ok, source=source))
+    assert figures["bias_ok_delay_us"] < 0
+
+
+def test_wakeup_refuses_an_output_that_was_never_off(tmp_path):
+    time, pd, source, bias_ok, vout = wake_wave()
+    path = write(tmp_path / "wakeup.txt", time=time, vout=np.full_like(time, 1.2), pd=pd,
+                 bias_ok=bias_ok, source=source)
+    with pytest.raises(measure.MeasureError):
+        measure.wakeup(path)
+
+
+def test_wakeup_refuses_bias_ok_low_at_the_end(tmp_path):
+    time, pd, source, bias_ok, vout = wake_wave()
+    bias_ok[time > 50e-6] = 0
+    path = write(tmp_path / "wakeup.txt", time=time, vout=vout, pd=pd, bias_ok=bias_ok, source=source)
+    with pytest.raises(measure.MeasureError):
+        measure.wakeup(path)
+
+
+def test_rewake_from_a_file(tmp_path):
+    """Running until 29.5 us, off until 30 us with the output falling to 1 V, then the same wake-up."""
+    time, pd, source, bias_ok, vout = wake_wave()
+    asleep = (time >= 29.5e-6) & (time < WAKE)
+    running = time < 29.5e-6
+    pd = np.where(asleep, 1.2, 0.0)
+    source[running] = 0.05
+    source[asleep] = 0.05 * np.exp(-(time[asleep] - 29.5e-6) / 20e-9)
+    bias_ok[running] = 1.2
+    vout[running] = 1.2
+    vout[asleep] = 1.2 - 0.4e6 * (time[asleep] - 29.5e-6)
+    vout[(time >= WAKE) & (time < 31e-6)] = 1.0
+    rise = np.clip(time - 31e-6, 0, None)
+    vout[time >= 31e-6] = 1.2 - 0.2 * np.exp(-rise[time >= 31e-6] / 1e-6)
+    figures = measure.rewake(write(tmp_path / "rewake.txt", time=time, vout=vout, pd=pd,
+                                   bias_ok=bias_ok, source=source))
+    assert figures["wake_v"] == pytest.approx(1.0, abs=5e-3)
+    assert figures["bias_off_us"] == pytest.approx(0.020 * np.log(100), abs=2e6 * STEP)
+    assert figures["settle_us"] == pytest.approx(1 + np.log(0.2 / 0.024), rel=0.01)
+    assert figures["peak_v"] == pytest.approx(1.2, rel=1e-3)
+
+
+def test_dvdd_loss_from_a_file(tmp_path):
+    time = np.arange(0, 60e-6, STEP)
+    dvdd = 1.2 - ramp(time, WAKE, WAKE + 1e-6, 1.2)
+    rise = np.clip(time - 32e-6, 0, None)
+    vout = np.where(time < 32e-6, 0.0, 1.2 * (1 - np.exp(-rise / 1e-6)))
+    source = np.where(time < 31e-6, 0.0, 0.05)
+    figures = measure.dvdd_loss(write(tmp_path / "dvdd_loss.txt", time=time, vout=vout, dvdd=dvdd,
+                                      source=source))
+    start = WAKE + 0.01 * 1e-6
+    assert figures["restart_us"] == pytest.approx(1e6 * (32e-6 + 1e-6 * np.log(50) - start), rel=0.01)
+    assert figures["bias_us"] == pytest.approx(1e6 * (31e-6 - start), rel=0.01)
+
+    running = write(tmp_path / "dvdd_loss.txt", time=time, vout=np.full_like(time, 1.2), dvdd=dvdd,
+                    source=source)
+    with pytest.raises(measure.MeasureError):
+        measure.dvdd_loss(running)
