@@ -7,8 +7,7 @@ from pass_stage import pass_stage
 from ptat_bias import ptat_bias
 
 if __name__ == "__main__":
-    blocks = error_amp(), ptat_bias(), bias_startup(), pass_stage()
+    blocks = error_amp(), ptat_bias(), bias_startup(), pass_stage(), level_shift()
     for drawing in blocks:
         drawing.write()
     ldo(*blocks).write()
-    level_shift().write()

@@ -4,7 +4,8 @@ import pya
 from rows import Drawing, vias
 
 
-TOP_LAYERS = {"metal4_pin": (50, 2), "topmetal1_label": (126, 25), "topmetal1_pin": (126, 2)}
+TOP_LAYERS = {"metal2_pin": (10, 2), "metal3_pin": (30, 2), "metal4_pin": (50, 2), "topmetal1_label": (126, 25),
+              "topmetal1_pin": (126, 2)}
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
 CUTS = ["via1", "via2", "via3", "via4", "topvia1"]
 TRUNK = 10.0
@@ -60,7 +61,7 @@ def pin(drawing, layer, name, x0, y0, x1, y1):
     drawing.label(f"{layer}_label", name, (x0 + x1) / 2, (y0 + y1) / 2)
 
 
-def ldo(amp, bias, startup, stage):
+def ldo(amp, bias, startup, stage, shift):
     draw = Drawing("ldo")
     draw.layers.update({key: draw.layout.layer(*spec) for key, spec in TOP_LAYERS.items()})
 
@@ -148,10 +149,59 @@ def ldo(amp, bias, startup, stage):
     draw.box("topmetal1", output.left + 1.5, output.bottom, output.right, height)
     vias(draw, "topvia1", output.left + 1.5, output.bottom, output.right, output.top, size=0.42, space=0.42, inset=0.5)
 
+    # level_shift right of bias_startup, its inputs and dvdd down to the bottom edge
+    shift_trans = pya.DTrans(pya.DVector(round(startup_box.right + 6, 2), ROW))
+    shift_box = block(draw, shift, shift_trans)
+
+    def at(trans, source, name):
+        return trans * label_at(source, name)[0]
+
+    # vdd of level_shift up to the Metal5 strap, vss across the gap to the ground bar
+    shift_supply = shift_trans * port(shift, "vdd")
+    x0 = shift_box.right - 6
+    stack(draw, "metal2", "metal5", x0, shift_supply.bottom, x0 + 5, shift_supply.top)
+    draw.box("metal5", x0, shift_supply.bottom, x0 + 5, strap_y)
+    shift_ground = shift_trans * port(shift, "vss")
+    jog = startup_box.right + 2
+    draw.box("metal2", startup_box.right - 1, ground.bottom, jog + 1, ground.top)
+    draw.box("metal2", jog, ground.bottom, jog + 1, shift_ground.top)
+    draw.box("metal2", jog, shift_ground.bottom, shift_box.left + 1, shift_ground.top)
+
+    # controls: pd_h and pd_b to both bias blocks, shedN_b to the tail switches, ok_h back
+    tracks = {"pd_h": 79, "pd_b": 81, "shed1_b": 83, "shed2_b": 85, "shed0_b": 87}
+    sinks = {"pd_h": [at(bias_trans, bias, "pd_h"), at(startup_trans, startup, "pd_h")],
+             "pd_b": [at(bias_trans, bias, "pd_b"), at(startup_trans, startup, "pd_b")],
+             "shed0_b": [at(amp_trans, amp, "on0")], "shed1_b": [at(amp_trans, amp, "on1")],
+             "shed2_b": [at(amp_trans, amp, "on2")]}
+    for net, y in tracks.items():
+        ends = [at(shift_trans, shift, net)] + sinks[net]
+        for point in ends:
+            lower = "metal2" if point.y > y else "metal3"
+            pad(draw, lower, "metal4", point.x, point.y)
+            draw.box("metal4", point.x - 0.3, min(point.y, y) - 0.3, point.x + 0.3, max(point.y, y) + 0.3)
+            pad(draw, "metal4", "metal5", point.x, y)
+        xs = [point.x for point in ends]
+        draw.box("metal5", min(xs) - 0.3, y - 0.3, max(xs) + 0.3, y + 0.3)
+    ok_y = 50
+    ends = [at(startup_trans, startup, "ok_h"), at(shift_trans, shift, "ok_h")]
+    for point in ends:
+        pad(draw, "metal3", "metal4", point.x, point.y)
+        draw.box("metal4", point.x - 0.3, point.y - 0.3, point.x + 0.3, ok_y + 0.3)
+        pad(draw, "metal4", "metal5", point.x, ok_y)
+    draw.box("metal5", ends[0].x - 0.3, ok_y - 0.3, ends[1].x + 0.3, ok_y + 0.3)
+
     # ports, in the schematic's order
     pin(draw, "topmetal1", "vdd", width - 2, bus.bottom, width, bus.top)
     pin(draw, "topmetal1", "vout", output.left + 1.5, height - 2, output.right, height)
     pin(draw, "metal4", "vsense", 0, sense.center().y - 0.5, 2, sense.center().y + 0.5)
     pin(draw, "metal4", "vref", width - 2, reference.center().y - 0.5, width, reference.center().y + 0.5)
     pin(draw, "topmetal1", "vss", 0, 0, 2, stage_box.bottom + 2)
+    logic = shift_trans * port(shift, "dvdd")
+    draw.box("metal2", x0, 0, x0 + 4, logic.top)
+    pin(draw, "metal2", "dvdd", x0, 0, x0 + 4, 1)
+    for name in ["pd", "shed0", "shed1", "shed2", "bias_ok"]:
+        x = at(shift_trans, shift, name).x
+        draw.box("metal3", x - 0.15, 0, x + 0.15, shift_box.bottom + 0.5)
+        draw.box("metal3", x - 0.5, 0, x + 0.5, 1)
+        pin(draw, "metal3", name, x - 0.5, 0, x + 0.5, 1)
     return draw

@@ -8,6 +8,12 @@ array set port_kind {
     vout   {output signal}
     vsense {input signal}
     vref   {input signal}
+    dvdd   {inout power}
+    pd     {input signal}
+    shed0  {input signal}
+    shed1  {input signal}
+    shed2  {input signal}
+    bias_ok {output signal}
 }
 
 proc write_abstract {cell} {
