@@ -32,16 +32,16 @@ xmh gate hold vdd vdd sg13_hv_pmos w=10u l=0.45u
 
 * power-down
 * The chain is cut at its top. It carries 0.25 uA at most, a few millivolts across the
-* smallest device; L 0.45 um as in the rest of the gate logic, whose gates line up in the layout.
+* smallest device. L is 0.45 um, as in the rest of the gate logic, so the gates line up in the layout.
 xmcut top pd_h vdd vdd sg13_hv_pmos w=1u l=0.45u
-* sense held at vss against leakage alone. The smallest device is off before pd_b kicks sense,
+* Only leakage acts on sense while pd. The smallest device is off before pd_b kicks sense,
 * because the level shifter lowers pd_h before it raises pd_b.
 xmsd sense pd_h vss vss sg13_hv_nmos w=1u l=0.45u
 * The pass gate to vdd, as wide as the hold: it takes the gate and Cc (about 24 pF) from the
 * running level to within 30 mV of vdd 0.1 us after pd at slow_cold.
 xmgp gate pd_b vdd vdd sg13_hv_pmos w=10u l=0.45u
 
-* ok_h: the hold released, pd low and nbias up, from the smallest devices but xmkn3
+* ok_h: hold released, pd low and nbias up
 * While pd, sense is low and the hold high, so a gate of hold and pd_b alone pulsed ok_h for a
 * few nanoseconds as pd_b rose ahead of the kick. With nbias in the stack, okn stays up until the
 * bias runs, and at L 4 um the bias current itself discharges okn: ok_h rises 0.39 to 0.51 us
