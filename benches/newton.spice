@@ -13,7 +13,7 @@
 + v(xdut.shed0_b)={start_shed0_b} v(xdut.shed1_h)={start_shed1_h} v(xdut.shed1_b)={start_shed1_b}
 + v(xdut.shed2_h)={start_shed2_h} v(xdut.shed2_b)={start_shed2_b} v(xdut.ok_h)={start_ok_h}
 + v(xdut.xshift.absent)={start_absent} v(xdut.xshift.absent_b)={start_absent_b}
-+ v(xdut.xstart.top)={start_top} v(xdut.xstart.okn)={start_okn} v(xdut.xstart.mid)={start_mid}
++ v(xdut.xstart.top)={start_top} v(xdut.xstart.okn)={start_okn} v(xdut.xstart.mid)={start_mid} v(xdut.xstart.low)={start_low}
 + v(xdut.xshift.sensed)={start_sensed} v(xdut.xshift.d1)={start_d1} v(xdut.xshift.d2)={start_d2}
 + v(xdut.xshift.d3)={start_d3} v(xdut.xshift.pd_i)={start_pd_i} v(xdut.xshift.shed0_i)={start_shed0_i}
 + v(xdut.xshift.shed1_i)={start_shed1_i} v(xdut.xshift.shed2_i)={start_shed2_i}

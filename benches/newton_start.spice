@@ -35,13 +35,14 @@
 + start_shed1_h={start_shed1*vdd} start_shed1_b={(1-start_shed1)*vdd}
 + start_shed2_h={start_shed2*vdd} start_shed2_b={(1-start_shed2)*vdd}
 .param start_absent={(1-start_logic)*vdd} start_absent_b={start_logic*vdd}
-.param start_ok_h={(1-start_pd)*vdd} start_okn={start_pd*vdd} start_mid=0 start_top={vdd}
+.param start_ok_h={(1-start_pd)*vdd} start_okn={start_pd*vdd} start_mid=0 start_low=0 start_top={vdd}
 .param start_pd_i={(1-start_pd)*dvdd} start_shed0_i={(1-start_shed0)*dvdd} start_shed1_i={(1-start_shed1)*dvdd}
 + start_shed2_i={(1-start_shed2)*dvdd} start_ok_b={start_pd*dvdd} start_bias_ok={(1-start_pd)*dvdd}
 
-* The shifter's detector chain is built like the start-up's and starts the same way.
-.param start_sensed={(1-start_logic)*vdd} start_d1={start_logic > 0 ? start_c1 : vdd}
-+ start_d2={start_logic > 0 ? start_c2 : vdd} start_d3={start_logic > 0 ? start_c3 : vdd}
+* With dvdd up, the detector chain's gates sit at dvdd and the bottom device takes nearly all
+* of vdd, so the inner nodes start within 70 mV of vdd. The start-up chain's values for them
+* made Newton diverge at tt, code 2, 5 mA, 100 and 110 C on the extracted cells.
+.param start_sensed={(1-start_logic)*vdd} start_d1={vdd-0.02} start_d2={vdd-0.04} start_d3={vdd-0.07}
 
 .control
 * The first three words override noopiter, gminsteps and srcsteps, and a zero step
