@@ -21,7 +21,7 @@ rstep2 step2_drive step2 1k
 
 .control
 save vout dvdd step0 step1 step2
-tran 5n 12u
+tran 10n 12u
 let code = 3 - (v(step0) + v(step1) + v(step2)) / v(dvdd)
 set wr_singlescale
 set wr_vecnames

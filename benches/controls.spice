@@ -3,10 +3,11 @@
 * code 3: shed 000, 5 tail units; 2: 001, 3 units; 1: 011, 2 units; 0: 111, 1 unit
 .param code=3 pd=0
 * dvdd_start above zero holds dvdd at 0 V until then and ramps it up in 10 us, for the
-* crossing runs with the logic supply arriving after vdd
-.param dvdd_start=0
-vdvdd dvdd 0 dc {dvdd} pwl(0 {dvdd_start > 0 ? 0 : dvdd} {dvdd_start + 1n} {dvdd_start > 0 ? 0 : dvdd}
-+ {dvdd_start + 10u} {dvdd})
+* crossing runs with the logic supply arriving after vdd. A behavioural source keeps the
+* default free of pwl breakpoints, which stalled newton_guard's uic ramp at 10 ps.
+.param dvdd_start=0 dvdd_late={dvdd_start > 0 ? 1 : 0}
+bdvdd dvdd_source 0 v = {dvdd} * (1 - {dvdd_late} * (1 - min(max((time - {dvdd_start}) / 10u, 0), 1)))
+vdvdd dvdd dvdd_source 0
 * a high control follows the logic supply, as a gate's output does
 .param pd_level={pd > 0 ? 1 : 0} shed0_level={code < 3 ? 1 : 0} shed1_level={code < 2 ? 1 : 0}
 + shed2_level={code < 1 ? 1 : 0}

@@ -1,7 +1,7 @@
 * dvdd_loss: input ramp with pd high, then the logic supply falls to 0 V
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/load.spice
-.param code=3 iload=1m loss=30u fall=1u
+.param code=3 iload=1m loss=15u fall=1u
 
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 0.1
@@ -21,7 +21,7 @@ rshed2 shed2_drive shed2 1k
 
 .control
 save vout supply dvdd xdut.xbias.source
-tran 10n 70u
+tran 20n 40u
 let source = v(xdut.xbias.source)
 set wr_singlescale
 set wr_vecnames

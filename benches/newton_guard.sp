@@ -21,7 +21,7 @@ set newton = $curplot
 * The ramp starts with every node at 0 V (uic). At zero supply vout has no DC path, and an op
 * by Newton alone, as set for the other benches, left it floating at fast_hot and -20 C.
 save vout xdut.nbias xdut.gate
-tran 20n 30u uic
+tran 100n 30u uic
 let last = length(vout) - 1
 let nbias_mv = 1e3 * abs(v(xdut.nbias)[last] - {$newton}.newton_nbias)
 let gate_mv = 1e3 * abs(v(xdut.gate)[last] - {$newton}.newton_gate)

@@ -10,7 +10,7 @@ xdut vdd vout_pin vout vref 0 dvdd pd shed0 shed1 shed2 bias_ok ldo
 
 .control
 save vout vsupply#branch vdvdd#branch xdut.xbias.source
-tran 20n 60u
+tran 50n 60u
 
 * vdd and dvdd pin currents together, over the last 5 us of the 50 us held off
 let pins = -(vsupply#branch + vdvdd#branch)

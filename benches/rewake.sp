@@ -1,7 +1,7 @@
 * rewake: on at code 0, off for 0.5 us while the output is still near 1 V, then woken again
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/load.spice
-.param code=0 iload=0.1m sleep=45u wake=45.5u
+.param code=0 iload=0.1m sleep=22u wake=22.5u
 
 * wake count, in 50 MHz cycles from bias_ok rising, as in the wakeup bench
 .param wake_cycles=150 cycle=20n
@@ -18,11 +18,11 @@ rpd pd_drive pd 1k
 * shed levels of the row's code
 .param level0={code < 3 ? dvdd : 0} level1={code < 2 ? dvdd : 0} level2={code < 1 ? dvdd : 0}
 
-* first start: code 3 from the ramp, then one step a microsecond from 30 us down to the row's
+* first start: code 3 from the ramp, then one step a microsecond from 15 us down to the row's
 * code, held until the wake-up sets code 3 again
-vfirst0 first0 0 pwl(0 0 30u 0 {30u + 1n} {level0} {wake} {level0} {wake + 1n} 0)
-vfirst1 first1 0 pwl(0 0 31u 0 {31u + 1n} {level1} {wake} {level1} {wake + 1n} 0)
-vfirst2 first2 0 pwl(0 0 32u 0 {32u + 1n} {level2} {wake} {level2} {wake + 1n} 0)
+vfirst0 first0 0 pwl(0 0 15u 0 {15u + 1n} {level0} {wake} {level0} {wake + 1n} 0)
+vfirst1 first1 0 pwl(0 0 16u 0 {16u + 1n} {level1} {wake} {level1} {wake + 1n} 0)
+vfirst2 first2 0 pwl(0 0 17u 0 {17u + 1n} {level2} {wake} {level2} {wake + 1n} 0)
 
 * count: 1 V a microsecond while bias_ok is high after the wake-up, cleared within nanoseconds
 * whenever bias_ok drops
@@ -41,7 +41,7 @@ rshed2 shed2_drive shed2 1k
 
 .control
 save vout supply pd bias_ok xdut.xbias.source count
-tran 10n 85u
+tran 20n 39u
 let source = v(xdut.xbias.source)
 set wr_singlescale
 set wr_vecnames

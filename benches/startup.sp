@@ -8,7 +8,7 @@ vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 0.1
 xdut vdd vout_pin vout vref 0 dvdd pd shed0 shed1 shed2 bias_ok ldo
 
-.tran {ramp / 1000} {ramp + 30u}
+.tran {ramp / 500} {ramp + 30u}
 .control
 save vout supply
 run

@@ -1,7 +1,7 @@
-* wakeup: input ramp with pd high, pd falling at 30 us, then the control logic's code sequence
+* wakeup: input ramp with pd high, pd falling at 15 us, then the control logic's code sequence
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/load.spice
-.param code=3 iload=1m wake=30u
+.param code=3 iload=1m wake=15u
 
 * Wake count of the control logic, in 50 MHz cycles counted from bias_ok rising: 3 us, the
 * slowest code-3 wake-up from bias_ok to an output within 2% (1.79 us at slow_cold and 10 mA,
@@ -36,7 +36,7 @@ rshed2 shed2_drive shed2 1k
 
 .control
 save vout supply pd bias_ok xdut.xbias.source count
-tran 10n 70u
+tran 20n 31u
 let source = v(xdut.xbias.source)
 set wr_singlescale
 set wr_vecnames
