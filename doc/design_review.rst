@@ -10,7 +10,9 @@ the model bench with probe decks added (findings on the model, the three rows af
 fourth review read the plan for the whole regulator drawn and for Newton operating points,
 without simulating (the five rows after that). A fifth review read the landed design with
 every block drawn and ran the loop-gain deck twice on the extracted pass stage; it found no
-fault that makes the regulator miss its specification (the last six rows).
+fault that makes the regulator miss its specification (the six rows after that). A sixth
+review read the plan for release 2 (power-down and the load-range code) and ran schematic
+sketches of the shed tail and of a power-down at the three corners (the last six rows).
 The last column names the bench or run that now covers each case. Figures quoted here
 come from the runs named in the README's table of results.
 
@@ -239,3 +241,44 @@ come from the runs named in the README's table of results.
      - model/blocks.py takes 13.1 kOhm, the bias string's highest resistance, as
        running_state.spice does.
      - The model bench of signoff/ldo.toml.
+   * - A wake-up at code 0 is slewed by one tail unit: 3.83 uA moves about 36 pC in 9.4 us
+       at slow_cold, and the sketch took 14.85 us from pd against 10 us.
+     - serious
+     - The tile always wakes at code 3 and steps down after the wake count, one code a
+       microsecond. The wakeup bench applies that sequence at code 0 with a count of 150
+       cycles (3.0 us) from bias_ok rising.
+     - wakeup_settle_idle and wakeup_peak_idle (locked), at every corner; modes_function with
+       the logic in the next issue.
+   * - A wake-up waited on the 0.14 uA charge chain, so nothing held the pass gate and a rewake
+       from 1 V measured a cold start.
+     - moderate
+     - The ramp capacitor's lower plate is on pd_b, which follows vdd on the ramp and rises
+       when pd falls, so sense is kicked within 20 ns of the wake-up.
+     - rewake_settle and rewake_peak in signoff/ldo.toml.
+   * - Reset powered the regulator down: a tile running on vdd with dvdd absent lost its rail
+       when dvdd arrived with rst_n low.
+     - serious
+     - Every control is active high and rests at 0 V, and reset is the inactive state of the
+       logic. On the transistors, dvdd absent or every control low is code 3 and on.
+     - startup_settle_nodvdd and startup_peak_nodvdd (dvdd at 0 V), dvdd_loss_restart;
+       reset_excursion in modes_function with the logic in the next issue.
+   * - ready knew nothing of vdd.
+     - moderate
+     - bias_startup makes ok_h, high while the hold is released, pd is low and nbias is up,
+       and level_shift brings it down to dvdd as bias_ok. The count runs only while it is
+       high.
+     - bias_ok_delay in signoff/ldo.toml (bias_ok after the bias runs and before the output
+       settles); ready_margin and ctrl_bench with the logic in the next issue.
+   * - Neither level shifter of the plan met its budget: a ratioed pull-up is either weak or
+       fast, and a plain latch keeps pd high when dvdd is lost.
+     - moderate
+     - Cross-coupled shifters with a 0.3/10 um default device on each output, switched by a
+       vdd-side detector of dvdd absent whose chain has its gates on dvdd.
+     - level_shift_edge and the static-current rows of signoff/core.toml; dvdd_loss_restart
+       in signoff/ldo.toml.
+   * - The logic could make pd pulses far shorter than any tested.
+     - note
+     - The logic holds pd for at least 25 cycles (0.5 us). On the transistors, rewake powers
+       down for 0.5 us, the shortest pulse the logic makes.
+     - rewake_settle and rewake_peak; ctrl_bench with the logic in the next issue.
+
