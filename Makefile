@@ -60,14 +60,30 @@ test: gmid layout
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items and unmet figures (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CORE); core=$$?; signoff run $(CONFIG); ldo=$$?; signoff run $(TOP); top=$$?; \
-		[ $$core -eq 0 ] && [ $$ldo -eq 0 ] && [ $$top -eq 0 ]
+	@# core first; then ldo on six cores and top on two, side by side. Their reports go outside the
+	@# project, since ldo's fault runs copy the project tree while top is running.
+	out=$$(mktemp -d); \
+	signoff run $(CORE) --out $$out/core; core=$$?; \
+	signoff run $(CONFIG) -j 6 --out $$out/ldo > $$out/ldo.log 2>&1 & ldo_pid=$$!; \
+	signoff run $(TOP) -j 2 --out $$out/top > $$out/top.log 2>&1; top=$$?; \
+	wait $$ldo_pid; ldo=$$?; \
+	cat $$out/ldo.log $$out/top.log; echo "Reports in $$out"; \
+	[ $$core -eq 0 ] && [ $$ldo -eq 0 ] && [ $$top -eq 0 ]
 
 # runs outside CI at the crossings of the specification's ranges
 CROSSINGS := slow_hot,fast_cold_low,fast_hot_low,fs_hot,fs_cold_low,sf_hot_low,slow_cold_bcs,fast_hot_wcs,fast_hot_slow_ramp
+# dvdd 1.08 V with vdd 1.98 V and dvdd 1.32 V with vdd 1.62 V, at slow and fast process; the
+# logic supply comes first by default, and dvdd_start brings it during or after vdd's ramp
+LOGIC_CROSSINGS := slow_logic_low,fast_logic_low,slow_logic_high,fast_logic_high
 crossings: venv layout
 	signoff sim crossings/crossings.toml function load_step bias_startup error_amp_op --corner $(CROSSINGS)
 	signoff sim crossings/crossings.toml startup loop_gain pass_op --corner $(CROSSINGS) --at iload=0.001,0.01
+	signoff sim crossings/crossings.toml power_down rewake dvdd_loss code_change level_shift level_shift_nodvdd \
+		--corner $(LOGIC_CROSSINGS) --out build/signoff/crossings_logic
+	signoff sim crossings/crossings.toml wakeup --corner $(LOGIC_CROSSINGS) --at code=0,3 --at iload=0.0001,0.01 \
+		--out build/signoff/crossings_wakeup
+	signoff sim crossings/crossings.toml startup function --corner $(LOGIC_CROSSINGS) --at dvdd_start=5e-6,15e-6 \
+		--out build/signoff/crossings_dvdd_late
 
 # the model alone from -20 to 110 C at the three corners, PTAT and fixed bias, outside CI
 SWEEP_CORNERS := tt,slow_cold,fast_hot
@@ -95,9 +111,10 @@ results: venv
 	$(PYTHON) scripts/results_table.py --readme
 
 # A release run writes build/signoff/NAME/record.toml with its command, commit, verdict and
-# wall time; results, datasheet and plots name their run from it.
+# wall time; results, datasheet and plots name their run from it. OPEN=1 records a plain run
+# instead, for a configuration whose open items still stand in signoff/pending.
 release: venv layout
-	python3 scripts/release.py $(CONFIG)
+	python3 scripts/release.py $(if $(OPEN),--open) $(CONFIG)
 
 datasheet: venv
 	$(PYTHON) scripts/datasheet_table.py --write

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Release run of one configuration, recorded beside its results (make release CONFIG=signoff/NAME.toml)."""
+"""Release run of one configuration, recorded beside its results (make release CONFIG=signoff/NAME.toml).
+
+With --open (make release OPEN=1) the run is a plain `signoff run`, for a configuration whose
+open items still stand in signoff/pending; its record names that command and its verdict."""
 import subprocess
 import sys
 import time
@@ -62,10 +65,14 @@ def main(argv):
             print(f"release.py: {error}", file=sys.stderr)
             return 1
         return 0
-    if len(argv) != 2 or not argv[1].startswith("signoff/") or not argv[1].endswith(".toml"):
-        print("usage: release.py signoff/NAME.toml", file=sys.stderr)
+    words = argv[1:]
+    plain = bool(words) and words[0] == "--open"
+    if plain:
+        words = words[1:]
+    if len(words) != 1 or not words[0].startswith("signoff/") or not words[0].endswith(".toml"):
+        print("usage: release.py [--open] signoff/NAME.toml", file=sys.stderr)
         return 2
-    config = argv[1]
+    config = words[0]
     name = Path(config).stem
     try:
         # Uncommitted changes would run under a commit that does not hold them.
@@ -74,7 +81,7 @@ def main(argv):
             raise RecordError("the work tree has uncommitted changes; commit them before a release run")
         commit = git("rev-parse", "--short=7", "HEAD")
 
-        command = ["signoff", "run", "--release", config]
+        command = ["signoff", "run", config] if plain else ["signoff", "run", "--release", config]
         started = time.monotonic()
         process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         last = ""

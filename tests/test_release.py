@@ -41,3 +41,8 @@ def test_garbled_record_fails(tmp_path, text, complaint):
 
 def test_usage_is_refused():
     assert release.main(["release.py", "ldo.toml"]) == 2
+
+
+def test_open_takes_one_configuration():
+    assert release.main(["release.py", "--open"]) == 2
+    assert release.main(["release.py", "--open", "ldo.toml"]) == 2
