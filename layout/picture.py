@@ -11,7 +11,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-ROWS = [["error_amp", "ptat_bias"], ["pass_stage", "bias_startup"]]
+ROWS = [["error_amp", "ptat_bias"], ["pass_stage", "bias_startup", "level_shift"]]
 OUTPUT = ROOT / "doc" / "core_layout.png"
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 WIDTH = 1200
@@ -121,19 +121,29 @@ def top_sheet(gds_dir):
     letter = 0.025 * frame.width()
     generator = db.TextGenerator.default_generator()
 
-    def write(text, x, y, size=letter):
-        top.shapes(title_layer).insert(generator.text(text, layout.dbu, size), db.DCplxTrans(db.DVector(x, y)))
+    def write(text, x, y, size=letter, rotation=0):
+        region = generator.text(text, layout.dbu, size)
+        top.shapes(title_layer).insert(region, db.DCplxTrans(1, rotation, False, db.DVector(x, y)))
+        return region.bbox().width() * layout.dbu
 
     for instance in top.each_inst():
         box = instance.dbbox()
         write(instance.cell.name, box.left + 0.5 * letter, box.top - 1.5 * letter)
+    # Pins on the bottom edge stand 12 um apart, so their names run downwards below the edge.
+    lowest = frame.bottom
     for index in layout.layer_indexes():
         for shape in top.shapes(index).each(db.Shapes.STexts):
             point = shape.dtext.position()
-            write(shape.text_string, min(point.x, frame.right - 4 * letter), point.y + 0.3 * letter, 0.8 * letter)
+            if point.y < frame.bottom + letter:
+                length = write(shape.text_string, point.x + 0.25 * letter, frame.bottom - 0.3 * letter,
+                               0.5 * letter, 270)
+                lowest = min(lowest, frame.bottom - 0.3 * letter - length)
+            else:
+                write(shape.text_string, min(point.x, frame.right - 4 * letter), point.y + 0.3 * letter,
+                      0.8 * letter)
 
     # legend: a square of each layer and its name
-    x, y = frame.left, frame.bottom - 3 * letter
+    x, y = frame.left, lowest - 3 * letter
     for (number, datatype), name, _ in TOP_LAYERS:
         top.shapes(layout.layer(number, datatype)).insert(db.DBox(x, y, x + letter, y + letter))
         write(name, x + 1.4 * letter, y, 0.8 * letter)

@@ -40,7 +40,7 @@ def load_step():
         axis.plot(1e6 * wave["time"][shown], 1e3 * (wave["vout"][shown] - 1.2), label=corner)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("vout - 1.2 V (mV)")
-    axis.set_title("1 to 10 mA and back, 1 us edges, 200 pF (load_step, four extracted blocks)")
+    axis.set_title("1 to 10 mA and back, 1 us edges, 200 pF (load_step, five extracted blocks)")
     axis.grid(True, alpha=0.3)
     axis.legend()
     save(figure, "load_step.png", RUNS / "load_step")
@@ -54,7 +54,7 @@ def loop_gain():
         magnitude.semilogx(wave["frequency"], wave["loop_db"], label=label)
         phase.semilogx(wave["frequency"], wave["loop_phase"], label=label)
     magnitude.set_ylabel("loop gain (dB)")
-    magnitude.set_title("Loop gain broken at vsense (loop_gain, four extracted blocks)")
+    magnitude.set_title("Loop gain broken at vsense (loop_gain, five extracted blocks)")
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     for axis in (magnitude, phase):
@@ -82,7 +82,7 @@ def spectrum(bench, column, ylabel, title, limit, name, loglog=False):
 
 
 def psrr():
-    spectrum("psrr", "psrr_db", "vdd / vout (dB)", "Supply rejection at 5 mA (psrr, four extracted blocks)", 30,
+    spectrum("psrr", "psrr_db", "vdd / vout (dB)", "Supply rejection at 5 mA (psrr, five extracted blocks)", 30,
              "psrr.png")
 
 
@@ -96,7 +96,7 @@ def startup():
         axis.plot(1e6 * light["time"], light["vout"], color=color, linestyle="--", label=f"{corner}, 1 mA")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("voltage (V)")
-    axis.set_title("Start-up from a 10 us input ramp, 200 pF (startup, four extracted blocks)")
+    axis.set_title("Start-up from a 10 us input ramp, 200 pF (startup, five extracted blocks)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, ncol=3, loc="lower right")
     save(figure, "startup.png", RUNS / "startup")
@@ -104,7 +104,7 @@ def startup():
 
 def noise():
     spectrum("noise", "density_nv", "output noise (nV/rtHz)",
-             "Output noise density at 5 mA, .noise estimate (noise, four extracted blocks)", 150, "noise.png",
+             "Output noise density at 5 mA, .noise estimate (noise, five extracted blocks)", 150, "noise.png",
              loglog=True)
 
 

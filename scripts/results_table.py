@@ -30,9 +30,21 @@ def rows(config):
     config = Path(config)
     data = tomllib.loads(config.read_text())
     found = []
-    if "include" in data:
-        found += rows(ROOT / data["include"])
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        found += rows(ROOT / name)
     return found + data.get("spec", [])
+
+
+def pending_rows(name, path=ROOT / "signoff" / "pending"):
+    """Rows of configuration NAME that stand open in signoff/pending (keys NAME:spec:ROW)."""
+    found = set()
+    for line in Path(path).read_text().splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        parts = key.split(":")
+        if len(parts) == 3 and parts[0] == name and parts[1] == "spec":
+            found.add(parts[2])
+    return found
 
 
 def drawn_cells(config):
@@ -108,7 +120,7 @@ def limit_text(row):
     return f"at least {row['min']:g}{unit}"
 
 
-def table(spec_rows, values, drawn=(), commands=(), rc=False):
+def table(spec_rows, values, drawn=(), commands=(), rc=False, pending=()):
     lines = ["| Row | Limit | tt | slow_cold | fast_hot | Status | Worst case (bench, condition) | Netlist |",
              "|---|---|---|---|---|---|---|---|"]
     for row in spec_rows:
@@ -118,7 +130,8 @@ def table(spec_rows, values, drawn=(), commands=(), rc=False):
             here = [entry for entry in entries if entry[0].split()[0] == corner]
             cells.append(f"{worst(row, here)[1]:.4g}" if here else "")
         if not entries:
-            status, case = "not measured", ""
+            status = "open, in signoff/pending" if row["name"] in pending else "not measured"
+            case = ""
         else:
             where, value, _ = worst(row, entries)
             status = "met" if shortfall(row, value) <= 0 else "missed"
@@ -151,7 +164,8 @@ def main(argv):
             values = read_values(ROOT / "build" / "signoff" / run / "spec" / "values.csv")
             config = ROOT / "signoff" / config
             text = f"From {describe(record)}, which ended in {record['verdict']}.\n\n"
-            text += table(rows(config), values, drawn_cells(config), layout_commands(config), with_resistance(config))
+            text += table(rows(config), values, drawn_cells(config), layout_commands(config), with_resistance(config),
+                          pending_rows(run))
             if argv[1:] == ["--readme"]:
                 content = replace_block(content, begin, end, text)
             else:

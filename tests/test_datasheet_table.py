@@ -114,9 +114,9 @@ def test_datasheet_holds_the_markers_once():
 
 @pytest.mark.parametrize("row, simulated, source", [
     ("droop", "flat rc-extracted top", "flat rc-extracted top"),
-    ("noise", "four extracted blocks", "four extracted blocks, estimate from .noise"),
+    ("noise", "five extracted blocks", "five extracted blocks, estimate from .noise"),
     ("lu_b_error_amp", "extracted block", "drawn GDS"),
-    ("model_pm", "four extracted blocks", "model"),
+    ("model_pm", "five extracted blocks", "model"),
 ])
 def test_source_names_what_the_configuration_simulates(row, simulated, source):
     path = CASES / "datasheet_values.csv"

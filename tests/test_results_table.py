@@ -123,3 +123,22 @@ def test_drawn_cells_from_the_library_and_from_single_cells(tmp_path):
     single.write_text('[library]\ncells = ["ptat_bias", "pass_stage"]\n\n'
                       '[[cell]]\nname = "pass_stage"\nlayout = "build/gds/pass_stage.gds"\n')
     assert results_table.drawn_cells(single) == ["pass_stage"]
+
+
+def test_a_row_open_in_pending_says_so(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("psrr_stretch   a row of the project's own\n"
+                       "ldo:spec:phase_margin   the bench is not built yet\n"
+                       "top:spec:droop   another configuration's row\n")
+    assert results_table.pending_rows("ldo", pending) == {"phase_margin"}
+    line = results_table.table([DROOP, MARGIN], {}, pending={"phase_margin"}).splitlines()
+    assert "| droop | at most 100 mV |  |  |  | not measured |" in line[2]
+    assert "| phase_margin | at least 45 deg |  |  |  | open, in signoff/pending |" in line[3]
+
+
+def test_rows_follow_a_list_of_included_files(tmp_path):
+    (tmp_path / "a.toml").write_text('[[spec]]\nname = "first"\n')
+    (tmp_path / "b.toml").write_text('[[spec]]\nname = "second"\n')
+    config = tmp_path / "config.toml"
+    config.write_text(f'include = ["{tmp_path / "a.toml"}", "{tmp_path / "b.toml"}"]\n[[spec]]\nname = "own"\n')
+    assert [row["name"] for row in results_table.rows(config)] == ["first", "second", "own"]
