@@ -158,7 +158,7 @@ the bench no longer prints it.
 The drawn blocks
 ----------------
 
-All four blocks are drawn by one script a cell in layout/ (`make layout` runs
+All five blocks are drawn by one script a cell in layout/ (`make layout` runs
 layout/draw.py; the row, tap and via helpers are in layout/rows.py), which places the kit's
 PCells and draws straight wires between them; the GDS stays in build/gds. Each schematic unit
 is one PCell with the schematic's w, l and ng in 10 um fingers. The script draws a contacted
@@ -168,23 +168,33 @@ the row, and Metal3 across the rows.
 ==============  ==============================  ====================================================
 Cell            Size (extracted devices)        Placement, bottom to top
 ==============  ==============================  ====================================================
-error_amp       309.2 x 72.0 um (376)           tail D T T T T T D; pair D B A A B D under
-                                                D A B B A D (A on inp, B on inn), the rows facing;
-                                                mirror D L R R L D in its own n-well
-ptat_bias       192.4 x 72.0 um (242)           M2 M2 M2, M2 M1 M2, M2 M2 M2 with a dummy at each row
+error_amp       309.3 x 72.1 um (384)           tail D T T T T T D; pair D B A A B D under
+                                                D A B B A D (A on inp, B on inn), the rows facing,
+                                                with the three tail switches in the free corners
+                                                beside the lower pair row; mirror D L R R L D in
+                                                its own n-well
+ptat_bias       192.4 x 72.1 um (244)           M2 M2 M2, M2 M1 M2, M2 M2 M2 with a dummy at each row
                                                 end; rppd dummy, four segments, dummy; M3 and M4
-                                                between dummies in their own n-well
+                                                between dummies in their own n-well, with the two
+                                                power-down devices
 pass_stage      268.4 x 102.1 um (416 and       four rows of D P P D (P a 500/0.45 unit of 50
                 8 cap_cmim)                     fingers) in one n-well, ntap1 strips between the
                                                 rows; Cc as a 2 by 4 array of cap_cmim beside them;
                                                 a ptap1 ring on vss round the cell
-bias_startup    40.1 x 38.0 um (20 and one      discharge and injection NMOS in one row with the
+bias_startup    40.1 x 38.0 um (30 and one      discharge and injection NMOS in one row with the
                 cap_cmim)                       inverter's NMOS beside them, the MIM over them;
                                                 the four chain PMOS stacked, with the inverter's
-                                                PMOS and the hold, in their own n-well
+                                                PMOS, the hold and the power-down pull-up, in
+                                                their own n-well; the power-down and ok_h
+                                                devices left of the chain
+level_shift     67.7 x 27.6 um (47)             dvdd's n-well and the input inverters at the
+                                                bottom, the NMOS and their defaults between ptap1
+                                                guard rows, the PMOS, defaults and detector chain
+                                                in vdd's n-well at the top; four channel slices
+                                                and a fifth with the detector and bias_ok
 ==============  ==============================  ====================================================
 
-The extracted regulator holds 1,048 MOS (dummies included) against 45 MOS instances in the
+The extracted regulator holds 1,115 MOS (dummies included) against 105 MOS instances in the
 schematics, 416 of them in the pass device. pass_stage and bias_startup carry no dummies
 beyond the pass rows' ends, because nothing in them is matched.
 
@@ -218,7 +228,7 @@ The same extraction moved Vsg at 10 mA and slow_cold from 0.9658 to 0.9675 V. nt
 between the rows keep every P+ within about 10 um of a tie. With the upper strips removed the
 kit's deck reported 10 LU.a errors, so that rule is live in the drc check.
 
-All four cells pass LU.b with 7.5 um and have no wide-metal violation (core.toml). pass_stage's
+Every cell passes LU.b (7.5 um at most, 5 um in level_shift) and has no wide-metal violation (core.toml). pass_stage's
 vss port is its ptap1 ring, and LVS matches it though no device uses it. bias_startup lost
 its pbias port, which no device used, in the schematic and the top alike.
 
@@ -226,13 +236,13 @@ Three kit rules shaped the drawing. Where a ring side meets a tap rail the side 
 short and the two join on Metal1, because two abutted tap PCells put contacts closer than
 Cnt.b. Every Via1 sits on a 0.26 um Metal1 pad (V1.c). One ThickGateOx shape covers each
 array, because each PCell's own shape breaks TGO.e between units 0.54 to 1.4 um apart, and
-the ntap1 rings lie outside it (NW.e). DRC has no error and LVS matches for all four cells in
+the ntap1 rings lie outside it (NW.e). DRC has no error and LVS matches for all five cells in
 `signoff run signoff/core.toml`.
 
 The extracted regulator
 -----------------------
 
-signoff/ldo.toml gives all four blocks their layout, so every locked row simulates Magic's
+signoff/ldo.toml gives all five blocks their layout, so every locked row simulates Magic's
 extraction of the drawn cells (devices and wiring capacitance, no resistance). ldo.spice holds
 no ideal element: the 0.5 Ohm wire estimate from the vout pin to the tile's load point is part
 of the bench load (benches/load.spice), and every bench takes vsense at the load point, so the
@@ -317,34 +327,43 @@ Gate overlap of the extracted devices
 
 Magic writes pre_layout=0 on every device it extracts, and the kit's HV model then leaves out
 the gate overlap capacitance that a schematic device carries (pre_layout=1 is its default).
-``make overlap`` (scripts/overlap.py) runs loop_gain at fast_hot, 1 mA and 110 C, the worst
-case of phase_margin, on the four extracted blocks twice: as Magic wrote them and with
-pre_layout=1 on every device. Its record is doc/overlap.txt:
+``make overlap`` (scripts/overlap.py) runs loop_gain at fast_hot and 110 C at each code's
+lightest load, where each code has its worst phase margin (phase_margin and pm_code0 to
+pm_code2), on the five extracted blocks twice: as Magic wrote them and with pre_layout=1 on
+every device. Its record is doc/overlap.txt, on de6ddca:
 
-==========  ============  ====================
-pre_layout  phase margin  unity-gain frequency
-==========  ============  ====================
-0           58.64 deg     3.474 MHz
-1           56.61 deg     3.336 MHz
-==========  ============  ====================
+=====  ======  ==========  ============  ====================
+Code   Load    pre_layout  phase margin  unity-gain frequency
+=====  ======  ==========  ============  ====================
+3      1 mA    0           58.62 deg     3.475 MHz
+3      1 mA    1           56.58 deg     3.337 MHz
+2      0.5 mA  0           58.55 deg     2.163 MHz
+2      0.5 mA  1           56.62 deg     2.078 MHz
+1      0.2 mA  0           51.35 deg     1.379 MHz
+1      0.2 mA  1           49.55 deg     1.323 MHz
+0      0.1 mA  0           52.67 deg     0.713 MHz
+0      0.1 mA  1           50.94 deg     0.685 MHz
+=====  ======  ==========  ============  ====================
 
 The design review measured the drawn pass stage at 3.4 pF from gate to source and bulk as
 extracted, against 4.9 pF as a schematic. With the overlap back, the gate-drain overlap in
 parallel with Cc lowers the unity-gain frequency by 4% (about 0.7 pF beside the 17 pF, read
 from that fall), and the larger gate capacitance lowers the second pole, so the margin falls
-by 2.0 deg. The notes above credit the 1 deg that the
+by 2.0 deg at code 3 and by 1.7 to 1.9 deg at the other codes. The notes above credit the 1 deg that the
 margin gained when the pass stage was drawn to the gate-wire estimate leaving. Part of that
 gain is this overlap, which the drawn stage's extraction no longer carries. The sign-off rows
-keep the extraction as Magic writes it; the datasheet quotes 56.61 deg as the conservative
-worst margin. Both lie more than 11 deg above the binding 45 deg.
+keep the extraction as Magic writes it; the datasheet quotes the lower figures as the
+conservative margins: 56.58 deg at code 3, which lies 11.6 deg above the binding 45 deg, and
+49.55 deg at code 1 and 0.2 mA, the lowest of all codes, 4.5 deg above it.
 
 The top cell
 ------------
 
-``layout/ldo.py`` draws the top cell ldo from the four block GDS, placed as subcells with
+``layout/ldo.py`` draws the top cell ldo from the five block GDS, placed as subcells with
 straight wires (``doc/ldo_layout.png``). It is 344.3 by 275.1 um, 94,689 um2, of which the
-four blocks take 65,069 um2. ptat_bias and bias_startup sit along the bottom, error_amp above
-them and the pass stage on top. bias_startup and the pass stage are mirrored left to right, so
+five blocks take 66,936 um2. ptat_bias, bias_startup and level_shift sit along the bottom,
+error_amp above them and the pass stage on top; level_shift fits right of bias_startup, so
+the top kept its size when it came in. bias_startup and the pass stage are mirrored left to right, so
 that error_amp's output column, bias_startup's gate port and the pass stage's gate stack lie on
 one vertical line. The gate runs up that line on Metal4 and enters the pass stage from below,
 away from the vout bus above the rows. nbias runs on Metal4 from ptat_bias's column to the
@@ -355,9 +374,13 @@ with a Metal2 bar to each block's strap or ring. vdd enters at the right edge on
 which lies over the pass stage's vdd bus with a TopVia1 array along it; a TopMetal1 trunk down
 the right edge feeds a Metal5 strap over the small blocks. vout leaves on TopMetal1 from the
 pass stage's output bus to the top edge, where its pin spans 94 um. Each port is labelled on
-its pin shape in the schematic's order: vdd, vout, vsense, vref, vss. signoff/top.toml lists
-ldo alone with cells/ldo.spice and the four block files as its schematic, and DRC has no
-error and LVS matches the whole top (``signoff run signoff/top.toml``).
+its pin shape in the schematic's order: vdd, vout, vsense, vref, vss, dvdd, pd, shed0,
+shed1, shed2, bias_ok. The six release-2 pins sit on the bottom edge, dvdd on Metal2 and the
+controls and bias_ok on Metal3. pd_h, pd_b and shed0_b to shed2_b run from level_shift on
+Metal5 tracks between the bias row and error_amp (y 79 to 87 um), and ok_h from bias_startup
+on its own track at y 50 um. signoff/top.toml lists ldo alone with cells/ldo.spice and the
+five block files as its schematic, and DRC has no error and LVS matches the whole top
+(``signoff run signoff/top.toml``).
 
 The 10 mA paths
 ~~~~~~~~~~~~~~~
@@ -392,8 +415,9 @@ whole bus, where in the extraction it gathers at the six columns. At 10 mA the t
 The top on its flat rc extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-top.toml simulates the flat rc extraction of the whole top: 13,311 resistors and 280
-capacitors of wiring with the 1,048 MOS. Its decks name inner nets flat
+top.toml simulates the flat rc extraction of the whole top: with release 2's cells, 14,017
+resistors and 1,118 capacitors of wiring with the 1,115 MOS (lines of the extracted netlist of
+``signoff run --release signoff/top.toml`` on b4f1619). Its decks name inner nets flat
 (xdut.xbias_source for xdut.xbias.source), and the rc extraction keeps that bare name on one
 piece of each net, so benches/newton_top.spice puts the same nodeset values on those names,
 and benches/operating_point_top.spice checks the state as on the blocks. Two rows of our own run on it beside the same figures of ldo.toml, which
@@ -414,7 +438,10 @@ does not carry; no run separated the two. The output moves by 7 to 9 uV. vsense 
 the load point, beyond the vout path's 2.3 mV and the bench's 5 mV of wire, and the loop's
 gain of more than 70 dB regulates both out; the vdd path's 2.8 mV only takes headroom. The
 figures come from ``signoff run --release`` of signoff/top.toml and signoff/ldo.toml on
-a37157a (rows top_droop, top_output, droop and output_nominal).
+a37157a (rows top_droop, top_output, droop and output_nominal). With release 2's cells
+(b4f1619) top_droop reads 28.70, 30.15 and 30.05 mV against droop's 28.41, 29.82 and 29.76 mV
+on the five blocks, and top_output -1.092, -1.090 and -1.228 mV, so the wiring still adds
+0.3 mV of droop.
 
 load_step starts from the input ramp and runs 60 us. On the flat top its tt run took 13 min
 of ngspice (``signoff sim -j 4``) and gave 28.674 mV of droop, 0.874 us of recovery and
@@ -431,7 +458,7 @@ cell. The labels sit on pin shapes, which Magic reads as ports, so each takes it
 its pin is that shape; ``lef write -hide`` puts every other shape under OBS. lef/ldo.lef is the
 committed copy, and top.toml's lef check and its rebuilt entry compare it with the layout and
 with build/lef/ldo.lef, which ``make test`` builds afresh. cells/ldo.sym is a hand-written
-xschem symbol with the five pins in the schematic's order; tests/test_ldo_symbol.py checks
+xschem symbol with the eleven pins in the schematic's order; tests/test_ldo_symbol.py checks
 the order against the .subckt line and netlists an instance of it with xschem.
 
 The loop model
@@ -732,6 +759,174 @@ input ramped to 1.62 V in 10 us (fast_hot_low)    1.222 V (1.229 V)   1.206 V (1
 input ramped to 1.98 V in 1 ms                    1.200 V (1.200 V)   1.199 V (1.199 V)
 ================================================  ==================  ==================
 
+Release 2: power-down and the load-range code
+---------------------------------------------
+
+Release 2 adds a power-down and a 2-bit load-range code, both driven by the tile's control
+logic at dvdd level (1.08 to 1.32 V). Each control is active high and inactive at 0 V, so with
+every control low, or with dvdd at 0 V at any time, the regulator is the release-1 design at
+code 3. The logic, ldo_ctrl, is not built yet; its rows stand in signoff/pending.
+
+=========  =========  ==============================================================
+Port       Level      Meaning
+=========  =========  ==============================================================
+dvdd       supply     the logic's supply, 1.08 to 1.32 V, or absent (0 V)
+pd         dvdd       high powers the regulator down
+shed0      dvdd       high sheds the tail group of 2 units
+shed1      dvdd       high sheds one tail unit
+shed2      dvdd       high sheds one more tail unit
+bias_ok    dvdd       output: high while the bias runs and pd is low
+=========  =========  ==============================================================
+
+=====  ======================  ==========  ==========  ====================================
+Code   shed2, shed1, shed0     Tail units  Tail (tt)   Range it serves
+=====  ======================  ==========  ==========  ====================================
+3      0, 0, 0                 5           25 uA       1 to 10 mA, the release-1 loop
+2      0, 0, 1                 3           15 uA       0.5 to 5 mA
+1      0, 1, 1                 2           10 uA       0.2 to 2 mA
+0      1, 1, 1                 1           5 uA        0.1 to 1 mA, the tile idling
+=====  ======================  ==========  ==========  ====================================
+
+The figures below come from ``signoff run signoff/ldo.toml`` and ``signoff run --release
+signoff/core.toml`` on b4f1619 (the README's tables), with every block extracted.
+
+Level shifter
+~~~~~~~~~~~~~
+
+level_shift (67.7 by 27.6 um, 1868 um2) holds four up-shifting channels and one down-shifting
+channel. Each up-shifter is a cross-coupled PMOS pair on vdd with an input inverter on dvdd;
+its NMOS are 4:1 wider than the PMOS they pull down, so a 1.08 V gate overcomes a PMOS at
+1.98 V. pd_b carries 0.3 pF (the start-up's ramp capacitor and three gates), so its side is
+twice the others. A ratioed pull-up would have been either weak or fast (finding 35), and a
+plain latch keeps pd high when dvdd is lost. So each output has a 0.3/10 um default device
+that a vdd-side detector of dvdd absent turns on: four long PMOS in series with their gates
+on dvdd, against an NMOS whose gate is dvdd. With dvdd up the chain's top device sees only
+vdd - dvdd and passes 21 nA at most; with dvdd at 0 V it lifts the detector in tens of
+nanoseconds. bias_ok is ok_h brought down through two inverters on dvdd.
+
+The slowest output edge is 6.20 ns at slow_cold (3.83 ns at best), against 20 ns. The static
+current is at most 1.22 nA a channel, detector included, with every input high at fast_hot,
+1.20 nA with every input low, and 0.27 nA once dvdd is lost or has never come (rows
+level_shift_edge and level_shift_static_* of core.toml).
+
+A logic supply held between 0.4 and 0.7 V is outside the specification, and there the cell is
+in neither state: the detector has not yet handed the outputs to the defaults, and the input
+inverters and latches cannot flip them. The level_shift bench with dvdd at 0.4, 0.55 and
+0.7 V (``signoff sim signoff/core.toml level_shift --corner fast_hot,slow_cold --at
+dvdd=0.4,0.55,0.7``, outside CI) found outputs out of their state in five of the six runs,
+and with every input high it drew up to 6.56 uA a channel (fast_hot, 0.55 V) and 1.79 uA a
+channel (slow_cold, 0.7 V). A supply that falls through that range in a microsecond passes
+it, as dvdd_loss shows; no row holds a supply that stays there.
+
+Switched tail
+~~~~~~~~~~~~~
+
+The tail keeps its five units in the common-centroid row. One unit is always on, and the
+groups of 2, 1 and 1 units each have an NMOS series switch on their drain side at vdd level,
+so nbias sees no switching charge. With 8 uA a unit, the bias branch's upper limit, the
+largest drop across a switch is 2.56 mV at slow_cold (tail_switch_drop, core.toml), against
+10 mV. The switches sit beside the lower pair row.
+
+Each code keeps the PTAT-flat bandwidth: the unity-gain frequency at 0.5 mA moves by a factor
+of 1.062 at most from -20 to 110 C over codes 0 to 2 (ugf_ratio_codes, fast_hot, code 2).
+The lowest phase margins are all at fast_hot, 110 C and the code's lightest load:
+
+=====  ==================  =========================  ===================  =======================
+Code   Phase margin        Droop, 1 us edges          Recovery to 10 mV    Ground current (tt)
+=====  ==================  =========================  ===================  =======================
+3      58.62 deg, 1 mA     29.82 mV, 1 to 10 mA       1.006 us             35.26 uA at 1 mA
+2      58.55 deg, 0.5 mA   no row                     no row               no row
+1      51.35 deg, 0.2 mA   no row                     no row               no row
+0      52.67 deg, 0.1 mA   53.77 mV, 0.1 to 1 mA      1.264 us             15.25 uA at 0.1 mA
+=====  ==================  =========================  ===================  =======================
+
+Stepping the code 3 to 0 and back, one step a microsecond at 1 mA, moves the output by 3.91 mV
+at most (code_change_excursion, fast_hot).
+
+Power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~
+
+While pd is high, ptat_bias pulls nbias to vss and pbias to vdd, so neither branch nor the
+resistor string carries current (the string's voltage reads 0.12 mV at fast_hot).
+bias_startup cuts its charge chain at the top, holds sense at vss, and pulls the pass gate to
+vdd through a PMOS of its own as wide as the hold. The ramp capacitor's lower plate is on pd_b,
+which follows vdd on the ramp and rises when pd falls, so a wake-up kicks sense as the input
+ramp does (finding 32). ok_h rises once the hold is released, pd is low and nbias is up; with
+nbias in its stack at L 4 um, the bias current itself discharges the node, and ok_h no longer
+pulses as pd_b rises ahead of the kick.
+
+Powered down, vdd and dvdd draw 0.18 uA at fast_hot (off_current, 1 uA), and the output stays
+below 36 mV through the input ramp with pd high (off_ramp_peak). bias_ok rises 0.31 us or more
+after the bias runs and before the output settles (bias_ok_delay).
+
+The wake-up follows the logic's sequence (finding 31): code 3 from pd falling until a count of
+150 cycles of 50 MHz (3.0 us) from bias_ok rising has ended, then one code step a microsecond
+to the requested code. The count is the slowest code-3 wake-up from bias_ok rising to an
+output within 2%, 1.79 us at ss, -20 C, 1.62 V and 10 mA (Crossings, below), with 1.2 us of
+margin; the next issue's WAKE_CYCLES is this count. The wake-up takes 4.49 us at code 3 and
+1 mA and 4.70 us into code 0 at 0.1 mA (slow_cold, against 10 us), with peaks of 1.230 and
+1.263 V at fast_hot.
+A rewake after 0.5 us of power-down, the shortest pd pulse the logic makes (finding 36),
+settles in 4.34 us with a peak of 1.244 V; the output is still near 1 V when pd falls. With
+dvdd lost while pd is high, the defaults bring the regulator back at code 3 within 7.22 us of
+the fall's start (dvdd_loss_restart), and with dvdd at 0 V throughout the input ramp starts it
+in 3.57 us with a peak of 1.234 V (startup_settle_nodvdd, startup_peak_nodvdd; finding 33).
+
+Every Newton deck sets the tail groups, the control nets, the latches and the detector at the
+state of its code and of pd, and the guard rows compare code 0 and code 3 with the settled
+transient at -20 and 110 C: 0.0026 mV at most, on nbias at slow_cold and 110 C.
+
+Bench time
+~~~~~~~~~~
+
+The release-2 rows add 97 runs to ldo.toml, 34 of them transients and 63 small-signal runs
+of loop_gain and ugf_temp at codes 0 to 2. To keep CI within 20 minutes,
+load_step starts from the Newton operating point, as top_load_step does, and runs 12 us
+instead of 60 us from the ramp; wakeup, rewake and dvdd_loss wake or lose dvdd at 15 to 22 us
+instead of 30 to 45 us; power_down, newton_guard, code_change and startup take coarser maximum
+steps. The commit that made the change lists the rows it touched at the three corners,
+before and after; among them the figures moved by 0.04 mV (code_change_excursion), 0.003 V
+(wakeup_peak_idle) and 0.006 us (bias_ok_delay, wakeup_settle_idle) at most. make test runs core, then ldo
+on six cores and top on two side by side: 997 s on this machine before the release runs.
+
+Crossings
+~~~~~~~~~
+
+``make crossings`` runs the release-2 benches at the crossings of the logic supply with the
+input: dvdd 1.08 V with vdd 1.98 V and dvdd 1.32 V with vdd 1.62 V, each at ss, -20 C and
+wcs passives and at ff, 110 C and bcs passives. power_down, rewake, dvdd_loss, code_change
+and the two level_shift benches ran once at each of the four; wakeup at codes 0 and 3 and at
+0.1 and 10 mA; and startup and function with dvdd arriving during vdd's ramp (its 10 us rise
+from 5 us) and after it (from 15 us). In every other run dvdd is up before vdd. Every figure
+is within its row's limit (build/signoff/crossings_logic, crossings_wakeup and
+crossings_dvdd_late; 357 s on 8 cores, on b4f1619):
+
+==================================  ========================  ===========  ===============
+Figure                              Worst crossing            Worst        Limit
+==================================  ========================  ===========  ===============
+off current                         fast_logic_low            0.196 uA     at most 1 uA
+output with pd high in the ramp     fast_logic_low            35.6 mV      at most 0.1 V
+wake-up at code 3                   slow_logic_high, 10 mA    4.75 us      at most 10 us
+wake-up into code 0                 slow_logic_high, 10 mA    4.96 us      at most 10 us
+highest output in a wake-up         fast_logic_low, code 0    1.263 V      at most 1.32 V
+bias_ok margin, wakeup              fast_logic_high           0.239 us     at least 0 us
+the same in rewake                  fast_logic_low            0.184 us     no row
+rewake                              slow_logic_high           4.34 us      at most 10 us
+restart after dvdd lost             slow_logic_high           7.30 us      at most 20 us
+code change                         fast_logic_high           3.91 mV      at most 20 mV
+shifter edge                        slow_logic_high           6.14 ns      at most 20 ns
+shifter static current a channel    fast_logic_low            4.23 nA      at most 100 nA
+start-up with dvdd late             slow_logic_high           3.43 us      at most 20 us
+start-up peak with dvdd late        fast_logic_low            1.234 V      at most 1.32 V
+function with dvdd late             slow_logic_high           33.39 mV     at most 100 mV
+==================================  ========================  ===========  ===============
+
+The slowest code-3 wake-up from bias_ok rising to an output within 2% is 1.79 us, at
+slow_logic_high and 10 mA (1.53 us at slow_cold and 1 mA in the sign-off run), so the count of
+3.0 us leaves 1.2 us of margin. With dvdd arriving late, the regulator has already started at
+code 3 on vdd alone, and dvdd's arrival with every control low moves nothing: function's
+excursion is the same to the printed digits with dvdd from 5 or from 15 us.
+
 Design failures
 ---------------
 
@@ -896,6 +1091,59 @@ The ramp-started load step on the flat top took 13 minutes
    extraction, which would have put three such runs at the end of every CI. top_load_step
    starts from the Newton operating point and runs 12 us; it gives the same droop, recovery
    and release overshoot to the printed digits (The top cell).
+
+Tail switch dropping 10.1 mV
+   The first cut gave each tail unit 5 um of series switch, which dropped 10.1 mV at
+   slow_cold with 8 uA a unit, over the 10 mV budget. At 20 um a unit the drop is 2.56 mV
+   there (tail_switch_drop) and 5.3 mV in the worst case, ss at 1.62 V and 110 C.
+
+Shifter latches at -4.7 V in Newton
+   With no nodesets on the level shifter, Newton left cross-coupled nodes at unphysical
+   voltages such as -4.7 V. Every latch node, the detector and the control nets now have
+   nodesets at the state of the deck's code and pd (benches/newton_start.spice).
+
+Loop-gain sign check tripped at code 0
+   loop_gain stopped any run whose phase at 10 Hz was beyond 45 deg, as a sign error. At code
+   0 and 0.1 mA the dominant pole sits near 10 Hz, so a sound loop reads -46 deg there. The
+   bound is now 90 deg: a sign error still reads near 180 deg.
+
+pd_b edge of 12 ns
+   pd_b carries 0.3 pF. With the same 1 um PMOS as the other channels its rising edge took
+   12 ns at slow_cold; the pd channel's complement side is now twice as wide (6 ns).
+
+bias_ok pulsed as pd fell
+   The first ok_h was a gate of hold and pd_b. After a power-down sense is low and the hold
+   high, and pd_b rose a few nanoseconds before its kick released the hold, so ok_h pulsed
+   high for a few nanoseconds before the bias ran. nbias is now in the NMOS stack, at L 4 um,
+   so okn stays up until the bias runs.
+
+Newton diverged at code 2, 100 and 110 C
+   The level shifter's detector chain first took the start-up chain's nodesets (near vdd
+   less 0.1 to 0.4 V), and Newton diverged at tt, code 2, 5 mA, 100 and 110 C on the
+   extracted cells. With dvdd up the chain's gates sit at dvdd and its bottom device takes
+   nearly all of vdd, so its inner nodes now start within 70 mV of vdd, and the start-up's
+   new net low at vss.
+
+A ternary inside a B-source read the wrong level
+   A deck wrote the shed drive as ``v = {code < 2 ? 1 : 0} * v(dvdd)`` and read 1.0 V
+   where dvdd was 1.08 V. The level is now a .param computed once (``shed0_level`` and the
+   like), and the B-source multiplies v(dvdd) by it.
+
+newton_guard stopped on 'timestep too small'
+   The uic ramp of newton_guard stalled at 10 ps on the pwl breakpoint that the late-dvdd
+   option put into every deck's dvdd source, even when the option was off. dvdd now comes
+   from a B-source, which has no breakpoints.
+
+Model bench without the level shifter
+   The model bench and the two sweep benches list the cells they put in their netlist, and
+   the list missed level_shift once ldo held it, so every model run stopped on an unknown
+   subcircuit and the Miller fault aimed at model_pm_1ma could not be judged. level_shift is
+   now in the list.
+
+make overlap found four loop_gain runs
+   scripts/overlap.py ran loop_gain with iload and temp set, and signoff sim crossed them with
+   the code of every row of the bench, so it found runs at codes 0 to 2 beside code 3 and
+   stopped. It now sets the code too, and runs each code at its own lightest load.
 
 Measurement limits
 ------------------
