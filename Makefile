@@ -60,11 +60,12 @@ test: gmid layout
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items and unmet figures (signoff/pending):"
 	@cat signoff/pending
-	@# core first; then ldo on six cores and top on two, side by side. Their reports go outside the
-	@# project, since ldo's fault runs copy the project tree while top is running.
+	@# core first; then ldo on every core with top on two beside it, which leaves ldo all of them
+	@# once top ends. Their reports go outside the project, since ldo's fault runs copy the
+	@# project tree while top is running.
 	out=$$(mktemp -d); \
 	signoff run $(CORE) --out $$out/core; core=$$?; \
-	signoff run $(CONFIG) -j 6 --out $$out/ldo > $$out/ldo.log 2>&1 & ldo_pid=$$!; \
+	signoff run $(CONFIG) -j $$(nproc) --out $$out/ldo > $$out/ldo.log 2>&1 & ldo_pid=$$!; \
 	signoff run $(TOP) -j 2 --out $$out/top > $$out/top.log 2>&1; top=$$?; \
 	wait $$ldo_pid; ldo=$$?; \
 	cat $$out/ldo.log $$out/top.log; echo "Reports in $$out"; \

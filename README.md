@@ -44,8 +44,8 @@ its phase margin at a lower unity-gain frequency:
 | Code | shed2 shed1 shed0 | Tail units | Tail at tt | Use |
 |---|---|---|---|---|
 | 3 | 0 0 0 | 5 | 25 uA | 1 to 10 mA, the release-1 loop |
-| 2 | 0 0 1 | 3 | 15 uA | lighter loads |
-| 1 | 0 1 1 | 2 | 10 uA | lighter loads |
+| 2 | 0 0 1 | 3 | 15 uA | 0.5 to 5 mA |
+| 1 | 0 1 1 | 2 | 10 uA | 0.2 to 2 mA |
 | 0 | 1 1 1 | 1 | 5 uA | idle, 0.1 to 1 mA |
 
 Every control is active high and inactive at 0 V, so with every control low, or with dvdd at
@@ -325,7 +325,7 @@ space. Each runs as a bench of `signoff/core.toml` with a row on each cell, and 
 | `make layout-picture` | redraws `doc/core_layout.png` and `doc/ldo_layout.png` from the GDS |
 | `make lef` | writes `build/lef/ldo.lef` with Magic from the top's GDS and copies it to `lef/ldo.lef`; `make build/lef/ldo.lef` builds it alone, as CI does |
 | `signoff sim signoff/ldo.toml BENCH --corner tt` | one bench at one corner while designing. Run `make venv layout` first and put the venv first on the path (`export PATH=$PWD/build/venv/bin:$PATH`), because the benches' scripts run as python3 and the model bench needs the venv's packages; without them it stops and says so |
-| `make test` | what CI runs: the gm/ID tables, the layout and the LEF in build/, the tests in `tests/`, then `signoff run` on `signoff/core.toml`, then on `signoff/ldo.toml` (six cores) and `signoff/top.toml` (two cores) side by side, whole, with their reports in a temporary folder that the run names |
+| `make test` | what CI runs: the gm/ID tables, the layout and the LEF in build/, the tests in `tests/`, then `signoff run` on `signoff/core.toml`, then on `signoff/ldo.toml` (every core) and `signoff/top.toml` (two cores) side by side, whole, with their reports in a temporary folder that the run names |
 | `make crossings` | the short benches at the crossings of the specification's ranges, and the release-2 benches at the crossings of dvdd with vdd and with dvdd late, outside CI |
 | `make model-sweep` | the loop model alone from -20 to 110 C at 1, 2, 5 and 10 mA and the three corners, with the PTAT bias and with a fixed 5 uA, outside CI. It writes `doc/model_sweep.csv`, `doc/ugf_vs_temp.png` and `doc/droop_vs_temp.png`, and fails if any point failed |
 | `make release CONFIG=signoff/NAME.toml` | `signoff run --release` on a clean work tree, with its record in build/signoff/NAME/record.toml; `OPEN=1` records a plain `signoff run` |
