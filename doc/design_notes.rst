@@ -886,8 +886,9 @@ instead of 60 us from the ramp; wakeup, rewake and dvdd_loss wake or lose dvdd a
 instead of 30 to 45 us; power_down, newton_guard, code_change and startup take coarser maximum
 steps. The commit that made the change lists the rows it touched at the three corners,
 before and after; among them the figures moved by 0.04 mV (code_change_excursion), 0.003 V
-(wakeup_peak_idle) and 0.006 us (bias_ok_delay, wakeup_settle_idle) at most. make test runs core, then ldo
-on six cores and top on two side by side: 997 s on this machine before the release runs.
+(wakeup_peak_idle) and 0.006 us (bias_ok_delay, wakeup_settle_idle) at most. make test runs
+core, then ldo on every core with top on two beside it. CI on a clean clone of 0aac7e3 took
+1038 s (the README gives the parts).
 
 Crossings
 ~~~~~~~~~

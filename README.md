@@ -338,15 +338,17 @@ space. Each runs as a bench of `signoff/core.toml` with a row on each cell, and 
 The tools are ngspice 45, Magic, Netgen, KLayout with its Python module, xschem (for the
 symbol's test), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and `signoff`.
 
-`.ci/run` on a fresh clone of c9d28a9 with an empty HOME took 1235 s (20 min 35 s) on 8
-cores: the gm/ID tables, the layout, the LEF and the 179 tests, then the three configurations
-whole, one after the other. signoff/ldo.toml's rows took 646 s and its faults 162 s;
-signoff/top.toml's rc extraction took 136 s and its rows 324 s. The three verdicts were
-SIGNOFF PASS. Every figure equalled the release runs' on a37157a except top_output at tt,
-which moved by 0.04 uV. The lock check is N/A in a clone with nothing beside it. The run is
-above the 15 minutes the plan expected: the same ldo.toml benches ran 1.5 to 2 times longer
-a run than in the release on 74857ac (dc_error 4.6 against 2.9 s, startup 131 against 64 s),
-and signoff/top.toml adds about 8 minutes.
+`.ci/run` on a fresh clone of 0aac7e3 with an empty HOME took 1038 s (17 min 18 s) on 8
+cores, within the 20 minutes that release 2's issue sets: the gm/ID tables, the layout, the
+LEF and the 195 tests, then signoff/core.toml (about 1.5 min), then signoff/ldo.toml on every
+core with signoff/top.toml on two beside it. ldo.toml's rows took 778 s and its faults 145 s;
+top.toml's rc extraction took 115 s and its rows 635 s, beside ldo. The verdicts were
+SIGNOFF PASS for core and top and SIGNOFF OPEN for ldo, with only the control logic's rows
+open. Every figure equalled the runs' on b4f1619 except top_droop, which moved by 0.3 uV at
+each corner. The lock check is N/A in a clone with nothing beside it. With ldo.toml on six
+cores (clone of 5fd5ad5) CI took 1124 s. The release-2 rows added 97 runs to ldo.toml; the
+benches' shorter transients (design notes, Bench time) and the two configurations side by
+side keep the whole below the 1235 s that release 1 took.
 
 ## Documents
 
