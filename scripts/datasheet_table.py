@@ -81,8 +81,11 @@ def characteristics(spec_rows, values, run, drawn=(), commands=(), path="values.
         if row.get("stretch"):
             status += " (stretch)"
 
+        # a row open in signoff/pending with no figure has no source yet
+        origin = "none yet" if not entries and row["name"] in pending else source(row, entries, drawn, commands,
+                                                                                  simulated)
         lines.append([row["name"], limit_text(row), least, middle, greatest, row.get("unit") or "none", status,
-                      source(row, entries, drawn, commands, simulated), made_by])
+                      origin, made_by])
     return lines
 
 

@@ -153,3 +153,13 @@ def test_area_missing_from_the_report_fails(tmp_path):
 def test_garbled_lef_fails():
     with pytest.raises(results_table.TableError, match="not a number"):
         datasheet_table.pins(CASES / "lef" / "garbled_number.lef")
+
+
+def test_row_open_in_pending_has_no_source_yet():
+    path = CASES / "datasheet_values.csv"
+    lines = datasheet_table.characteristics(results_table.rows(CONFIG), results_table.read_values(path), RUN,
+                                            results_table.drawn_cells(CONFIG), results_table.layout_commands(CONFIG),
+                                            path, pending={"recovery"})
+    cells = {line[0]: dict(zip(datasheet_table.HEADINGS, line)) for line in lines}
+    assert (cells["recovery"]["Status"], cells["recovery"]["Source"]) == ("open, in signoff/pending", "none yet")
+    assert cells["model_pm"]["Status"] == "not measured"
