@@ -59,5 +59,11 @@ let drops[2] = drop2_mv
 let switch_drop_mv = vecmax(drops)
 let high_tail_ua = 1e6 * i(vtailmeter)
 print drop0_mv drop1_mv drop2_mv switch_drop_mv high_tail_ua
+* The drops must come from the 8 uA point: five units at 8 uA carry about 40 uA (39.1 to 40.5 uA
+* at the three corners). A failed op would leave the 5 uA point's vectors in place.
+if high_tail_ua lt 36 or high_tail_ua gt 44
+  echo "tail at $&high_tail_ua uA, not the 40 uA of five units at 8 uA"
+  quit 1
+end
 .endc
 .end

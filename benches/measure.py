@@ -88,6 +88,18 @@ def settle_time(time, signal, start, stop, band, final=None, tail=0.5e-6):
     return float(crossing - start)
 
 
+RUNNING_BAND = 0.1
+
+
+def regulating(vout):
+    """Mean of VOUT, which must lie within RUNNING_BAND of 1.2 V: a dead or held-off output would
+    otherwise show no droop at all. The band is the operating-point state check's."""
+    level = float(np.mean(vout))
+    if abs(level - VREF) > RUNNING_BAND:
+        raise MeasureError(f"the output is at {level:.3f} V before the change, not regulating")
+    return level
+
+
 def step_figures(time, vout, step):
     """Droop, recovery and release overshoot of a load step and its release."""
     rise, _ = edges(time, step)
@@ -96,7 +108,7 @@ def step_figures(time, vout, step):
     top = rise + int(np.argmax(step[rise:] >= step.max() - 1e-3 * height))
     fall_start = float(time[top + int(np.argmax(step[top:] < step.max() - 1e-3 * height))])
     before = window(time, rise_start - 1e-6, rise_start)
-    baseline = float(np.mean(vout[before]))
+    baseline = regulating(vout[before])
     loaded = window(time, rise_start, fall_start)
     droop = baseline - float(vout[loaded].min())
     recovery = settle_time(time, vout, rise_start, fall_start, 0.01)
@@ -165,7 +177,7 @@ def code_change(path):
     if abs(code[-1] - code[0]) > 0.1 or code.min() > 0.1:
         raise MeasureError("the code does not step down to 0 and back")
     first = float(time[moved[0]])
-    baseline = float(np.mean(wave["vout"][window(time, first - 1e-6, first)]))
+    baseline = regulating(wave["vout"][window(time, first - 1e-6, first)])
     after = time >= first
     return {"excursion_mv": 1e3 * float(np.max(np.abs(wave["vout"][after] - baseline)))}
 
@@ -264,7 +276,11 @@ def rewake(path):
 
 def dvdd_loss(path):
     time, wave = read_waveform(path, ["vout", "dvdd", "source"])
-    loss = crossing(time, wave["dvdd"], 0.99 * float(wave["dvdd"][0]), 0, rising=False)
+    dvdd = wave["dvdd"]
+    # the fall starts at the last sample still at the initial level before it crosses 99%
+    falling = crossing(time, dvdd, 0.99 * float(dvdd[0]), 0, rising=False)
+    level = np.flatnonzero((time < falling) & (dvdd >= dvdd[0] - 1e-6))
+    loss = float(time[level[-1]])
     if value_at(time, wave["vout"], loss) > HELD_OFF:
         raise MeasureError("the output was not held off before dvdd fell")
     restart = settle_time(time, wave["vout"], loss, time[-1] + 1e-12, WAKE_BAND * VREF, VREF)

@@ -95,6 +95,13 @@ def test_droop_and_release_are_told_apart():
     assert deep_release["release_mv"] == pytest.approx(60, abs=0.3)
 
 
+@pytest.mark.parametrize("level", [0.0, 1.32])
+def test_a_step_from_an_output_that_does_not_regulate_is_refused(level):
+    time, vout, step = load_step_wave()
+    with pytest.raises(measure.MeasureError):
+        measure.step_figures(time, vout - 1.2 + level, step)
+
+
 def test_a_step_that_falls_first_is_refused():
     time, vout, step = load_step_wave()
     with pytest.raises(measure.MeasureError):
@@ -174,6 +181,13 @@ def test_code_change_excursion_from_the_level_before(tmp_path, dip):
     time, vout, code = code_change_wave(dip=dip)
     figures = measure.code_change(write(tmp_path / "code_change.txt", time=time, vout=vout, code=code))
     assert figures["excursion_mv"] == pytest.approx(1e3 * abs(dip))
+
+
+def test_code_change_from_a_dead_output_fails(tmp_path):
+    time, vout, code = code_change_wave(level=0.0)
+    path = write(tmp_path / "code_change.txt", time=time, vout=vout, code=code)
+    with pytest.raises(measure.MeasureError):
+        measure.code_change(path)
 
 
 def test_code_change_without_a_change_fails(tmp_path):
@@ -284,9 +298,10 @@ def test_dvdd_loss_from_a_file(tmp_path):
     source = np.where(time < 31e-6, 0.0, 0.05)
     figures = measure.dvdd_loss(write(tmp_path / "dvdd_loss.txt", time=time, vout=vout, dvdd=dvdd,
                                       source=source))
-    start = WAKE + 0.01 * 1e-6
+    # from the start of the fall, not from its 99% crossing 10 ns later
+    start = WAKE
     assert figures["restart_us"] == pytest.approx(1e6 * (32e-6 + 1e-6 * np.log(50) - start), rel=0.01)
-    assert figures["bias_us"] == pytest.approx(1e6 * (31e-6 - start), rel=0.01)
+    assert figures["bias_us"] == pytest.approx(1e6 * (31e-6 - start), abs=0.003)
 
     running = write(tmp_path / "dvdd_loss.txt", time=time, vout=np.full_like(time, 1.2), dvdd=dvdd,
                     source=source)
