@@ -8,8 +8,9 @@
 .options itl1=1000 gminsteps=0 srcsteps=0
 
 * tail units in the code
-* With m of the five units on, the weak-inversion pair needs n UT ln(5/m) less Vgs, so the tail
-* sits up to 37 mV higher at code 0, and the mirror's Vsg is up to 60 mV lower.
+* With m of the five units on, the weak-inversion pair carries 5/m times less current. Its sources
+* then rise by UT ln(5/m), 23 mV at -20 C (the cold end, as for every value here) and 37 mV at
+* code 0; the mirror's gate-driven Vsg falls by n UT ln(5/m), with n near 1.6, 60 mV at code 0.
 .param start_units={code < 1 ? 1 : (code < 2 ? 2 : (code < 3 ? 3 : 5))}
 .param start_pair_shift={0.023*ln(5/start_units)} start_mirror_shift={0.037*ln(5/start_units)}
 

@@ -44,8 +44,9 @@ xmgp gate pd_b vdd vdd sg13_hv_pmos w=10u l=0.45u
 * ok_h: hold released, pd low and nbias up
 * While pd, sense is low and the hold high, so a gate of hold and pd_b alone pulsed ok_h for a
 * few nanoseconds as pd_b rose ahead of the kick. With nbias in the stack, okn stays up until the
-* bias runs, and at L 4 um the bias current itself discharges okn: ok_h rises 0.39 to 0.51 us
-* after the bias has settled within 10%, and 0.31 us or more before the output settles (code 3).
+* bias runs, and at L 4 um the bias current itself discharges okn: bias_ok rises 0.38 to 0.51 us
+* after the bias has settled within 10% at the three corners (0.24 us at ff, 110 C and 1.62 V),
+* and 0.31 us or more before the output settles (wakeup, code 3).
 xmkn1 okn hold mid vss sg13_hv_nmos w=1u l=0.45u
 xmkn2 mid pd_b low vss sg13_hv_nmos w=1u l=0.45u
 xmkn3 low nbias vss vss sg13_hv_nmos w=1u l=4u

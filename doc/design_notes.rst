@@ -863,7 +863,7 @@ The wake-up follows the logic's sequence (finding 31): code 3 from pd falling un
 150 cycles of 50 MHz (3.0 us) from bias_ok rising has ended, then one code step a microsecond
 to the requested code. The count is the slowest code-3 wake-up from bias_ok rising to an
 output within 2%, 1.79 us at ss, -20 C, 1.62 V and 10 mA (Crossings, below), with 1.2 us of
-margin; the next issue's WAKE_CYCLES is this count. The wake-up takes 4.49 us at code 3 and
+margin; the control logic's wake count is this figure. The wake-up takes 4.49 us at code 3 and
 1 mA and 4.70 us into code 0 at 0.1 mA (slow_cold, against 10 us), with peaks of 1.230 and
 1.263 V at fast_hot.
 A rewake after 0.5 us of power-down, the shortest pd pulse the logic makes (finding 36),

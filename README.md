@@ -339,7 +339,7 @@ The tools are ngspice 45, Magic, Netgen, KLayout with its Python module, xschem 
 symbol's test), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and `signoff`.
 
 `.ci/run` on a fresh clone of 0aac7e3 with an empty HOME took 1038 s (17 min 18 s) on 8
-cores, within the 20 minutes that release 2's issue sets: the gm/ID tables, the layout, the
+cores, within 20 minutes: the gm/ID tables, the layout, the
 LEF and the 195 tests, then signoff/core.toml (about 1.5 min), then signoff/ldo.toml on every
 core with signoff/top.toml on two beside it. ldo.toml's rows took 778 s and its faults 145 s;
 top.toml's rc extraction took 115 s and its rows 635 s, beside ldo. The verdicts were
