@@ -1,6 +1,6 @@
 * load_step: ilow to ihigh and back with 1 us edges, from the Newton operating point at ilow
 * The deck starts from the operating point instead of the input ramp, as top_load_step does,
-* which gave the same droop and recovery to the printed digits in a quarter of the time.
+* which gave the same droop and recovery to the printed digits in under a third of the time.
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/load.spice
 .include $ROOT/benches/controls.spice

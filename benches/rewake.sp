@@ -3,9 +3,6 @@
 .include $ROOT/benches/load.spice
 .param code=0 iload=0.1m sleep=22u wake=22.5u
 
-* wake count, in 50 MHz cycles from bias_ok rising, as in the wakeup bench
-.param wake_cycles=150 cycle=20n
-
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 0.1
 xdut vdd vout_pin vout vref 0 dvdd pd shed0 shed1 shed2 bias_ok ldo
@@ -15,29 +12,13 @@ vdvdd dvdd 0 dc {dvdd}
 vpd pd_drive 0 pwl(0 0 {sleep} 0 {sleep + 1n} {dvdd} {wake} {dvdd} {wake + 1n} 0)
 rpd pd_drive pd 1k
 
-* shed levels of the row's code
-.param level0={code < 3 ? dvdd : 0} level1={code < 2 ? dvdd : 0} level2={code < 1 ? dvdd : 0}
-
 * first start: code 3 from the ramp, then one step a microsecond from 15 us down to the row's
 * code, held until the wake-up sets code 3 again
 vfirst0 first0 0 pwl(0 0 15u 0 {15u + 1n} {level0} {wake} {level0} {wake + 1n} 0)
 vfirst1 first1 0 pwl(0 0 16u 0 {16u + 1n} {level1} {wake} {level1} {wake + 1n} 0)
 vfirst2 first2 0 pwl(0 0 17u 0 {17u + 1n} {level2} {wake} {level2} {wake + 1n} 0)
 
-* count: 1 V a microsecond while bias_ok is high after the wake-up, cleared within nanoseconds
-* whenever bias_ok drops
-ccount count 0 1p
-bcount 0 count i = u(v(bias_ok) - {dvdd / 2}) * u(time - {wake}) * 1u
-+ - (1 - u(v(bias_ok) - {dvdd / 2})) * v(count) / 1k
-
-* after the count, the same steps down, each a 1 ns edge of the count
-.param count_end={1e6 * wake_cycles * cycle}
-bshed0 shed0_drive 0 v = max(v(first0), {level0} * min(max((v(count) - {count_end}) / 1m, 0), 1))
-bshed1 shed1_drive 0 v = max(v(first1), {level1} * min(max((v(count) - {count_end + 1}) / 1m, 0), 1))
-bshed2 shed2_drive 0 v = max(v(first2), {level2} * min(max((v(count) - {count_end + 2}) / 1m, 0), 1))
-rshed0 shed0_drive shed0 1k
-rshed1 shed1_drive shed1 1k
-rshed2 shed2_drive shed2 1k
+.include $ROOT/benches/wake_sequence.spice
 
 .control
 save vout supply pd bias_ok xdut.xbias.source count
