@@ -868,7 +868,7 @@ margin; the control logic's wake count is this figure. The wake-up takes 4.49 us
 1.263 V at fast_hot.
 A rewake after 0.5 us of power-down, the shortest pd pulse the logic makes (finding 36),
 settles in 4.34 us with a peak of 1.244 V; the output is still near 1 V when pd falls. With
-dvdd lost while pd is high, the defaults bring the regulator back at code 3 within 7.22 us of
+dvdd lost while pd is high, the defaults bring the regulator back at code 3 within 7.23 us of
 the fall's start (dvdd_loss_restart), and with dvdd at 0 V throughout the input ramp starts it
 in 3.57 us with a peak of 1.234 V (startup_settle_nodvdd, startup_peak_nodvdd; finding 33).
 
@@ -900,7 +900,9 @@ and the two level_shift benches ran once at each of the four; wakeup at codes 0 
 0.1 and 10 mA; and startup and function with dvdd arriving during vdd's ramp (its 10 us rise
 from 5 us) and after it (from 15 us). In every other run dvdd is up before vdd. Every figure
 is within its row's limit (build/signoff/crossings_logic, crossings_wakeup and
-crossings_dvdd_late; 357 s on 8 cores, on b4f1619):
+crossings_dvdd_late; 357 s on 8 cores, on b4f1619). dvdd_loss ran again on 5781aac, after its
+measure was corrected to count from the start of dvdd's fall (crossings_dvdd_loss); its row
+below is from that run:
 
 ==================================  ========================  ===========  ===============
 Figure                              Worst crossing            Worst        Limit
@@ -913,7 +915,7 @@ highest output in a wake-up         fast_logic_low, code 0    1.263 V      at mo
 bias_ok margin, wakeup              fast_logic_high           0.239 us     at least 0 us
 the same in rewake                  fast_logic_low            0.184 us     no row
 rewake                              slow_logic_high           4.34 us      at most 10 us
-restart after dvdd lost             slow_logic_high           7.30 us      at most 20 us
+restart after dvdd lost             slow_logic_high           7.31 us      at most 20 us
 code change                         fast_logic_high           3.91 mV      at most 20 mV
 shifter edge                        slow_logic_high           6.14 ns      at most 20 ns
 shifter static current a channel    fast_logic_low            4.23 nA      at most 100 nA
@@ -1145,6 +1147,28 @@ make overlap found four loop_gain runs
    scripts/overlap.py ran loop_gain with iload and temp set, and signoff sim crossed them with
    the code of every row of the bench, so it found runs at codes 0 to 2 beside code 3 and
    stopped. It now sets the code too, and runs each code at its own lightest load.
+
+Load steps measured from an output that might not regulate
+   Found reading the change as at a design review, with no such run seen. load_step now
+   starts from the Newton operating point, whose state the op checks, but its transient takes
+   its own operating point, and step_figures and code_change took the level before the step
+   as their baseline whatever it was. A dead or held-off output would have shown no droop and
+   passed. Both measures now fail unless that level lies within 0.1 V of 1.2 V.
+
+dvdd_loss counted from 10 ns into the fall
+   Found at the same reading. The measure took dvdd's 99% crossing, 10 ns into its 1 us fall,
+   as the start that dvdd_loss_restart's about names. It now takes the last sample at the
+   initial level; the figure grows by those 10 ns (7.222 to 7.232 us at slow_cold).
+
+Tail-switch drops read from an unchecked op
+   Found at the same reading. The amplifier bench reads the switch drops from a second op at
+   8 uA a unit and did not check that it ran; a failed op would have left the vectors of an
+   earlier analysis. The bench now stops unless that op's tail carries about 40 uA.
+
+Start values with a formula that did not give them
+   newton_start's comment derived the tail's shift per code as n UT ln(5/m), 58 mV at code 0,
+   while the value used, 0.023 ln(5/m), is UT ln(5/m) at -20 C: the pair's sources follow UT,
+   its gates n UT. The comment now says so; the values did not change.
 
 Measurement limits
 ------------------
