@@ -788,7 +788,7 @@ Code   shed2, shed1, shed0     Tail units  Tail (tt)   Range it serves
 =====  ======================  ==========  ==========  ====================================
 
 The figures below come from ``signoff run signoff/ldo.toml`` and ``signoff run --release
-signoff/core.toml`` on b4f1619 (the README's tables), with every block extracted.
+signoff/core.toml`` on 7e6db84 (the README's tables), with every block extracted.
 
 Level shifter
 ~~~~~~~~~~~~~
