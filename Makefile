@@ -89,19 +89,27 @@ crossings: venv layout
 # the model alone from -20 to 110 C at the three corners, PTAT and fixed bias, outside CI
 SWEEP_CORNERS := tt,slow_cold,fast_hot
 SWEEP_TEMPS := -20,-7,6,19,27,32,45,58,71,84,97,110
+SWEEP_CODES := 0,1,2,3
 SWEEP_RUN := build/signoff/model_sweep
-SWEEP_SIM := signoff sim $(CONFIG) model_sweep_ptat model_sweep_fixed --corner $(SWEEP_CORNERS) --at temp=$(SWEEP_TEMPS) --out $(SWEEP_RUN)
+# PTAT bias at every load-range code; the fixed bias is the comparison at code 3 alone. Each
+# signoff sim empties its own folder, so the two have one each.
+SWEEP_PTAT := signoff sim $(CONFIG) model_sweep_ptat --corner $(SWEEP_CORNERS) --at code=$(SWEEP_CODES) \
+	--at temp=$(SWEEP_TEMPS) --out $(SWEEP_RUN)/ptat
+SWEEP_FIXED := signoff sim $(CONFIG) model_sweep_fixed --corner $(SWEEP_CORNERS) --at temp=$(SWEEP_TEMPS) \
+	--out $(SWEEP_RUN)/fixed
 # transistor points come from the last release run in build/signoff/ldo, named by its record
 LDO_RUN_LABEL = $(shell python3 scripts/release.py --describe ldo)
 
 # A failed point must still reach the table as failed, so every step runs and the target fails after.
 .PHONY: model-sweep
 model-sweep: venv layout
-	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(SWEEP_SIM); sim=$$?; \
-	$(PYTHON) model/sweep.py --run $(SWEEP_RUN)/spec --corners $(SWEEP_CORNERS) --temps=$(SWEEP_TEMPS) \
-		--command "$(SWEEP_SIM)"; sweep=$$?; \
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(SWEEP_PTAT); ptat=$$?; \
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(SWEEP_FIXED); fixed=$$?; \
+	$(PYTHON) model/sweep.py --run $(SWEEP_RUN)/ptat/spec --run $(SWEEP_RUN)/fixed/spec \
+		--corners $(SWEEP_CORNERS) --temps=$(SWEEP_TEMPS) --codes $(SWEEP_CODES) \
+		--command "$(SWEEP_PTAT); $(SWEEP_FIXED)"; sweep=$$?; \
 	label="$(LDO_RUN_LABEL)"; [ -n "$$label" ] && $(PYTHON) model/sweep_plots.py --label "$$label"; plots=$$?; \
-	[ $$sim -eq 0 ] && [ $$sweep -eq 0 ] && [ $$plots -eq 0 ]
+	[ $$ptat -eq 0 ] && [ $$fixed -eq 0 ] && [ $$sweep -eq 0 ] && [ $$plots -eq 0 ]
 
 # worst phase margin with the extracted devices' overlap capacitance put back, outside CI
 .PHONY: overlap

@@ -8,11 +8,15 @@ import numpy as np
 from ldo_model import Amplifier, PassStage, fit_transadmittance
 
 ROOT = Path(__file__).resolve().parent.parent
-LOADS = [1e-3, 2e-3, 5e-3, 10e-3]
+# load points of each load-range code, from the lightest load of its range to the heaviest
+CODE_LOADS = {3: [1e-3, 2e-3, 5e-3, 10e-3], 2: [0.5e-3, 1e-3, 2e-3, 5e-3],
+              1: [0.2e-3, 0.5e-3, 1e-3, 2e-3], 0: [0.1e-3, 0.2e-3, 0.5e-3, 1e-3]}
+LOADS = CODE_LOADS[3]
+TAIL_UNITS = {3: 5, 2: 3, 1: 2, 0: 1}
 BOLTZMANN_OVER_Q = 8.617333e-5
 FIXED_BIAS = 5e-6
-# five tail units at the 1 uA floor of the bias branch, far above the zero-current state
-LEAST_TAIL = 5e-6
+# a tail unit at the 1 uA floor of the bias branch, far above the zero-current state
+LEAST_UNIT = 1e-6
 # Newton from nodesets only: a fallback would hide a failed operating point and cost minutes.
 # optran's first three words override noopiter, gminsteps and srcsteps, and its zero step
 # deselects the transient op.
@@ -90,7 +94,15 @@ def port_run(driven, quiet, conductances=(), capacitances=()):
     return "\n".join("  " + line for line in lines)
 
 
-def amplifier_circuit(header, netlist, vdd, vref, gate, bias):
+def tail_switches(code, vdd):
+    """Gate levels of the tail groups on0..on2 (2, 1 and 1 units) at a load-range code."""
+    if code not in TAIL_UNITS:
+        raise BlockError(f"no load-range code {code}")
+    # shed0 cuts the group of 2 below code 3, shed1 a unit below code 2, shed2 one below code 1
+    return " ".join(f"{vdd if code > 2 - group else 0}" for group in range(3))
+
+
+def amplifier_circuit(header, netlist, vdd, vref, gate, bias, code=3):
     if bias == "ptat":
         source = ("xbias vdd 0 nbias pbias 0 vdd ptat_bias\n"
                   "xstart vdd 0 nbias hold 0 vdd ok bias_startup\n"
@@ -108,13 +120,17 @@ def amplifier_circuit(header, netlist, vdd, vref, gate, bias):
                   ".nodeset v(nbias)=0.6\n")
     else:
         raise BlockError(f"unknown bias {bias}")
+    switches = tail_switches(code, vdd).split()
     return f"""{head(header, netlist)}{NEWTON}
 vsupply vdd 0 dc {vdd}
 * the reference through the regulator benches' 1 kOhm
 vreference reference 0 dc {vref}
 rreference reference vref 1k
 {source}vtailmeter amp_vss 0 0
-xamp vdd amp_vss inp vref out nbias vdd vdd vdd error_amp
+xamp vdd amp_vss inp vref out nbias switch0 switch1 switch2 error_amp
+von0 switch0 0 dc {switches[0]}
+von1 switch1 0 dc {switches[1]}
+von2 switch2 0 dc {switches[2]}
 vinput inp 0 dc {vref} ac 0
 vhold out 0 dc {gate:.6f} ac 0
 bthermal thermal 0 v = {BOLTZMANN_OVER_Q} * (temper + 273.15)
@@ -122,7 +138,7 @@ bthermal thermal 0 v = {BOLTZMANN_OVER_Q} * (temper + 273.15)
 """
 
 
-def amplifier_deck(header, netlist, vdd, vref, gates, bias="ptat"):
+def amplifier_deck(header, netlist, vdd, vref, gates, bias="ptat", code=3):
     """Small-signal runs at each gate voltage, each from a Newton operating point."""
     check = "  let source_mv = 0\n  let sense_mv = 0\n"
     if bias == "ptat":
@@ -139,7 +155,7 @@ def amplifier_deck(header, netlist, vdd, vref, gates, bias="ptat"):
 """
     points = " ".join(f"{gate:.6f}" for gate in gates)
     return f"""* error_amp alone at its bias, output held at the pass gate's voltage
-{amplifier_circuit(header, netlist, vdd, vref, gates[0], bias)}
+{amplifier_circuit(header, netlist, vdd, vref, gates[0], bias, code)}
 .control
 set num_threads=1
 {NEWTON_CONTROL}
@@ -241,7 +257,7 @@ def pass_stages(output, loads=LOADS):
     return stages
 
 
-def amplifiers(output, gates):
+def amplifiers(output, gates, code=3):
     found = records(output, "amplifier", AMPLIFIER_FIELDS)
     if len(found) != len(gates):
         raise BlockError(f"error_amp gave {len(found)} of {len(gates)} points")
@@ -250,7 +266,7 @@ def amplifiers(output, gates):
     for point in found:
         if point["gm_ea"] <= 0 or point["g_out"] <= 0:
             raise BlockError(f"error_amp point without gain: {point}")
-        if point["tail"] < LEAST_TAIL:
+        if point["tail"] < LEAST_UNIT * TAIL_UNITS[code]:
             raise BlockError(f"error_amp tail of {point['tail']:g} A: the bias has not started")
         spectrum = [row for row in spectra if row["gate"] == point["gate"]]
         if len(spectrum) < 8:
@@ -267,11 +283,16 @@ def amplifiers(output, gates):
     return result
 
 
-def loop_gain_deck(header, netlist):
-    """The transistor loop-gain bench, on the run's own blocks."""
+def loop_gain_deck(header, netlist, code=3):
+    """The transistor loop-gain bench, on the run's own blocks, at a load-range code."""
     text = (ROOT / "benches" / "loop_gain.sp").read_text().replace("$ROOT", str(ROOT))
     title, body = text.split("\n", 1)
-    return f"{title}\n{head(header, netlist)}.control\nset num_threads=1\n.endc\n{body}"
+    if code not in TAIL_UNITS:
+        raise BlockError(f"no load-range code {code}")
+    body, end = body.rsplit(".end", 1)
+    # the last .param wins, over the code=3 default of benches/controls.spice
+    return (f"{title}\n{head(header, netlist)}.control\nset num_threads=1\n.endc\n{body}"
+            f".param code={code}\n.end{end}")
 
 
 def transistor_margins(output):

@@ -9,13 +9,20 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+from bench import load_tag  # noqa: E402
+from blocks import CODE_LOADS  # noqa: E402
+
 BIASES = {"ptat": "model_sweep_ptat", "fixed": "model_sweep_fixed"}
-LOADS_MA = [1, 2, 5, 10]
-COMPARED_LOAD_MA = 5
-COLUMNS = ["corner", "bias", "temp_c", "load_ma", "ugf_mhz", "pm_deg", "droop_mv", "tail_ua", "gm_ea_us",
-           "status", "reason"]
+# the fixed bias is the comparison for the design's code 3 alone
+FIXED_CODES = [3]
+# the load of each code's temperature ratio: 5 mA at code 3 as the specification's row, 0.5 mA
+# below it as ugf_ratio_codes
+COMPARED_LOAD = {3: 5e-3, 2: 0.5e-3, 1: 0.5e-3, 0: 0.5e-3}
+COLUMNS = ["corner", "bias", "code", "temp_c", "load_ma", "ugf_mhz", "pm_deg", "droop_mv", "tail_ua",
+           "gm_ea_us", "status", "reason"]
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
-FOLDER = re.compile(r"^(?P<corner>.+)_temp_(?P<temp>-?\d+(?:\.\d*)?)$")
+FOLDER = re.compile(r"^(?P<corner>.+?)(?:_code_(?P<code>\d+(?:\.0*)?))?_temp_(?P<temp>-?\d+(?:\.\d*)?)$")
 
 
 def read_log(path):
@@ -46,25 +53,28 @@ def read_log(path):
 
 
 def point_folders(bench_folder):
-    """Run folders of one bench by (corner, temperature)."""
+    """Run folders of one bench by (corner, code, temperature); a run without a code is code 3."""
     found = {}
     if bench_folder.is_dir():
         for folder in bench_folder.iterdir():
             match = FOLDER.match(folder.name)
             if folder.is_dir() and match:
-                found[(match["corner"], float(match["temp"]))] = folder
+                code = int(float(match["code"])) if match["code"] else 3
+                found[(match["corner"], code, float(match["temp"]))] = folder
     return found
 
 
-def point_rows(corner, bias, temp, figures, reason):
+def point_rows(corner, bias, code, temp, figures, reason):
     rows = []
-    for load in LOADS_MA:
-        row = {"corner": corner, "bias": bias, "temp_c": f"{temp:g}", "load_ma": load}
-        wanted = {"ugf_mhz": f"model_ugf_{load}ma_mhz", "pm_deg": f"model_pm_{load}ma_deg",
+    loads = CODE_LOADS[code]
+    for load in loads:
+        tag = load_tag(load)
+        row = {"corner": corner, "bias": bias, "code": code, "temp_c": f"{temp:g}", "load_ma": f"{load * 1e3:g}"}
+        wanted = {"ugf_mhz": f"model_ugf_{tag}_mhz", "pm_deg": f"model_pm_{tag}_deg",
                   "tail_ua": "tail_ua", "gm_ea_us": "gm_ea_us"}
-        # droop belongs to the step from 1 mA up to this load
-        if load != LOADS_MA[0]:
-            wanted["droop_mv"] = f"model_droop_{load}ma_mv"
+        # droop belongs to the step from the code's lightest load up to this one
+        if load != loads[0]:
+            wanted["droop_mv"] = f"model_droop_{tag}_mv"
         missing = [name for name in wanted.values() if figures is not None and name not in figures]
         if figures is None or missing:
             row.update(status="failed", reason=reason or f"no {' '.join(missing)}")
@@ -75,18 +85,23 @@ def point_rows(corner, bias, temp, figures, reason):
     return rows
 
 
-def collect(run, corners, temps):
+def collect(runs, corners, temps, codes):
+    """Rows of every point; each bench's run folders are looked for in every spec folder of RUNS."""
     rows = []
     for corner in corners:
         for bias, bench in BIASES.items():
-            folders = point_folders(run / bench)
-            for temp in temps:
-                folder = folders.get((corner, temp))
-                if folder is None:
-                    figures, reason = None, f"no run folder for {corner} at {temp:g} C in {run / bench}"
-                else:
-                    figures, reason = read_log(folder / "command.log")
-                rows.append(point_rows(corner, bias, temp, figures, reason))
+            folders = {}
+            for run in runs:
+                folders.update(point_folders(run / bench))
+            for code in codes if bias == "ptat" else FIXED_CODES:
+                for temp in temps:
+                    folder = folders.get((corner, code, temp))
+                    if folder is None:
+                        figures, reason = None, (f"no run folder for {corner} code {code} at {temp:g} C "
+                                                 f"in {' or '.join(str(run / bench) for run in runs)}")
+                    else:
+                        figures, reason = read_log(folder / "command.log")
+                    rows.append(point_rows(corner, bias, code, temp, figures, reason))
     return [row for group in rows for row in group]
 
 
@@ -100,9 +115,10 @@ def write_table(path, rows, command):
             writer.writerow({column: row.get(column, "") for column in COLUMNS})
 
 
-def ugf_ratio(rows, corner, bias):
+def ugf_ratio(rows, corner, bias, code):
+    compared = f"{COMPARED_LOAD[code] * 1e3:g}"
     points = [row for row in rows if row["corner"] == corner and row["bias"] == bias
-              and row["load_ma"] == COMPARED_LOAD_MA]
+              and row["code"] == code and row["load_ma"] == compared]
     failed = [row for row in points if row["status"] != "ok"]
     if not points or failed:
         return None, len(failed)
@@ -110,29 +126,27 @@ def ugf_ratio(rows, corner, bias):
     return max(values) / min(values), 0
 
 
-def summary(rows, corners):
-    lines = [f"largest over smallest model ugf at {COMPARED_LOAD_MA} mA over temperature, and lowest phase margin"]
+def summary(rows, corners, codes):
+    lines = ["largest over smallest model ugf over temperature (5 mA at code 3, 0.5 mA below), "
+             "and lowest phase margin"]
     for corner in corners:
-        ratios = {}
         for bias in BIASES:
-            ratio, failed = ugf_ratio(rows, corner, bias)
-            ratios[bias] = f"{ratio:.3f}" if ratio is not None else f"incomplete ({failed} failed)"
-        good = [row for row in rows if row["corner"] == corner and row["status"] == "ok"]
-        margins = []
-        for bias in BIASES:
-            here = [row for row in good if row["bias"] == bias]
-            if here:
-                low = min(here, key=lambda row: float(row["pm_deg"]))
-                margins.append(f"{bias} {float(low['pm_deg']):.1f} deg at {low['load_ma']} mA, {low['temp_c']} C")
-            else:
-                margins.append(f"{bias} none")
-        lines.append(f"  {corner}: ugf ratio ptat {ratios['ptat']}, fixed {ratios['fixed']}; "
-                     f"lowest phase margin {', '.join(margins)}")
+            for code in codes if bias == "ptat" else FIXED_CODES:
+                ratio, failed = ugf_ratio(rows, corner, bias, code)
+                ratio = f"{ratio:.3f}" if ratio is not None else f"incomplete ({failed} failed)"
+                here = [row for row in rows if row["corner"] == corner and row["bias"] == bias
+                        and row["code"] == code and row["status"] == "ok"]
+                if here:
+                    low = min(here, key=lambda row: float(row["pm_deg"]))
+                    margin = f"{float(low['pm_deg']):.1f} deg at {low['load_ma']} mA, {low['temp_c']} C"
+                else:
+                    margin = "none"
+                lines.append(f"  {corner} {bias} code {code}: ugf ratio {ratio}; lowest phase margin {margin}")
     failed = [row for row in rows if row["status"] != "ok"]
     if failed:
-        points = sorted({(row["corner"], row["bias"], row["temp_c"], row["reason"]) for row in failed})
+        points = sorted({(row["corner"], row["bias"], row["code"], row["temp_c"], row["reason"]) for row in failed})
         lines.append(f"{len(failed)} rows failed:")
-        lines += [f"  {corner} {bias} {temp} C: {reason}" for corner, bias, temp, reason in points]
+        lines += [f"  {corner} {bias} code {code} {temp} C: {reason}" for corner, bias, code, temp, reason in points]
     return "\n".join(lines)
 
 
@@ -152,17 +166,24 @@ def numbers(text):
 
 def main(argv):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "model_sweep" / "spec")
+    parser.add_argument("--run", type=Path, action="append", required=True,
+                        help="a spec folder of signoff sim; give one for each sim of the sweep")
     parser.add_argument("--corners", default="tt,slow_cold,fast_hot")
     parser.add_argument("--temps", type=numbers, required=True)
+    parser.add_argument("--codes", default="3", help="load-range codes of the PTAT sweep")
     parser.add_argument("--command", required=True, help="the command that made the run, for the table's first line")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "model_sweep.csv")
     args = parser.parse_args(argv[1:])
     corners = args.corners.split(",")
+    codes = [int(code) for code in args.codes.split(",")]
+    unknown = [code for code in codes if code not in CODE_LOADS]
+    if unknown:
+        print(f"sweep.py: no load-range code {unknown[0]}", file=sys.stderr)
+        return 1
 
-    rows = collect(args.run, corners, args.temps)
+    rows = collect(args.run, corners, args.temps, codes)
     write_table(args.out, rows, f"`{args.command}` on {commit()}")
-    print(summary(rows, corners))
+    print(summary(rows, corners, codes))
     if any(row["status"] != "ok" for row in rows):
         print(f"sweep.py: failed points are written to {args.out} as failed", file=sys.stderr)
         return 1

@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 CORNER_TEMPS = {"tt": 27.0, "slow_cold": -20.0, "fast_hot": 110.0}
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+CODE_COLOURS = {3: "tab:blue", 2: "tab:orange", 1: "tab:purple", 0: "tab:brown"}
+COMPARED_LOAD_MA = {3: 5, 2: 0.5, 1: 0.5, 0: 0.5}
 UGF_TEMP_TEMPS = [-20.0, 6.0, 32.0, 58.0, 84.0, 110.0]
 LOOP_LOADS = ["0.001", "0.002", "0.005", "0.01"]
 LOOP_TEMPS = ["-20", "27", "110"]
@@ -33,10 +35,14 @@ def read_sweep(path):
     if not lines or not lines[0].startswith("#"):
         raise InputError(f"{path}: the first line does not name its generator")
     rows = list(csv.DictReader(lines[1:]))
-    needed = {"corner", "bias", "temp_c", "load_ma", "ugf_mhz", "pm_deg", "droop_mv", "status"}
+    needed = {"corner", "bias", "code", "temp_c", "load_ma", "ugf_mhz", "pm_deg", "droop_mv", "status"}
     if not rows or not needed <= set(rows[0]):
         raise InputError(f"{path}: not a sweep table")
     return rows
+
+
+def code_rows(rows, code):
+    return [row for row in rows if row["code"] == str(code)]
 
 
 def log_text(path):
@@ -81,7 +87,7 @@ def series(rows, corner, bias, load, column, against="temp_c", **fixed):
     for row in rows:
         if row["corner"] != corner or row["bias"] != bias or row["status"] != "ok":
             continue
-        if load is not None and int(row["load_ma"]) != load:
+        if load is not None and float(row["load_ma"]) != load:
             continue
         if any(float(row[key]) != value for key, value in fixed.items()):
             continue
@@ -115,6 +121,26 @@ def plot_ugf(rows, run, label, out):
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
     figure.tight_layout()
+    figure.savefig(out, dpi=80, metadata={"Software": SOFTWARE})
+    plt.close(figure)
+
+
+def plot_codes(rows, out):
+    """Model unity-gain frequency over temperature at each load-range code, PTAT bias."""
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(8, 3.6), sharey=True)
+    for axis, corner in zip(axes, CORNERS):
+        for code, colour in CODE_COLOURS.items():
+            load = COMPARED_LOAD_MA[code]
+            temps, ugf = series(code_rows(rows, code), corner, "ptat", load, "ugf_mhz")
+            axis.plot(temps, ugf, color=colour, marker=".", label=f"code {code}, {load:g} mA")
+        axis.set_title(corner, fontsize=10)
+        axis.set_xlabel("junction temperature (C)")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("unity-gain frequency (MHz)")
+    axes[0].set_ylim(bottom=0)
+    figure.legend(*axes[0].get_legend_handles_labels(), fontsize=7, loc="lower center", ncol=4)
+    figure.suptitle("Loop unity-gain frequency in each load range (model sweep, extracted core)", fontsize=10)
+    figure.tight_layout(rect=(0, 0.08, 1, 1))
     figure.savefig(out, dpi=80, metadata={"Software": SOFTWARE})
     plt.close(figure)
 
@@ -182,14 +208,16 @@ def main(argv):
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     args = parser.parse_args(argv[1:])
     try:
-        rows = read_sweep(args.table)
+        every_code = read_sweep(args.table)
+        rows = code_rows(every_code, 3)
         plot_ugf(rows, args.run, args.label, args.out / "ugf_vs_temp.png")
         plot_droop(rows, args.run, args.label, args.out / "droop_vs_temp.png")
+        plot_codes(every_code, args.out / "ugf_codes_vs_temp.png")
         print(comparison(rows, args.run))
     except InputError as error:
         print(f"sweep_plots.py: {error}", file=sys.stderr)
         return 1
-    skipped = [row for row in rows if row["status"] != "ok"]
+    skipped = [row for row in every_code if row["status"] != "ok"]
     if skipped:
         print(f"sweep_plots.py: {len(skipped)} failed rows of {args.table} are not drawn", file=sys.stderr)
     return 0

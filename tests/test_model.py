@@ -126,14 +126,14 @@ def test_garbled_transadmittance_fails():
 
 def test_slower_amplifier_pole_deepens_the_droop():
     amplifiers, stages = typical()
-    droop = bench.model_figures(amplifiers, stages, 1.2)["model_droop_mv"]
+    droop = bench.model_figures(amplifiers, stages, 1.2, blocks.LOADS)["model_droop_mv"]
     slow = [replace(amp, mirror_pole=amp.mirror_pole / 10) for amp in amplifiers]
-    assert bench.model_figures(slow, stages, 1.2)["model_droop_mv"] > droop + 1
+    assert bench.model_figures(slow, stages, 1.2, blocks.LOADS)["model_droop_mv"] > droop + 1
 
 
 def test_load_step_droop():
     amplifiers, stages = typical()
-    figures = bench.model_figures(amplifiers, stages, 1.2)
+    figures = bench.model_figures(amplifiers, stages, 1.2, blocks.LOADS)
     # the linear bound S (Cc + Cgd + C1)/(gm_ea gm_p) at 1 mA is about 55 mV
     assert 15 < figures["model_droop_mv"] < 55
     assert 0 < figures["model_settle_us"] < 2
@@ -202,3 +202,63 @@ def test_bench_outside_signoff_fails():
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert "SIGNOFF_HEADER" in result.stderr
+
+
+# load-range codes
+
+@pytest.mark.parametrize("code, levels", [(3, "1.8 1.8 1.8"), (2, "0 1.8 1.8"), (1, "0 0 1.8"), (0, "0 0 0")])
+def test_tail_switches_follow_the_code(code, levels):
+    assert blocks.tail_switches(code, 1.8) == levels
+
+
+def test_unknown_code_fails():
+    with pytest.raises(blocks.BlockError, match="no load-range code"):
+        blocks.tail_switches(4, 1.8)
+    with pytest.raises(blocks.BlockError, match="no load-range code"):
+        blocks.loop_gain_deck("header.spice", "netlist.spice", 5)
+
+
+def test_loop_gain_deck_ends_on_its_code():
+    deck = blocks.loop_gain_deck("header.spice", "netlist.spice", 0)
+    params = [line for line in deck.splitlines() if line.startswith(".param code")]
+    assert params[-1] == ".param code=0"
+    assert deck.rstrip().endswith(".end")
+
+
+def test_one_unit_tail_is_held_to_one_unit():
+    # a tail of 3 uA passes at code 0 and fails at code 3, whose floor is five units
+    text = (CASES / "error_amp.log").read_text().replace("tail 2.50441E-05", "tail 3E-06")
+    gates = [1.15, 1.1, 1.02, 0.93]
+    assert len(blocks.amplifiers(text, gates, code=0)) == 4
+    with pytest.raises(blocks.BlockError, match="not started"):
+        blocks.amplifiers(text, gates, code=3)
+
+
+@pytest.mark.parametrize("load, tag", [(1e-3, "1ma"), (10e-3, "10ma"), (0.5e-3, "0p5ma"), (0.1e-3, "0p1ma")])
+def test_load_tags(load, tag):
+    assert bench.load_tag(load) == tag
+
+
+@pytest.mark.parametrize("text", ["0", "0.0", "3"])
+def test_run_code_reads_signoff(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_CODE", text)
+    assert bench.run_code() == int(float(text))
+
+
+@pytest.mark.parametrize("text", ["4", "1.5", "zero", ""])
+def test_bad_code_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_CODE", text)
+    with pytest.raises(blocks.BlockError):
+        bench.run_code()
+
+
+def test_no_code_is_code_3(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CODE", raising=False)
+    assert bench.run_code() == 3
+
+
+def test_compared_load_must_be_a_load_point(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_ILOAD", "0.0005")
+    assert bench.compared_load(blocks.CODE_LOADS[0]) == 0.5e-3
+    with pytest.raises(blocks.BlockError, match="load point"):
+        bench.compared_load(blocks.CODE_LOADS[3])

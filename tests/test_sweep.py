@@ -69,7 +69,7 @@ def test_failed_point_is_written_and_fails(tmp_path, case, reason):
     result, _, rows = collect(tmp_path, logs)
     assert result.returncode == 1
     assert len(rows) == 8
-    for load in sweep.LOADS_MA:
+    for load in ["1", "2", "5", "10"]:
         point = row(rows, "fixed", load)
         assert point["status"] == "failed"
         assert reason in point["reason"]
@@ -99,7 +99,7 @@ def test_missing_temperature_is_a_failed_row(tmp_path):
 
 
 def table_rows(ugf_by_temp, margin_by_temp):
-    return [{"corner": "tt", "bias": "ptat", "temp_c": temp, "load_ma": 5, "ugf_mhz": str(ugf),
+    return [{"corner": "tt", "bias": "ptat", "code": 3, "temp_c": temp, "load_ma": "5", "ugf_mhz": str(ugf),
              "pm_deg": str(margin_by_temp[temp]), "status": "ok"} for temp, ugf in ugf_by_temp.items()]
 
 
@@ -108,6 +108,50 @@ def test_ratio_and_lowest_margin_in_either_order(order):
     temps = ["-20", "110"][::order]
     rows = table_rows({temp: {"-20": 3.0, "110": 2.0}[temp] for temp in temps},
                       {"-20": 70.0, "110": 60.0})
-    ratio, failed = sweep.ugf_ratio(rows, "tt", "ptat")
+    ratio, failed = sweep.ugf_ratio(rows, "tt", "ptat", 3)
     assert (ratio, failed) == (pytest.approx(1.5), 0)
-    assert "ptat 60.0 deg at 5 mA, 110 C" in sweep.summary(rows, ["tt"])
+    assert "tt ptat code 3: ugf ratio 1.500; lowest phase margin 60.0 deg at 5 mA, 110 C" in \
+        sweep.summary(rows, ["tt"], [3])
+
+
+def test_codes_come_from_their_own_folders(tmp_path):
+    run = run_folder(tmp_path, GOOD)
+    folder = run / "model_sweep_ptat" / "tt_code_0.0_temp_27.0"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "ptat_code0.log", folder / "command.log")
+    out = tmp_path / "model_sweep.csv"
+    result = subprocess.run([sys.executable, str(SCRIPT), "--run", str(run), "--corners", "tt", "--temps=27",
+                             "--codes", "0,3", "--command", "make model-sweep", "--out", str(out)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    rows = list(csv.DictReader(out.read_text().splitlines()[1:]))
+    # four loads of code 0 and of code 3 with PTAT bias, code 3 alone with the fixed bias
+    assert len(rows) == 12
+    code0 = {entry["load_ma"]: entry for entry in rows if entry["code"] == "0"}
+    assert sorted(code0, key=float) == ["0.1", "0.2", "0.5", "1"]
+    assert float(code0["0.5"]["ugf_mhz"]) == pytest.approx(0.667965)
+    assert float(code0["1"]["droop_mv"]) == pytest.approx(44.905)
+    assert code0["0.1"]["droop_mv"] == ""
+    assert float(row([entry for entry in rows if entry["code"] == "3"], "ptat", 5)["ugf_mhz"]) == \
+        pytest.approx(3.00863)
+    assert "tt ptat code 0: ugf ratio 1.000" in result.stdout
+
+
+def test_missing_code_folder_fails(tmp_path):
+    out = tmp_path / "model_sweep.csv"
+    result = subprocess.run([sys.executable, str(SCRIPT), "--run", str(run_folder(tmp_path, GOOD)),
+                             "--corners", "tt", "--temps=27", "--codes", "0,3", "--command", "make model-sweep",
+                             "--out", str(out)], capture_output=True, text=True)
+    assert result.returncode == 1
+    rows = list(csv.DictReader(out.read_text().splitlines()[1:]))
+    failed = [entry for entry in rows if entry["code"] == "0"]
+    assert len(failed) == 4 and all(entry["status"] == "failed" for entry in failed)
+    assert "no run folder for tt code 0" in failed[0]["reason"]
+
+
+def test_unknown_code_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT), "--run", str(run_folder(tmp_path, GOOD)),
+                             "--corners", "tt", "--temps=27", "--codes", "7", "--command", "make model-sweep",
+                             "--out", str(tmp_path / "model_sweep.csv")], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "no load-range code 7" in result.stderr
