@@ -108,9 +108,52 @@ def noise():
              loglog=True)
 
 
+def wakeup():
+    """Wake-ups from pd falling at code 3 and 1 mA and into code 0 at 0.1 mA."""
+    figure, (active, idle) = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
+    for axis, code, load, title in ((active, 3, "0.001", "code 3, 1 mA"), (idle, 0, "0.0001", "into code 0, 0.1 mA")):
+        for corner in CORNERS:
+            wave = waveform(RUNS / "wakeup" / f"{corner}_code_{code}_iload_{load}" / "wakeup.txt")
+            start = wave["time"][np.argmax(wave["pd"] < 0.5 * wave["pd"][0])]
+            shown = (wave["time"] >= start - 1e-6) & (wave["time"] <= start + 8e-6)
+            line, = axis.plot(1e6 * (wave["time"][shown] - start), wave["vout"][shown], label=corner)
+            axis.plot(1e6 * (wave["time"][shown] - start), wave["bias_ok"][shown], color=line.get_color(),
+                      linewidth=0.8, linestyle=":")
+        axis.axhspan(1.2 * 0.98, 1.2 * 1.02, color="grey", alpha=0.15)
+        axis.set_title(title, fontsize=10)
+        axis.set_xlabel("time from pd falling (us)")
+        axis.grid(True, alpha=0.3)
+    active.set_ylabel("vout, and bias_ok dotted (V)")
+    active.legend(fontsize=8, loc="lower right")
+    figure.suptitle("Wake-up in the control logic's sequence, 2% band shaded (wakeup, five extracted blocks)",
+                    fontsize=10)
+    save(figure, "wakeup.png", RUNS / "wakeup")
+
+
+def code_change():
+    """The code stepped 3 to 0 and back at 1 mA."""
+    figure, (output, code) = plt.subplots(2, 1, figsize=(6, 3.8), sharex=True, height_ratios=[3, 1])
+    for corner in CORNERS:
+        wave = waveform(RUNS / "code_change" / f"{corner}_iload_0.001" / "code_change.txt")
+        before = wave["vout"][np.argmax(wave["time"] >= 1.9e-6)]
+        output.plot(1e6 * wave["time"], 1e3 * (wave["vout"] - before), label=corner)
+        code.plot(1e6 * wave["time"], wave["code"])
+    output.set_ylabel("vout change (mV)")
+    output.set_title("Load-range code 3 to 0 and back, 1 mA (code_change, five extracted blocks)", fontsize=10)
+    output.legend(fontsize=8)
+    code.set_ylabel("code")
+    code.set_yticks([0, 1, 2, 3])
+    code.set_xlabel("time (us)")
+    for axis in (output, code):
+        axis.grid(True, alpha=0.3)
+    save(figure, "code_change.png", RUNS / "code_change")
+
+
 if __name__ == "__main__":
     load_step()
     loop_gain()
     psrr()
     startup()
     noise()
+    wakeup()
+    code_change()
