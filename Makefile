@@ -91,12 +91,13 @@ SWEEP_CORNERS := tt,slow_cold,fast_hot
 SWEEP_TEMPS := -20,-7,6,19,27,32,45,58,71,84,97,110
 SWEEP_CODES := 0,1,2,3
 SWEEP_RUN := build/signoff/model_sweep
+SWEEP_JOBS ?= $(shell nproc)
 # PTAT bias at every load-range code; the fixed bias is the comparison at code 3 alone. Each
 # signoff sim empties its own folder, so the two have one each.
 SWEEP_PTAT := signoff sim $(CONFIG) model_sweep_ptat --corner $(SWEEP_CORNERS) --at code=$(SWEEP_CODES) \
-	--at temp=$(SWEEP_TEMPS) --out $(SWEEP_RUN)/ptat
+	--at temp=$(SWEEP_TEMPS) -j $(SWEEP_JOBS) --out $(SWEEP_RUN)/ptat
 SWEEP_FIXED := signoff sim $(CONFIG) model_sweep_fixed --corner $(SWEEP_CORNERS) --at temp=$(SWEEP_TEMPS) \
-	--out $(SWEEP_RUN)/fixed
+	-j $(SWEEP_JOBS) --out $(SWEEP_RUN)/fixed
 # transistor points come from the last release run in build/signoff/ldo, named by its record
 LDO_RUN_LABEL = $(shell python3 scripts/release.py --describe ldo)
 
