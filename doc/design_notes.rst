@@ -765,7 +765,8 @@ Release 2: power-down and the load-range code
 Release 2 adds a power-down and a 2-bit load-range code, both driven by the tile's control
 logic at dvdd level (1.08 to 1.32 V). Each control is active high and inactive at 0 V, so with
 every control low, or with dvdd at 0 V at any time, the regulator is the release-1 design at
-code 3. The logic, ldo_ctrl, is not built yet; its rows stand in signoff/pending.
+code 3. The control logic, ldo_ctrl, sits in the tile's always-on domain and drives them
+(Control logic, below).
 
 =========  =========  ==============================================================
 Port       Level      Meaning
@@ -875,6 +876,85 @@ in 3.57 us with a peak of 1.234 V (startup_settle_nodvdd, startup_peak_nodvdd; f
 Every Newton deck sets the tail groups, the control nets, the latches and the detector at the
 state of its code and of pd, and the guard rows compare code 0 and code 3 with the settled
 transient at -20 and 110 C: 0.0026 mV at most, on nbias at slow_cold and 110 C.
+
+Control logic
+~~~~~~~~~~~~~
+
+ldo_ctrl (``rtl/ldo_ctrl.sv``) is a small sequencer on the kit's standard cells, clocked at
+50 MHz in the always-on domain. It turns the tile's power controller's two requests, en_req
+and range_req, into pd and the shed levels, and tells the tile when the rail can be used with
+ready. Every output comes from a flop, so the shifters never see a glitch.
+
+============  =========  ==================================================================
+Port          Direction  Meaning
+============  =========  ==================================================================
+clk           input      50 MHz
+rst_n         input      asynchronous assert, released through a two-flop synchroniser
+en_req        input      high asks for the rail, low for a power-down
+range_req     input      2 bits, the load-range code the tile asks for
+bias_ok       input      from the regulator, through a two-flop synchroniser
+pd            output     to the regulator's pd
+shed[2:0]     output     to shed2..shed0, thermometer-coded from the code
+ready         output     high while the rail is within 2% and the code is being served
+============  =========  ==================================================================
+
+After reset, or when en_req rises, the logic holds pd low and the code at 3 and counts
+WAKE_CYCLES (150, 3.0 us) while bias_ok is high. A drop of bias_ok clears the count, so ready
+only ever follows an unbroken 3 us of running bias (finding 34). At the end of the count ready
+rises, and the code steps toward range_req one step a microsecond (finding 31). A range_req is
+taken only when two successive synchronised samples agree, so a bit caught mid-change or a
+one-sample glitch never reaches the tail. A change while ready is high steps the same way, with
+ready held high, since each step moves the output by 4 mV at most. en_req low drops ready on the
+next clock and raises pd two cycles later, and pd then stays high for at least 25 cycles
+(0.5 us, finding 36) even if en_req returns at once. A wake-up that en_req ends before ready
+goes the same way. If bias_ok falls while ready is high, ready falls with it and the logic
+starts a fresh wake-up from code 3.
+
+Reset is the inactive state: pd 0, shed 000 and ready 0 (finding 33). A tile whose always-on
+domain comes up with rst_n low therefore never takes the rail from a regulator that started on
+vdd alone. The en_req synchroniser also resets to 1, because a synchroniser that reset to 0
+would read en_req as low on the first clock after reset and power the regulator down for
+0.5 us before waking it (Design failures, ldo_ctrl powered down after every reset).
+
+=================================  ==========================================================
+Event                              Response at 50 MHz
+=================================  ==========================================================
+bias_ok rises                      ready 151 to 152 cycles later (synchroniser and count)
+ready rises                        first code step one cycle later, then one a microsecond
+range_req changes while ready      first step within 1 us and 4 cycles, then one a microsecond
+en_req falls                       ready low 2 to 3 cycles later, pd high 2 cycles after that
+pd rises                           held at least 25 cycles (0.5 us)
+en_req rises with pd high          pd low 2 to 3 cycles later, once the 25 cycles are over
+bias_ok falls while ready          ready low 2 to 3 cycles later, shed back to 000
+rst_n falls                        pd 0, shed 000, ready 0 at once
+=================================  ==========================================================
+
+The self-checking testbench (``benches/ctrl_bench.sv``, ctrl_bench) puts the logic beside a
+behavioural model of the regulator (``benches/regulator_model.sv``): bias_ok rises 0.3 to
+0.5 us after pd falls and falls 13 to 36 ns after pd rises, and the output is settled 1.2 to
+1.79 us after bias_ok, but only if the code stayed 3 throughout. Each scenario runs twice, once
+with the slowest delays and once with delays drawn from a fixed seed: wake-up after reset,
+power-down, a one-cycle low on en_req, en_req low during the count, bias_ok lost during the
+count and while ready, range changes while waking and while on, one-sample range_req glitches
+at every phase of the step timer, dvdd first with vdd late, and reset in seven states. Monitors
+run throughout: ready never high while the model's output is unsettled, pd high for at least
+25 cycles, shed always a thermometer code that moves one step at a time and at most once a
+microsecond, ready within 12 us of a wake-up request, and no unknown output after reset.
+ctrl_reset (``benches/ctrl_reset.sv``) resets four copies of the logic, with the clock
+running, stopped low, stopped high and unknown, while every input is unknown, and counts the
+output bits left unknown. The planted fault (``tests/faults/ctrl_count_hold.patch``) lets the
+count hold through a drop of bias_ok instead of restarting; ctrl_bench then finds four
+failures, ready coming about 0.5 us after bias_ok returns.
+
+The logic goes through the kit's stock OpenROAD flow by ``flow/ctrl_flow.sh``, with
+``flow/config.mk`` and ``flow/constraint.sdc``: the 50 MHz clock, 4 ns budgets on every port,
+both corners (1.08 V at 125 C and 1.32 V at -40 C) in the flow's repairs, the track pitches of
+0.48 by 0.42 um that cut the routing time to a third, and a clock tree in clusters of 8. After
+the flow, one OpenROAD session for each corner loads that corner's Liberty alone and reads the
+worst slack with a 5% derate. On 564524d (``signoff sim signoff/ldo.toml ctrl_flow``, 81 s on
+one core) it routed with no violation, 258 cells (1664 with fill) on a die of 17515 um2, with
+setup and hold slack of 14.80 and 0.31 ns at the slow corner and 15.38 and 0.10 ns at the
+fast one. Half of the die is the platform's margin for its power ring.
 
 Bench time
 ~~~~~~~~~~
@@ -1169,6 +1249,13 @@ Start values with a formula that did not give them
    newton_start's comment derived the tail's shift per code as n UT ln(5/m), 58 mV at code 0,
    while the value used, 0.023 ln(5/m), is UT ln(5/m) at -20 C: the pair's sources follow UT,
    its gates n UT. The comment now says so; the values did not change.
+
+ldo_ctrl powered down after every reset
+   The first cut reset the en_req synchroniser to 0 and the sequencer to its wake-up state. On
+   the first clock after reset the sequencer read en_req as low, raised pd for 25 cycles and
+   then woke the regulator again, so a reset with en_req high took the rail away for about
+   4 us. ctrl_bench's reset_wake.pd_low and dvdd_first.pd_low checks failed (two of each). The
+   synchroniser now resets to 1, so only an en_req that stays low after reset powers down.
 
 Measurement limits
 ------------------
