@@ -1253,8 +1253,8 @@ Start values with a formula that did not give them
 ldo_ctrl powered down after every reset
    The first cut reset the en_req synchroniser to 0 and the sequencer to its wake-up state. On
    the first clock after reset the sequencer read en_req as low, raised pd for 25 cycles and
-   then woke the regulator again, so a reset with en_req high took the rail away for about
-   4 us. ctrl_bench's reset_wake.pd_low and dvdd_first.pd_low checks failed (two of each). The
+   then woke the regulator again, so a reset with en_req high took the rail away for 0.5 us
+   and the wake-up after it. ctrl_bench's reset_wake.pd_low and dvdd_first.pd_low checks failed (two of each). The
    synchroniser now resets to 1, so only an en_req that stays low after reset powers down.
 
 Measurement limits
