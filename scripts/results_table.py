@@ -21,6 +21,12 @@ BLOCKS = [
 ]
 
 
+# what the logic's benches run, in place of a netlist; modes_function runs the RTL beside the
+# extracted regulator
+LOGIC = {"ctrl_bench": "RTL in Icarus", "ctrl_reset": "RTL in Icarus", "ctrl_flow": "routed ldo_ctrl (OpenROAD)"}
+WITH_RTL = {"modes_function": "with ldo_ctrl's RTL in d_cosim"}
+
+
 class TableError(Exception):
     pass
 
@@ -138,10 +144,15 @@ def table(spec_rows, values, drawn=(), commands=(), rc=False, pending=()):
             case = f"{row['figure'].split('.')[0]}, {where}"
         if row.get("stretch"):
             status += " (stretch)"
-        on_gds = row["figure"].split(".")[0] in commands
+        bench = row["figure"].split(".")[0]
+        on_gds = bench in commands and bench not in LOGIC
         names = {netlist_text(entry[2], drawn, on_gds) for entry in entries}
         if rc:
             names = {name.replace("extracted", "flat rc extraction", 1) for name in names}
+        if entries and bench in LOGIC:
+            names = {LOGIC[bench]}
+        if entries and bench in WITH_RTL:
+            names = {f"{name} {WITH_RTL[bench]}" for name in names}
         netlists = "; ".join(sorted(names))
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {status} | {case} | {netlists} |")
     return "\n".join(lines)

@@ -47,6 +47,8 @@ def test_typical_is_the_worst_condition_at_tt():
     ("noise", "extracted (error_amp), estimate from .noise"),
     ("lu_b_error_amp", "drawn GDS"),
     ("model_pm", "model"),
+    ("ctrl_bench_failures", "RTL in Icarus"),
+    ("modes_function", "extracted (error_amp) with ldo_ctrl's RTL in d_cosim"),
 ])
 def test_source(row, source):
     assert table()[row]["Source"] == source
@@ -117,6 +119,8 @@ def test_datasheet_holds_the_markers_once():
     ("noise", "five extracted blocks", "five extracted blocks, estimate from .noise"),
     ("lu_b_error_amp", "extracted block", "drawn GDS"),
     ("model_pm", "five extracted blocks", "model"),
+    ("ctrl_bench_failures", "five extracted blocks", "RTL in Icarus"),
+    ("modes_function", "five extracted blocks", "five extracted blocks with ldo_ctrl's RTL in d_cosim"),
 ])
 def test_source_names_what_the_configuration_simulates(row, simulated, source):
     path = CASES / "datasheet_values.csv"
@@ -163,3 +167,90 @@ def test_row_open_in_pending_has_no_source_yet():
     cells = {line[0]: dict(zip(datasheet_table.HEADINGS, line)) for line in lines}
     assert (cells["recovery"]["Status"], cells["recovery"]["Source"]) == ("open, in signoff/pending", "none yet")
     assert cells["model_pm"]["Status"] == "not measured"
+
+
+# per-code table and the logic's flow figures
+
+@pytest.mark.parametrize("where, text", [
+    ("fast_hot code=0 iload=0.0001 temp=110", "fast_hot, 0.1 mA, 110 C"),
+    ("tt iload=0.001", "tt, 1 mA"),
+    ("slow_cold", "slow_cold"),
+])
+def test_condition(where, text):
+    assert datasheet_table.condition(where) == text
+
+
+CODE_SPEC = [{"name": name, "figure": "x.y", "min" if name.startswith(("pm", "phase")) else "max": 1}
+             for code in datasheet_table.CODE_ROWS for name in code[2:5]]
+
+
+def code_run(root, ugf_by_corner):
+    spec = root / "spec"
+    for code in datasheet_table.CODE_ROWS:
+        for corner in results_table.CORNERS:
+            folder = spec / "ugf_temp" / code[5].format(corner=corner)
+            folder.mkdir(parents=True)
+            low, high = ugf_by_corner[corner]
+            (folder / "run.log").write_text(f"ugf at -20 C: {low:g} Hz\nugf at 110 C: {high:g} Hz\n")
+    values = {}
+    for code in datasheet_table.CODE_ROWS:
+        for name in code[2:5]:
+            values[name] = [("tt iload=0.001 temp=27", 60.0, "configured"),
+                            ("fast_hot code=1 iload=0.0002 temp=110", 50.0, "configured"),
+                            ("slow_cold iload=0.0002", 70.0, "configured")]
+    return spec, values
+
+
+def test_codes_pick_the_worst_in_either_order(tmp_path):
+    spec, values = code_run(tmp_path, {"tt": (3.0e6, 2.9e6), "slow_cold": (2.4e6, 2.5e6), "fast_hot": (3.8e6, 3.7e6)})
+    text = datasheet_table.codes(CODE_SPEC, values, spec)
+    code1 = next(line for line in text.splitlines() if line.startswith("1 "))
+    assert "2.40 (slow_cold, -20 C) to 3.80 (fast_hot, -20 C) at 0.5 mA" in code1
+    # the lowest phase margin and the largest droop
+    assert "50 deg (fast_hot, 0.2 mA, 110 C)" in code1
+    assert "70 mV (slow_cold, 0.2 mA)" in code1
+    for name in values:
+        values[name].reverse()
+    assert datasheet_table.codes(CODE_SPEC, values, spec) == text
+
+
+def test_codes_without_a_row_fail(tmp_path):
+    spec, values = code_run(tmp_path, {corner: (3e6, 3e6) for corner in results_table.CORNERS})
+    del values["droop_code2"]
+    with pytest.raises(results_table.TableError, match="droop_code2"):
+        datasheet_table.codes(CODE_SPEC, values, spec)
+
+
+def test_codes_without_a_unity_gain_frequency_fail(tmp_path):
+    spec, values = code_run(tmp_path, {corner: (3e6, 3e6) for corner in results_table.CORNERS})
+    (spec / "ugf_temp" / "tt_code_0_iload_0.0005" / "run.log").write_text("ugf_ratio = 1.02\n")
+    with pytest.raises(results_table.TableError, match="no unity-gain frequency"):
+        datasheet_table.codes(CODE_SPEC, values, spec)
+
+
+FLOW_LOG = "".join(f"{name} = {value}\n" for name, value in [
+    ("route_violations", 0), ("setup_slack_slow_ns", 14.8), ("hold_slack_slow_ns", 0.31),
+    ("setup_slack_fast_ns", 15.38), ("hold_slack_fast_ns", 0.1), ("cell_count", 258), ("cell_count_all", 1664),
+    ("area_um2", 17515.2), ("core_area_um2", 9162.7), ("utilisation_pct", 45.8)])
+
+
+def test_logic_table(tmp_path):
+    folder = tmp_path / "ctrl_flow" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(FLOW_LOG)
+    text = datasheet_table.logic(tmp_path, RUN)
+    assert "standard cells, clock and port buffers included, fill excluded  258" in text
+    assert "worst hold slack, fast corner, 5% derate (ns)" in text and "0.10" in text
+
+
+def test_logic_table_missing_figure_fails(tmp_path):
+    folder = tmp_path / "ctrl_flow" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(FLOW_LOG.replace("hold_slack_fast_ns = 0.1\n", ""))
+    with pytest.raises(results_table.TableError, match="hold_slack_fast_ns"):
+        datasheet_table.logic(tmp_path, RUN)
+
+
+def test_logic_table_without_a_run_fails(tmp_path):
+    with pytest.raises(results_table.TableError, match="0 runs"):
+        datasheet_table.logic(tmp_path, RUN)

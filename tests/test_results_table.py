@@ -142,3 +142,16 @@ def test_rows_follow_a_list_of_included_files(tmp_path):
     config = tmp_path / "config.toml"
     config.write_text(f'include = ["{tmp_path / "a.toml"}", "{tmp_path / "b.toml"}"]\n[[spec]]\nname = "own"\n')
     assert [row["name"] for row in results_table.rows(config)] == ["first", "second", "own"]
+
+
+def test_logic_rows_name_what_they_run(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "ctrl_bench_failures,tt,0,,configured\n"
+                    "modes_function,tt,31.5,mV,configured\n")
+    logic = {"name": "ctrl_bench_failures", "figure": "ctrl_bench.failures", "max": 0}
+    whole = {"name": "modes_function", "figure": "modes_function.excursion_mv", "max": 100, "unit": "mV"}
+    lines = results_table.table([logic, whole], results_table.read_values(path), drawn=["error_amp"],
+                                commands={"ctrl_bench"}).splitlines()
+    assert lines[2].endswith("| met | ctrl_bench, tt | RTL in Icarus |")
+    assert lines[3].endswith("| met | modes_function, tt | extracted (error_amp) with ldo_ctrl's RTL in d_cosim |")

@@ -58,3 +58,20 @@ name = "model_pm"
 figure = "model.pm_error_deg"
 max = 8
 unit = "deg"
+
+[[bench]]
+name = "ctrl_bench"
+command = "sh benches/ctrl_bench.sh"
+no_corners = "a logic bench in Icarus"
+
+[[spec]]
+name = "ctrl_bench_failures"
+figure = "ctrl_bench.failures"
+max = 0
+corners = ["tt"]
+
+[[spec]]
+name = "modes_function"
+figure = "modes_function.excursion_mv"
+max = 100
+unit = "mV"
