@@ -35,7 +35,16 @@ moves by only 2 to 3% over the junction range. The design notes explain each blo
     | with dvdd absent every vdd-level control rests inactive (on, code 3)           |
     +-----+--------+----------------------------------------------------+-----------+
           ^        ^                                                    |
-        dvdd    pd, shed0..2 (active high, from the tile's logic)     bias_ok
+        dvdd    pd, shed0..2 (active high, dvdd level)                bias_ok
+          |        |                                                    v
+    +-----+--------+----------------------------------------------------+-----------+
+    | ldo_ctrl (always-on domain, 50 MHz, its own macro): synchronisers, a wake      |
+    | count of 150 cycles while bias_ok is high, code steps of 1 us, pd held 25      |
+    | cycles; every output from a flop                                               |
+    +--------+-------------------+---------------------+--------------------+--------+
+             ^                   ^                     ^                    |
+         clk, rst_n            en_req           range_req[1:0]            ready
+                           (from and to the tile's power controller)
 
 The top level is ``cells/ldo.spice``. Every block and the top cell ldo, which places the five
 blocks and wires them together, are drawn (``layout/draw.py``, one file a cell in ``layout/``). The macro's LEF is
@@ -65,7 +74,8 @@ bias_ok  output     dvdd level, high while the bias runs and pd is low
 Every control is active high and inactive at 0 V. With every control low, or with dvdd at
 0 V, the regulator runs at code 3 (shed 000, all five tail units), the release-1 loop. The
 codes are 3 (shed2 shed1 shed0 = 000, 5 units), 2 (001, 3 units), 1 (011, 2 units) and 0
-(111, 1 unit). The control logic that drives these pins, ldo_ctrl, is not built yet.
+(111, 1 unit). The control logic ldo_ctrl drives these pins from the tile's always-on domain
+(Modes, below).
 
 Pin placement and area
 ----------------------
@@ -355,6 +365,82 @@ The droop still grows with temperature, by about 1.3 times from -20 to 110 C wit
 bias (1.65 with a fixed bias), because the hot pass device needs a larger gate swing for the
 same step. With the PTAT bias it stays below 38 mV everywhere, against the limit of 100 mV.
 The model reads 3.5% below the transistors.
+
+Modes
+-----
+
+The tile's power controller does not drive pd and the shed pins itself. It asks for the rail
+with en_req and for a load range with range_req, and waits for ready. ldo_ctrl, a small
+macro of the kit's standard cells in the always-on domain, turns those requests into the
+regulator's controls. It always wakes the regulator at code 3, counts 3 us of running bias
+from bias_ok before it raises ready, and only then steps the code down, one step a
+microsecond. So a tile should draw its load only once ready is high, and may change
+range_req at any time.
+
+===============  =========  ===========================================================
+Port             Direction  Description
+===============  =========  ===========================================================
+clk              input      50 MHz, from the always-on domain
+rst_n            input      active low; asserted at once, released on the clock
+en_req           input      high asks for the rail, low for a power-down
+range_req[1:0]   input      the load-range code the tile asks for (3 after reset)
+bias_ok          input      from the regulator's bias_ok pin
+pd               output     to the regulator's pd pin
+shed[2:0]        output     to the regulator's shed2, shed1 and shed0 pins
+ready            output     high while the rail is within 2% and may be loaded
+===============  =========  ===========================================================
+
+Every input passes a two-flop synchroniser, so en_req, range_req and bias_ok may change at
+any time. A range_req is taken once two successive samples agree. Reset is the inactive state
+(pd 0, shed 000, ready 0), so a reset never takes the rail away; only en_req low after reset
+powers the regulator down. The timing at the ports, in cycles of the 50 MHz clock:
+
+=================================  ==========================================================
+Event                              Response at 50 MHz
+=================================  ==========================================================
+bias_ok rises                      ready 151 to 152 cycles later (synchroniser and count)
+ready rises                        first code step one cycle later, then one a microsecond
+range_req changes while ready      first step within 1 us and 4 cycles, then one a microsecond
+en_req falls                       ready low 2 to 3 cycles later, pd high 2 cycles after that
+pd rises                           held at least 25 cycles (0.5 us)
+en_req rises with pd high          pd low 2 to 3 cycles later, once the 25 cycles are over
+bias_ok falls while ready          ready low 2 to 3 cycles later, shed back to 000
+rst_n falls                        pd 0, shed 000, ready 0 at once
+=================================  ==========================================================
+
+.. figure:: wakeup.png
+
+   Wake-up from pd falling, at code 3 and 1 mA and into code 0 at 0.1 mA, bias_ok dotted
+   (wakeup, ``signoff run signoff/ldo.toml`` at 7e6db84).
+
+The wakeup bench drives pd and the shed pins as ldo_ctrl does. bias_ok rises 0.3 to 0.5 us
+after the bias runs, and the output settles 1.2 to 4.7 us after pd falls, well inside the
+count, so ready always comes after the output has settled.
+
+.. figure:: code_change.png
+
+   The load-range code stepped from 3 to 0 and back at 1 mA, one step a microsecond
+   (code_change, ``signoff run signoff/ldo.toml`` at 7e6db84).
+
+Each step moves the output by 4 mV at most, so ready stays high through a range change.
+
+Each code serves its own load range. The table gives each code's unity-gain frequency over
+temperature and the corners, and the worst phase margin, droop and ground current over its
+range, all on the five extracted blocks.
+
+.. codes: generated by scripts/datasheet_table.py, do not edit by hand
+
+.. codes: end
+
+Powered down, the vdd and dvdd pins draw off_current together (the table above), with the
+output pulled to 0 V by the load.
+
+ldo_ctrl goes through the kit's stock OpenROAD flow (``flow/ctrl_flow.sh``), and its slack is
+read one corner at a time with a 5% derate:
+
+.. logic: generated by scripts/datasheet_table.py, do not edit by hand
+
+.. logic: end
 
 Not in this release
 -------------------

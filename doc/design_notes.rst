@@ -916,18 +916,7 @@ vdd alone. The en_req synchroniser also resets to 1, because a synchroniser that
 would read en_req as low on the first clock after reset and power the regulator down for
 0.5 us before waking it (Design failures, ldo_ctrl powered down after every reset).
 
-=================================  ==========================================================
-Event                              Response at 50 MHz
-=================================  ==========================================================
-bias_ok rises                      ready 151 to 152 cycles later (synchroniser and count)
-ready rises                        first code step one cycle later, then one a microsecond
-range_req changes while ready      first step within 1 us and 4 cycles, then one a microsecond
-en_req falls                       ready low 2 to 3 cycles later, pd high 2 cycles after that
-pd rises                           held at least 25 cycles (0.5 us)
-en_req rises with pd high          pd low 2 to 3 cycles later, once the 25 cycles are over
-bias_ok falls while ready          ready low 2 to 3 cycles later, shed back to 000
-rst_n falls                        pd 0, shed 000, ready 0 at once
-=================================  ==========================================================
+The datasheet gives the timing at the ports (Modes).
 
 The self-checking testbench (``benches/ctrl_bench.sv``, ctrl_bench) puts the logic beside a
 behavioural model of the regulator (``benches/regulator_model.sv``): bias_ok rises 0.3 to

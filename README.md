@@ -33,7 +33,16 @@ factor of 1.51, over the same range.
  | with dvdd absent every vdd-level control rests inactive (on, code 3)           |
  +-----+--------+----------------------------------------------------+-----------+
        ^        ^                                                    |
-     dvdd    pd, shed0..2 (active high, from the tile's logic)     bias_ok
+     dvdd    pd, shed0..2 (active high, dvdd level)                bias_ok
+       |        |                                                    v
+ +-----+--------+----------------------------------------------------+-----------+
+ | ldo_ctrl (always-on domain, 50 MHz, its own macro): synchronisers, a wake      |
+ | count of 150 cycles while bias_ok is high, code steps of 1 us, pd held 25      |
+ | cycles; every output from a flop                                               |
+ +--------+-------------------+---------------------+--------------------+--------+
+          ^                   ^                     ^                    |
+      clk, rst_n            en_req           range_req[1:0]            ready
+                        (from and to the tile's power controller)
 ```
 
 Release 2 adds two modes, both driven from the tile's logic at dvdd level. pd powers the
