@@ -11,7 +11,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHON_EXE
 
-.PHONY: all sim venv gmid layout layout-picture lef test crossings results plots datasheet release
+.PHONY: all sim venv gmid layout layout-picture lef test crossings results plots datasheet release ctrl ctrl-flow
 
 # the whole LDO at the typical corner
 all: sim
@@ -70,6 +70,14 @@ test: gmid layout
 	wait $$ldo_pid; ldo=$$?; \
 	cat $$out/ldo.log $$out/top.log; echo "Reports in $$out"; \
 	[ $$core -eq 0 ] && [ $$ldo -eq 0 ] && [ $$top -eq 0 ]
+
+# ldo_ctrl: its Icarus testbench and reset test, and the stock OpenROAD flow into build/ctrl_flow
+ctrl:
+	sh benches/ctrl_bench.sh
+	sh benches/ctrl_reset.sh
+
+ctrl-flow:
+	sh flow/ctrl_flow.sh
 
 # runs outside CI at the crossings of the specification's ranges
 CROSSINGS := slow_hot,fast_cold_low,fast_hot_low,fs_hot,fs_cold_low,sf_hot_low,slow_cold_bcs,fast_hot_wcs,fast_hot_slow_ramp
