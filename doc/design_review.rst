@@ -247,8 +247,10 @@ come from the runs named in the README's table of results.
      - The tile always wakes at code 3 and steps down after the wake count, one code a
        microsecond. The wakeup bench applies that sequence at code 0 with a count of 150
        cycles (3.0 us) from bias_ok rising.
-     - wakeup_settle_idle and wakeup_peak_idle (locked), at every corner; modes_function with
-       the logic, once ldo_ctrl is built.
+     - wakeup_settle_idle and wakeup_peak_idle (locked), at every corner; ctrl_bench
+       (range_waking and reset_wake: the code stays 3 until ready, then one step a
+       microsecond); modes_function, where ldo_ctrl's RTL wakes the extracted regulator into
+       code 0 (excursion_mv and ready_margin_us).
    * - A wake-up waited on the 0.14 uA charge chain, so nothing held the pass gate and a rewake
        from 1 V measured a cold start.
      - moderate
@@ -261,14 +263,18 @@ come from the runs named in the README's table of results.
      - Every control is active high and rests at 0 V, and reset is the inactive state of the
        logic. On the transistors, dvdd absent or every control low is code 3 and on.
      - startup_settle_nodvdd and startup_peak_nodvdd (dvdd at 0 V), dvdd_loss_restart;
-       reset_excursion in modes_function with the logic, once ldo_ctrl is built.
+       ctrl_reset (every output known after a reset with every input unknown) and ctrl_bench's
+       reset in seven states; reset_excursion_mv in modes_function, where dvdd is lost and
+       restored with rst_n low while the regulator runs.
    * - ready knew nothing of vdd.
      - moderate
      - bias_startup makes ok_h, high while the hold is released, pd is low and nbias is up,
        and level_shift brings it down to dvdd as bias_ok. The count runs only while it is
        high.
      - bias_ok_delay in signoff/ldo.toml (bias_ok after the bias runs and before the output
-       settles); ready_margin and ctrl_bench with the logic, once ldo_ctrl is built.
+       settles); ctrl_bench (bias_drop_wake, bias_drop_ready, dvdd_first and the ready_settled
+       monitor) and its planted fault ctrl_count_hold; ready_margin_us and ready_us in
+       modes_function, which brings dvdd first and ramps vdd with en_req high.
    * - Neither level shifter of the plan met its budget: a ratioed pull-up is either weak or
        fast, and a plain latch keeps pd high when dvdd is lost.
      - moderate
@@ -280,5 +286,6 @@ come from the runs named in the README's table of results.
      - note
      - The logic holds pd for at least 25 cycles (0.5 us). On the transistors, rewake powers
        down for 0.5 us, the shortest pulse the logic makes.
-     - rewake_settle and rewake_peak; ctrl_bench with the logic, once ldo_ctrl is built.
+     - rewake_settle and rewake_peak; ctrl_bench (en_pulse, a one-cycle low on en_req, and
+       the pd_hold monitor in every scenario).
 
