@@ -45,7 +45,9 @@ module ldo_ctrl #(
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            en_sync      <= 2'b00;
+            // en_sync resets to enabled, as the sequencer resets to WAKE, so that a reset
+            // with en_req high wakes straight on instead of first taking it as a power-down
+            en_sync      <= 2'b11;
             bias_sync    <= 2'b00;
             range_meta   <= 2'b11;
             range_sync   <= 2'b11;
