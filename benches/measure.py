@@ -289,6 +289,107 @@ def dvdd_loss(path):
             "peak_v": float(wave["vout"].max())}
 
 
+# The whole circuit with its logic, whose requests and outputs the deck writes at 0 and 1 V
+
+LOGIC_LEVEL = 0.5
+READY_BAND = 0.02
+
+
+def crossings(time, signal, level, rising=True):
+    """Every crossing of LEVEL in one direction, interpolated between samples."""
+    above = signal >= level
+    steps = ~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:]
+    index = np.flatnonzero(steps)
+    share = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def band_entry(time, vout, start, moment, band):
+    """Time from which VOUT stays within BAND of 1.2 V up to MOMENT, searched from START.
+
+    An output outside the band at MOMENT gives its first entry after MOMENT, or the end of the
+    waveform if it never enters."""
+    error = np.abs(vout - VREF) - band
+
+    def entry(index):
+        return float(time[index - 1] + (time[index] - time[index - 1])
+                     * error[index - 1] / (error[index - 1] - error[index]))
+
+    if value_at(time, error, moment) <= 0:
+        outside = np.flatnonzero((time >= start) & (time < moment) & (error > 0))
+        return start if not outside.size else entry(int(outside[-1]) + 1)
+    inside = np.flatnonzero((time > moment) & (error <= 0))
+    return float(time[-1]) if not inside.size else entry(int(inside[0]))
+
+
+def ready_margin(time, vout, ready):
+    """Least time, over every ready rising edge, from the output entering and staying within
+    READY_BAND of 1.2 V up to ready rising. The search for each edge starts where ready last fell."""
+    rises = crossings(time, ready, LOGIC_LEVEL)
+    if not rises.size:
+        raise MeasureError("ready never rises")
+    falls = crossings(time, ready, LOGIC_LEVEL, rising=False)
+    margins = []
+    for rise in rises:
+        earlier = falls[falls < rise]
+        start = float(earlier[-1]) if earlier.size else float(time[0])
+        margins.append(rise - band_entry(time, vout, start, rise, READY_BAND * VREF))
+    return float(min(margins))
+
+
+def ready_excursion(time, vout, ready):
+    high = ready >= LOGIC_LEVEL
+    if np.count_nonzero(high) < 2:
+        raise MeasureError("ready is never high")
+    return float(np.max(np.abs(vout[high] - VREF)))
+
+
+def wake_time(time, en_req, ready, sheds):
+    """en_req rising to ready rising at the one wake-up that en_req starts, which must run at
+    code 3 (every shed low) until ready."""
+    if en_req[0] < LOGIC_LEVEL:
+        raise MeasureError("en_req is low at the start")
+    wakes = crossings(time, en_req, LOGIC_LEVEL)
+    if wakes.size != 1:
+        raise MeasureError(f"expected one en_req rising edge, found {wakes.size}")
+    wake = float(wakes[0])
+    ready_rise = crossing(time, ready, LOGIC_LEVEL, wake)
+    waking = window(time, wake, ready_rise)
+    if max(float(shed[waking].max()) for shed in sheds) >= LOGIC_LEVEL:
+        raise MeasureError("a shed control is high during the wake-up, which must run at code 3")
+    return ready_rise - wake
+
+
+def reset_window(time, dvdd, rst_n, ready):
+    """From dvdd's fall to ready rising after rst_n's release, with rst_n low from before the
+    fall until dvdd is back."""
+    supply = float(dvdd[0])
+    if supply <= 0:
+        raise MeasureError("dvdd is not present at the start")
+    loss = crossing(time, dvdd, 0.99 * supply, 0, rising=False)
+    if value_at(time, rst_n, loss) >= LOGIC_LEVEL:
+        raise MeasureError("rst_n is not low when dvdd falls")
+    release = crossing(time, rst_n, LOGIC_LEVEL, loss)
+    if float(dvdd[window(time, loss, release)].min()) > 0.05 * supply:
+        raise MeasureError("dvdd does not fall to 0 V")
+    if value_at(time, dvdd, release) < 0.99 * supply:
+        raise MeasureError("rst_n is released before dvdd is back")
+    return loss, crossing(time, ready, LOGIC_LEVEL, release)
+
+
+def modes_function(path):
+    names = ["vout", "dvdd", "rst_n", "en_req", "ready", "shed0", "shed1", "shed2"]
+    time, wave = read_waveform(path, names)
+    vout, ready = wave["vout"], wave["ready"]
+    sheds = [wave["shed0"], wave["shed1"], wave["shed2"]]
+    loss, woken = reset_window(time, wave["dvdd"], wave["rst_n"], ready)
+    through_reset = window(time, loss, woken)
+    return {"excursion_mv": 1e3 * ready_excursion(time, vout, ready),
+            "ready_margin_us": 1e6 * ready_margin(time, vout, ready),
+            "ready_us": 1e6 * wake_time(time, wave["en_req"], ready, sheds),
+            "reset_excursion_mv": 1e3 * float(np.max(np.abs(vout[through_reset] - VREF)))}
+
+
 def report(figures):
     """Figures as the sign-off reads them, one 'name = value' a line."""
     for name, value in figures.items():
@@ -297,7 +398,7 @@ def report(figures):
 
 BENCHES = {"function": function, "load_step": load_step, "startup": startup,
            "bias_startup": bias_startup, "code_change": code_change, "wakeup": wakeup,
-           "rewake": rewake, "dvdd_loss": dvdd_loss}
+           "rewake": rewake, "dvdd_loss": dvdd_loss, "modes_function": modes_function}
 
 
 def main(argv):

@@ -307,3 +307,172 @@ def test_dvdd_loss_from_a_file(tmp_path):
                     source=source)
     with pytest.raises(measure.MeasureError):
         measure.dvdd_loss(running)
+
+
+# The whole circuit with its logic
+
+def edge(time, at, rising=True):
+    """A logic edge one sample long whose half-way crossing is exactly AT."""
+    level = np.clip((time - at) / STEP + 0.5, 0, 1)
+    return level if rising else 1 - level
+
+
+def pulse(time, start, stop, height):
+    """HEIGHT from START to STOP, with edges one sample long."""
+    return height * (edge(time, start) - edge(time, stop))
+
+
+def modes_wave(ready_at=(16e-6, 50.5e-6, 72e-6), wake_at=45e-6, reset_at=58e-6, release_at=67e-6):
+    """The sequence of the deck: reset until 1 us, the output up from 13 to 14 us, ready high at
+    READY_AT[0] until en_req falls at 40 us, the output off, en_req rising at WAKE_AT and the output
+    up from 47 to 48 us, ready at READY_AT[1]; rst_n low at RESET_AT, dvdd falling at 59 us and back
+    at 65 us, rst_n released at RELEASE_AT and ready at READY_AT[2]. Code 0 from 17 to 24 us."""
+    time = np.arange(0, 76e-6, STEP)
+    wave = {"time": time}
+    wave["dvdd"] = 1.2 - ramp(time, 59e-6, 60e-6, 1.2) + ramp(time, 64e-6, 65e-6, 1.2)
+    wave["rst_n"] = pulse(time, 1e-6, reset_at, 1.0) + edge(time, release_at)
+    wave["en_req"] = 1 - pulse(time, 40e-6, wake_at, 1.0)
+    wave["ready"] = (pulse(time, ready_at[0], 40e-6, 1.0) + pulse(time, ready_at[1], reset_at, 1.0)
+                     + edge(time, ready_at[2]))
+    for name in ("shed0", "shed1", "shed2"):
+        wave[name] = pulse(time, 17e-6, 24e-6, 1.0)
+    wave["vout"] = (ramp(time, 13e-6, 14e-6, 1.2) - ramp(time, 40.1e-6, 40.3e-6, 1.2)
+                    + ramp(time, 47e-6, 48e-6, 1.2))
+    return wave
+
+
+def modes_figures(tmp_path, wave):
+    return measure.modes_function(write(tmp_path / "modes_function.txt", **wave))
+
+
+def test_modes_function_figures(tmp_path):
+    wave = modes_wave()
+    wave["vout"] += pulse(wave["time"], 30e-6, 31e-6, -0.040) + pulse(wave["time"], 68e-6, 69e-6, -0.080)
+    figures = modes_figures(tmp_path, wave)
+    # the output stays off while ready is low, which must not count
+    assert figures["excursion_mv"] == pytest.approx(40, abs=0.1)
+    # the output enters the 24 mV band at 13.98 us, 47.98 us and 69.0 us
+    assert figures["ready_margin_us"] == pytest.approx(16 - 13.98, abs=0.01)
+    assert figures["ready_us"] == pytest.approx(5.5, abs=0.01)
+    assert figures["reset_excursion_mv"] == pytest.approx(80, abs=0.1)
+
+
+def test_modes_function_prints_its_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write(tmp_path / "modes_function.txt", **modes_wave())
+    assert measure.main(["measure.py", "modes_function"]) == 0
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert names == ["excursion_mv", "ready_margin_us", "ready_us", "reset_excursion_mv"]
+
+
+@pytest.mark.parametrize("first, second", [(0.030, -0.050), (-0.050, 0.030)])
+def test_modes_excursion_takes_the_larger_side_in_either_order(tmp_path, first, second):
+    wave = modes_wave()
+    wave["vout"] += pulse(wave["time"], 30e-6, 31e-6, first) + pulse(wave["time"], 52e-6, 53e-6, second)
+    assert modes_figures(tmp_path, wave)["excursion_mv"] == pytest.approx(50, abs=0.1)
+
+
+@pytest.mark.parametrize("ready_at, margin", [((16e-6, 49.5e-6, 72e-6), 1.52),
+                                              ((15e-6, 50.5e-6, 72e-6), 1.02)])
+def test_ready_margin_takes_the_least_edge_in_either_order(tmp_path, ready_at, margin):
+    assert modes_figures(tmp_path, modes_wave(ready_at=ready_at))["ready_margin_us"] == pytest.approx(
+        margin, abs=0.01)
+
+
+def test_ready_before_the_output_gives_a_negative_margin(tmp_path):
+    figures = modes_figures(tmp_path, modes_wave(ready_at=(16e-6, 47.5e-6, 72e-6)))
+    assert figures["ready_margin_us"] == pytest.approx(47.5 - 47.98, abs=0.01)
+    assert figures["ready_us"] == pytest.approx(2.5, abs=0.01)
+
+
+def test_ready_margin_of_an_output_that_never_left_the_band():
+    """The margin of a rising edge runs from where ready last fell, not from the start."""
+    time = np.arange(0, 10e-6, STEP)
+    ready = pulse(time, 4e-6, 5e-6, 1.0) + edge(time, 6e-6)
+    assert measure.ready_margin(time, np.full_like(time, 1.2), ready) == pytest.approx(1e-6, abs=STEP)
+
+
+@pytest.mark.parametrize("first, second", [(0.060, -0.090), (-0.090, 0.060)])
+def test_reset_excursion_keeps_to_its_window(tmp_path, first, second):
+    """Both dips lie between dvdd's fall and ready; larger ones before the fall and after ready
+    do not count."""
+    wave = modes_wave()
+    time = wave["time"]
+    wave["vout"] += (pulse(time, 56e-6, 57e-6, 0.095) + pulse(time, 61e-6, 62e-6, first)
+                     + pulse(time, 69e-6, 70e-6, second) + pulse(time, 74e-6, 75e-6, -0.099))
+    figures = modes_figures(tmp_path, wave)
+    assert figures["reset_excursion_mv"] == pytest.approx(90, abs=0.1)
+    assert figures["excursion_mv"] == pytest.approx(99, abs=0.1)
+
+
+def test_modes_without_a_ready_edge_fails(tmp_path):
+    wave = modes_wave()
+    wave["ready"] = np.zeros_like(wave["time"])
+    with pytest.raises(measure.MeasureError):
+        modes_figures(tmp_path, wave)
+
+
+def test_modes_without_ready_after_the_reset_fails(tmp_path):
+    wave = modes_wave()
+    wave["ready"][wave["time"] > 60e-6] = 0
+    with pytest.raises(measure.MeasureError):
+        modes_figures(tmp_path, wave)
+
+
+def test_modes_release_before_dvdd_is_back_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        modes_figures(tmp_path, modes_wave(release_at=64.5e-6))
+
+
+def test_modes_reset_after_the_loss_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        modes_figures(tmp_path, modes_wave(reset_at=59.5e-6))
+
+
+def test_modes_without_the_loss_of_dvdd_fails(tmp_path):
+    wave = modes_wave()
+    wave["dvdd"] = np.full_like(wave["time"], 1.2)
+    with pytest.raises(measure.MeasureError):
+        modes_figures(tmp_path, wave)
+
+
+def test_modes_with_dvdd_falling_short_of_0_v_fails(tmp_path):
+    wave = modes_wave()
+    wave["dvdd"] = np.maximum(wave["dvdd"], 0.6)
+    with pytest.raises(measure.MeasureError):
+        modes_figures(tmp_path, wave)
+
+
+def test_modes_without_en_req_at_the_start_fails(tmp_path):
+    wave = modes_wave()
+    wave["en_req"] = edge(wave["time"], 45e-6)
+    with pytest.raises(measure.MeasureError):
+        modes_figures(tmp_path, wave)
+
+
+def test_modes_wake_up_below_code_3_fails(tmp_path):
+    wave = modes_wave()
+    wave["shed0"] = np.maximum(wave["shed0"], pulse(wave["time"], 46e-6, 47e-6, 1.0))
+    with pytest.raises(measure.MeasureError):
+        modes_figures(tmp_path, wave)
+
+
+def test_modes_with_two_wake_ups_fails(tmp_path):
+    wave = modes_wave()
+    wave["en_req"] = wave["en_req"] - pulse(wave["time"], 10e-6, 11e-6, 1.0)
+    with pytest.raises(measure.MeasureError):
+        modes_figures(tmp_path, wave)
+
+
+def test_modes_missing_or_garbled_waveform_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "modes_function"]) == 1
+    wave = modes_wave()
+    del wave["rst_n"]
+    write(tmp_path / "modes_function.txt", **wave)
+    assert measure.main(["measure.py", "modes_function"]) == 1
+    path = tmp_path / "modes_function.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert measure.main(["measure.py", "modes_function"]) == 1
