@@ -28,19 +28,19 @@ ven en_req 0 pwl(0 1 {sleep} 1 {sleep + 1n} 0 {wake} 0 {wake + 1n} 1)
 vrange1 range1 0 pwl(0 0 {range_up} 0 {range_up + 1n} 1)
 vrange0 range0 0 pwl(0 0 {range_up} 0 {range_up + 1n} 1)
 
-* Every input goes straight into a two-flop synchroniser, so its bridge has one threshold and
-* no unknown band (a synchroniser resolves to 0 or 1) and adds only the minimum delay.
+* Every input goes straight into a two-flop synchroniser, which resolves to 0 or 1, so each
+* bridge has one threshold and no unknown band, and adds only the minimum delay. bias_ok
+* switches at half the corner's dvdd (0.54 to 0.66 V), as a gate on dvdd does.
 arequests [rst_n en_req range1 range0] [rst_n_d en_req_d range1_d range0_d] request_bridge
 .model request_bridge adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
 abias_ok [bias_ok] [bias_ok_d] bias_ok_bridge
 .model bias_ok_bridge adc_bridge in_low={dvdd / 2} in_high={dvdd / 2} rise_delay=1p fall_delay=1p
 
 * the logic
-* d_cosim cuts the analog step back to an output that Icarus produced inside it, and when
-* ngspice then splits the shortened step, Icarus is asked to go back in time ("Error: time
-* reversal in Icarus Shim VPI"). An output delay longer than the 20 ns maximum step hands every
-* output over without a cut, so the outputs follow their clock edge by 25 ns instead of a flop's
-* few hundred picoseconds.
+* d_cosim cuts the analog step back to an output that Icarus produced inside it. When ngspice
+* then splits the shortened step, Icarus is asked to run backwards and prints "Error: time
+* reversal in Icarus Shim VPI", which voids the run. An output delay above the 20 ns maximum
+* step hands every output over without a cut, at the cost of 25 ns of lag behind the clock edge.
 acontrol [rst_n_d en_req_d range1_d range0_d bias_ok_d] [pd_d shed2_d shed1_d shed0_d ready_d] rtl
 .model rtl d_cosim simulation="ivlng" sim_args=["ldo_ctrl_cosim.vvp"] delay=25n
 
