@@ -149,6 +149,37 @@ def code_change():
     save(figure, "code_change.png", RUNS / "code_change")
 
 
+def modes_function(runs=RUNS):
+    """The whole circuit with ldo_ctrl's RTL through its sequence, at the three corners."""
+    figure, (output, logic) = plt.subplots(2, 1, figsize=(8, 4.6), sharex=True, height_ratios=[3, 2])
+    for corner in CORNERS:
+        wave = waveform(runs / "modes_function" / corner / "modes_function.txt")
+        output.plot(1e6 * wave["time"], wave["vout"], label=f"vout, {corner}")
+    output.plot(1e6 * wave["time"], wave["supply"], color="grey", linewidth=0.8, label=f"vdd, {corner}")
+    output.plot(1e6 * wave["time"], wave["dvdd"], color="grey", linewidth=0.8, linestyle="--", label=f"dvdd, {corner}")
+    output.axhspan(1.2 * 0.98, 1.2 * 1.02, color="grey", alpha=0.15)
+    output.set_ylabel("voltage (V)")
+    output.legend(fontsize=7, ncol=2, loc="center", bbox_to_anchor=(0.42, 0.42))
+
+    # the logic's side at tt, one trace a signal, stacked
+    wave = waveform(runs / "modes_function" / "tt" / "modes_function.txt")
+    code = 3 - (wave["shed0"] + wave["shed1"] + wave["shed2"])
+    traces = [("rst_n", wave["rst_n"]), ("en_req", wave["en_req"]), ("ready", wave["ready"]), ("pd", wave["pd"])]
+    for index, (name, trace) in enumerate(traces):
+        base = 1.5 * (len(traces) - index) + 3.5
+        logic.plot(1e6 * wave["time"], base + trace, color="black", linewidth=0.8)
+        logic.text(-1, base + 0.2, name, fontsize=7, ha="right")
+    logic.plot(1e6 * wave["time"], code, color="tab:purple", linewidth=0.8)
+    logic.text(-1, 1.2, "code", fontsize=7, ha="right")
+    logic.set_yticks([])
+    logic.set_xlabel("time (us)")
+    for axis in (output, logic):
+        axis.grid(True, axis="x", alpha=0.3)
+    output.set_title("The whole circuit with ldo_ctrl's RTL in d_cosim, logic at tt (modes_function, five "
+                     "extracted blocks)", fontsize=9)
+    save(figure, "modes_function.png", runs / "modes_function")
+
+
 if __name__ == "__main__":
     load_step()
     loop_gain()
@@ -157,3 +188,4 @@ if __name__ == "__main__":
     noise()
     wakeup()
     code_change()
+    modes_function()
