@@ -93,6 +93,7 @@ crossings: venv layout
 		--out build/signoff/crossings_wakeup
 	signoff sim crossings/crossings.toml startup function --corner $(LOGIC_CROSSINGS) --at dvdd_start=5e-6,15e-6 \
 		--out build/signoff/crossings_dvdd_late
+	signoff sim crossings/crossings.toml modes_function --corner $(LOGIC_CROSSINGS) --out build/signoff/crossings_modes
 
 # the model alone from -20 to 110 C at the three corners, PTAT and fixed bias, outside CI
 SWEEP_CORNERS := tt,slow_cold,fast_hot
