@@ -6,6 +6,11 @@
 * the wake-up into code 0 through the range change to the start of the step.
 .param iload=1m ihigh=10m
 
+* ngspice stopped on "timestep too small" at fast_logic_high (ff, 110 C, 1.62 V, dvdd 1.32 V) as
+* the bridge began the code's second step down. A 1 TOhm shunt from every node to ground lets
+* the run through; it adds 1 pA at 1 V, far below anything this bench reads.
+.options rshunt=1e12
+
 * sequence
 .param reset_end=1u ramp=4u range_up=24u step_rise=29u step_fall=35u sleep=40u wake=45u
 .param reset_start=58u loss=59u restore=64u release=67u

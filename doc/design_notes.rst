@@ -1246,6 +1246,15 @@ ldo_ctrl powered down after every reset
    and the wake-up after it. ctrl_bench's reset_wake.pd_low and dvdd_first.pd_low checks failed (two of each). The
    synchroniser now resets to 1, so only an en_req that stays low after reset powers down.
 
+modes_function stopped at fast_logic_high
+   Run at the crossings of dvdd with vdd (``make crossings``), ngspice stopped at 15.515 us
+   at fast_logic_high with "timestep too small" (2.5e-20 s, cause unrecorded), the moment the
+   dac bridge began the code's second step down. The same run to 16 us passed with a 10 ns
+   maximum step, but then wrote repeated time points, which the measure refuses. A 1 TOhm
+   shunt from every node to ground (``.options rshunt=1e12`` in the deck) lets the whole run
+   through in 105 s. It adds 1 pA at 1 V, and it moved the three sign-off corners' figures by
+   0.002 mV at most (excursion_mv 30.031 to 30.033 mV at tt).
+
 Measurement limits
 ------------------
 
