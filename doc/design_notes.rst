@@ -971,7 +971,9 @@ from 5 us) and after it (from 15 us). In every other run dvdd is up before vdd. 
 is within its row's limit (build/signoff/crossings_logic, crossings_wakeup and
 crossings_dvdd_late; 357 s on 8 cores, on b4f1619). dvdd_loss ran again on 5781aac, after its
 measure was corrected to count from the start of dvdd's fall (crossings_dvdd_loss); its row
-below is from that run:
+below is from that run. modes_function, the whole circuit with ldo_ctrl's RTL, ran at the four
+crossings with the deck of d502902 (crossings_modes, 105 to 130 s a run); its rows are the
+last four below:
 
 ==================================  ========================  ===========  ===============
 Figure                              Worst crossing            Worst        Limit
@@ -991,6 +993,10 @@ shifter static current a channel    fast_logic_low            4.23 nA      at mo
 start-up with dvdd late             slow_logic_high           3.43 us      at most 20 us
 start-up peak with dvdd late        fast_logic_low            1.234 V      at most 1.32 V
 function with dvdd late             slow_logic_high           33.39 mV     at most 100 mV
+whole circuit, output while ready   slow_logic_high           33.39 mV     at most 100 mV
+ready after the output settles      slow_logic_high           1.511 us     at least 0 us
+ready after en_req                  slow_logic_high           6.08 us      at most 12 us
+output through dvdd's loss          slow_logic_high           0.144 mV     at most 100 mV
 ==================================  ========================  ===========  ===============
 
 The slowest code-3 wake-up from bias_ok rising to an output within 2% is 1.79 us, at

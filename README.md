@@ -59,7 +59,25 @@ its phase margin at a lower unity-gain frequency:
 
 Every control is active high and inactive at 0 V, so with every control low, or with dvdd at
 0 V at any time, the regulator is the release-1 design at code 3. bias_ok is high while the
-bias runs and pd is low; the control logic counts its wake-up from it.
+bias runs and pd is low.
+
+The tile's power controller does not drive these pins itself. The control logic ldo_ctrl
+(`rtl/ldo_ctrl.sv`, SystemVerilog on the kit's standard cells, its own macro in the always-on
+domain) takes its requests and drives pd and the shed pins. It always wakes the regulator at
+code 3, raises ready once bias_ok has been high for 150 cycles of its 50 MHz clock (3 us),
+and then steps the code to the one asked for, one step a microsecond. A power-down request
+drops ready at once and raises pd two cycles later, for at least 25 cycles. Reset is the
+inactive state (pd 0, shed 000, ready 0), so a reset never takes the rail away.
+
+| Port of ldo_ctrl | Direction | Description |
+|---|---|---|
+| clk | input | 50 MHz |
+| rst_n | input | asynchronous assert, synchronous release |
+| en_req | input | high asks for the rail, low for a power-down |
+| range_req[1:0] | input | the load-range code asked for |
+| bias_ok | input | from the regulator |
+| pd, shed[2:0] | output | to the regulator's pd and shed2..shed0 |
+| ready | output | high while the rail is within 2% and may be loaded |
 
 ## Ports
 
@@ -111,16 +129,21 @@ below are made from the GDS by `make layout-picture`.
 | GDS | `build/gds/*.gds`, built and never committed | `make layout` |
 | LEF | `lef/ldo.lef`, pins on TopMetal1, Metal4, Metal3 and Metal2, everything else OBS | `make lef` (Magic, `layout/lef.tcl`) |
 | symbol | `cells/ldo.sym`, xschem, the eleven pins in the schematic's order | written by hand |
+| control logic | `rtl/ldo_ctrl.sv`, with its testbench `benches/ctrl_bench.sv` around the behavioural regulator `benches/regulator_model.sv`, its reset test `benches/ctrl_reset.sv`, and the wrapper `benches/ldo_ctrl_cosim.sv` that modes_function runs in d_cosim | written by hand |
+| logic layout | `flow/ctrl_flow.sh` with `flow/config.mk`, `flow/constraint.sdc` and three short Tcl hooks; GDS and database in the run folder, never committed | the kit's stock OpenROAD flow (`make ctrl-flow`) |
 | datasheet | `doc/datasheet.rst` | written by hand; its tables by `make datasheet` |
 
 The loop model (`model/ldo_model.py`, on python-control) is the two-stage Miller loop with its
 right-half-plane zero and the amplifier's pole and zero, fitted to its own transadmittance. The `model` bench of `signoff/ldo.toml`
 (`model/bench.py`) takes every parameter from block simulations of the run's own cells at the
-run's corner: pass_stage alone at 1, 2, 5 and 10 mA, and error_amp alone on its own bias at
-each of those gate voltages. It runs the transistor loop gain at 5 mA on the same netlist and
-prints how far the model lies from it. The model also ramps its own closed loop through the
-1 to 10 mA step for the droop. `make model-sweep` runs the model alone from -20 to 110 C at
-each corner, with the PTAT bias and with a fixed 5 uA in its place. Its table is
+run's corner and load-range code: pass_stage alone at four loads across the code's range
+(1, 2, 5 and 10 mA at code 3; 0.1, 0.2, 0.5 and 1 mA at code 0), and error_amp alone on its
+own bias, with the code's tail groups switched, at each of those gate voltages. It runs the
+transistor loop gain at the row's load on the same netlist and prints how far the model lies
+from it: at 5 mA and code 3 for the specification's rows, and at 0.5 mA and code 0 for rows
+of our own. The model also ramps its own closed loop through a step across the code's range
+for the droop. `make model-sweep` runs the model alone from -20 to 110 C at each corner and
+every code with the PTAT bias, and at code 3 with a fixed 5 uA in its place. Its table is
 `doc/model_sweep.csv`, and the design notes discuss it.
 
 ![Unity-gain frequency against temperature](doc/ugf_vs_temp.png)
