@@ -972,7 +972,7 @@ is within its row's limit (build/signoff/crossings_logic, crossings_wakeup and
 crossings_dvdd_late; 357 s on 8 cores, on b4f1619). dvdd_loss ran again on 5781aac, after its
 measure was corrected to count from the start of dvdd's fall (crossings_dvdd_loss); its row
 below is from that run. modes_function, the whole circuit with ldo_ctrl's RTL, ran at the four
-crossings with the deck of d502902 (crossings_modes, 105 to 130 s a run); its rows are the
+crossings with the deck of d502902 (build/signoff/crossings_modes); its rows are the
 last four below:
 
 ==================================  ========================  ===========  ===============
