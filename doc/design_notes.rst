@@ -560,11 +560,12 @@ Temperature and load sweep of the model
 
 The loop model carries the sweep that CI has no time for. ``make model-sweep`` runs the model
 bench at 12 junction temperatures from -20 to 110 C at the process, supply and passives of tt,
-slow_cold and fast_hot, once with the PTAT bias and once with a fixed 5 uA fed into the bias
-diode M1 in its place. Each point runs its own block simulations of the four extracted blocks,
-at the temperature that ``signoff sim --at temp`` writes into the header, and builds the model
-at 1, 2, 5 and 10 mA. The droop is taken for the steps from 1 mA to 2, 5 and 10 mA with 1 us
-edges into 200 pF. The fixed current gives the same tail at 27 C as the PTAT bias does (24.97
+slow_cold and fast_hot, at every load-range code with the PTAT bias and at code 3 with a
+fixed 5 uA fed into the bias diode M1 in its place. Each point runs its own block simulations
+of the five extracted blocks, at the temperature that ``signoff sim --at temp`` writes into
+the header, and builds the model at four loads across the code's range (1, 2, 5 and 10 mA at
+code 3). The droop is taken for the steps from the code's lightest load to each heavier one
+with 1 us edges into 200 pF. The fixed current gives the same tail at 27 C as the PTAT bias does (24.97
 against 25.04 uA at tt), so the two runs differ only in how the tail moves with temperature.
 Every row is in ``doc/model_sweep.csv``.
 
@@ -572,10 +573,10 @@ The sweep's two benches (model_sweep_ptat and model_sweep_fixed) sit in signoff/
 with no row, so they run on exactly the cells and options of the sign-off. ``signoff run``
 leaves out a bench that no row uses and says so in a note, so they never run in CI.
 
-Unless named otherwise, every figure below comes from ``make model-sweep`` on commit 6984665
-(``signoff sim signoff/ldo.toml model_sweep_ptat model_sweep_fixed --corner
-tt,slow_cold,fast_hot --at temp=-20,-7,6,19,27,32,45,58,71,84,97,110``, 72 runs, 3 min 20 s
-on 8 cores, every point passed). The transistor figures come from ``signoff run --release
+Unless named otherwise, every figure below comes from ``make model-sweep SWEEP_JOBS=5`` on
+commit 6aa2395 (``signoff sim signoff/ldo.toml model_sweep_ptat --corner tt,slow_cold,fast_hot
+--at code=0,1,2,3 --at temp=-20,-7,6,19,27,32,45,58,71,84,97,110`` and the same for
+model_sweep_fixed without the codes, 180 runs, every point passed). The transistor figures come from ``signoff run --release
 signoff/ldo.toml`` on 74857ac, whose netlist and model are the same.
 
 Bandwidth
@@ -588,8 +589,8 @@ bias it falls by a factor of 1.43:
 ===========  ==============  ==============  =====================  ==================
 Corner       model, PTAT     model, fixed    transistors, PTAT      ugf at 27 C, PTAT
 ===========  ==============  ==============  =====================  ==================
-tt           1.018           1.431           1.019                  3.03 MHz
-slow_cold    1.017           1.429           1.016                  2.45 MHz
+tt           1.018           1.433           1.019                  3.04 MHz
+slow_cold    1.016           1.429           1.016                  2.45 MHz
 fast_hot     1.025           1.437           1.026                  3.80 MHz
 ===========  ==============  ==============  =====================  ==================
 
@@ -606,7 +607,7 @@ corners, four loads, -20, 27 and 110 C). Its unity-gain frequency lies 0 to 0.3%
 transistors' and its phase margin 0.3 to 0.5 deg above. With the PTAT bias the lowest margin
 is at 1 mA and 110 C at every corner. There the model gives 63.9 deg at tt, 67.9 deg at
 slow_cold and 59.1 deg at fast_hot, against 63.5, 67.4 and 58.6 deg from loop_gain. With the
-fixed bias the lowest margins are 65.1, 67.4 and 62.4 deg, at 1 mA and -20 C, where the fixed
+fixed bias the lowest margins are 65.1, 67.4 and 62.3 deg, at 1 mA and -20 C, where the fixed
 bias runs its highest gm_ea.
 
 Droop
@@ -640,6 +641,30 @@ fast_hot). Against load the droop grows a little more slowly than the step heigh
 The model takes the static load as a current sink with no conductance, as the benches do.
 Every point of the sweep ran, and ``make model-sweep`` fails when one does not, after writing
 that point into the table as failed with its reason.
+
+Every load-range code
+~~~~~~~~~~~~~~~~~~~~~
+
+With fewer tail units the model keeps the flat bandwidth, as the transistors do. At 0.5 mA,
+the load that codes 0 to 2 share, the model's unity-gain frequency moves by these factors from
+-20 to 110 C, and its lowest phase margin over each code's range is always at the lightest load
+and 110 C:
+
+=====  ============================  ===================  ==================================
+Code   ugf ratio, tt / slow / fast   ugf at 27 C, tt      lowest phase margin, fast_hot
+=====  ============================  ===================  ==================================
+2      1.045 / 1.031 / 1.061         1.84 MHz             59.1 deg at 0.5 mA
+1      1.036 / 1.025 / 1.049         1.28 MHz             51.9 deg at 0.2 mA
+0      1.028 / 1.021 / 1.039         0.67 MHz             53.2 deg at 0.1 mA
+=====  ============================  ===================  ==================================
+
+The ratios lie between 1.021 and 1.061, above code 3's 1.016 to 1.025 at 5 mA but far below
+the 1.43 of a fixed bias. We have not split the difference into its causes. The transistors'
+ugf_ratio_codes row reads 1.021 to 1.062 at the same loads and corners. The droop of a step across each code's range grows with temperature much as at
+code 3, from 38.5 to 58.0 mV at code 0 (0.1 to 1 mA, tt), 29.5 to 42.9 mV at code 1 and 28.1
+to 38.5 mV at code 2; the worst is 63.3 mV at code 0, slow_cold and 110 C.
+
+.. image:: ugf_codes_vs_temp.png
 
 Supply rejection and its stretch row
 ------------------------------------
