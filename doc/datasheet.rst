@@ -188,6 +188,14 @@ A few rows need a word:
 - load_regulation and line_regulation are slopes between two Newton operating points: 1 and
   10 mA, and 1.62 and 1.98 V input (the larger of 10 mA and 1 mA).
 - top_droop and top_output are droop and output_nominal again, on the flat rc-extracted top.
+- model_ugf_code0 and model_pm_code0 compare the model with the transistors at code 0 and
+  0.5 mA, where one tail unit runs the loop.
+- ctrl_bench_failures and ctrl_reset_unknowns come from ldo_ctrl's RTL in Icarus, and the
+  ctrl rows of route violations and slack from its routed layout (ldo_ctrl, below).
+- modes_function_tt, modes_function, ready_margin, ready_time and reset_excursion run the five
+  extracted blocks with ldo_ctrl's RTL in d_cosim through the whole sequence (The whole
+  circuit with its logic, below). ready_time includes the bench's 25 ns output delay of the
+  logic.
 
 ``make datasheet`` rewrites the tables of this sheet from the last release runs in
 ``build/signoff/ldo``, ``build/signoff/top`` and ``build/signoff/core``, and names each run
