@@ -577,7 +577,7 @@ Unless named otherwise, every figure below comes from ``make model-sweep SWEEP_J
 commit 6aa2395 (``signoff sim signoff/ldo.toml model_sweep_ptat --corner tt,slow_cold,fast_hot
 --at code=0,1,2,3 --at temp=-20,-7,6,19,27,32,45,58,71,84,97,110`` and the same for
 model_sweep_fixed without the codes, 180 runs, every point passed). The transistor figures come from ``signoff run --release
-signoff/ldo.toml`` on 74857ac, whose netlist and model are the same.
+signoff/ldo.toml`` on cae6bdf, whose netlist and model are the same.
 
 Bandwidth
 ~~~~~~~~~
@@ -813,8 +813,8 @@ Code   shed2, shed1, shed0     Tail units  Tail (tt)   Range it serves
 0      1, 1, 1                 1           5 uA        0.1 to 1 mA, the tile idling
 =====  ======================  ==========  ==========  ====================================
 
-The figures below come from ``signoff run signoff/ldo.toml`` and ``signoff run --release
-signoff/core.toml`` on 7e6db84 (the README's tables), with every block extracted.
+The figures below come from ``signoff run --release`` of signoff/ldo.toml and
+signoff/core.toml on cae6bdf (the README's tables), with every block extracted.
 
 Level shifter
 ~~~~~~~~~~~~~
@@ -861,8 +861,8 @@ The lowest phase margins are all at fast_hot, 110 C and the code's lightest load
 Code   Phase margin        Droop, 1 us edges          Recovery to 10 mV    Ground current (tt)
 =====  ==================  =========================  ===================  =======================
 3      58.62 deg, 1 mA     29.82 mV, 1 to 10 mA       1.006 us             35.26 uA at 1 mA
-2      58.55 deg, 0.5 mA   no row                     no row               no row
-1      51.35 deg, 0.2 mA   no row                     no row               no row
+2      58.55 deg, 0.5 mA   34.93 mV, 0.5 to 5 mA      1.028 us             25.26 uA at 0.5 mA
+1      51.35 deg, 0.2 mA   39.22 mV, 0.2 to 2 mA      1.050 us             20.26 uA at 0.2 mA
 0      52.67 deg, 0.1 mA   53.77 mV, 0.1 to 1 mA      1.264 us             15.25 uA at 0.1 mA
 =====  ==================  =========================  ===================  =======================
 

@@ -191,8 +191,9 @@ def ugf_over_temperature(spec, folder):
     return [(float(value) / 1e6, folder.split("_code_")[0].split("_iload_")[0], float(temp)) for temp, value in found]
 
 
-def codes(spec_rows, values, spec):
-    """One line a load-range code: range, unity-gain frequency, phase margin, droop, ground current."""
+def codes(spec_rows, values, spec, run=None):
+    """One line a load-range code: range, unity-gain frequency, phase margin, droop, ground current,
+    below the run that made them."""
     by_name = {row["name"]: row for row in spec_rows}
     lines = []
     for code, span, margin, droop, ground, ugf_folder, ugf_load in CODE_ROWS:
@@ -208,8 +209,9 @@ def codes(spec_rows, values, spec):
             where, value, _ = worst(by_name[name], entries)
             cells.append(f"{value:.4g} {unit} ({condition(where)})")
         lines.append(cells)
-    return rst_table(["Code", "Load range", "Unity-gain frequency (MHz)", "Lowest phase margin", "Largest droop",
-                      "Ground current"], lines)
+    table = rst_table(["Code", "Load range", "Unity-gain frequency (MHz)", "Lowest phase margin", "Largest droop",
+                       "Ground current"], lines)
+    return f"From {run}, five extracted blocks:\n\n{table}" if run else table
 
 
 def flow_figures(spec):
@@ -267,7 +269,7 @@ def main(argv):
         pin_text = pins(ROOT / "lef" / "ldo.lef")
         spec = ROOT / "build" / "signoff" / "ldo" / "spec"
         ldo_run = describe(read_record("ldo", ROOT))
-        code_text = codes(rows(ROOT / "signoff" / "ldo.toml"), read_values(spec / "values.csv"), spec)
+        code_text = codes(rows(ROOT / "signoff" / "ldo.toml"), read_values(spec / "values.csv"), spec, ldo_run)
         logic_text = logic(spec, ldo_run)
         if options.write:
             content = replace_block(DATASHEET.read_text(), text)

@@ -212,6 +212,7 @@ def test_codes_pick_the_worst_in_either_order(tmp_path):
     for name in values:
         values[name].reverse()
     assert datasheet_table.codes(CODE_SPEC, values, spec) == text
+    assert datasheet_table.codes(CODE_SPEC, values, spec, RUN).startswith(f"From {RUN}, five extracted blocks:")
 
 
 def test_codes_without_a_row_fail(tmp_path):
