@@ -148,10 +148,11 @@ every code with the PTAT bias, and at code 3 with a fixed 5 uA in its place. Its
 
 ![Unity-gain frequency against temperature](doc/ugf_vs_temp.png)
 
-The plot comes from `make model-sweep` on commit 6984665, with transistor points from
-`signoff run --release signoff/ldo.toml` on 74857ac. At 5 mA the model's unity-gain frequency
-moves by a factor of 1.017 to 1.025 over the range with the PTAT bias, and by 1.43 with the
-fixed bias.
+The plot comes from `make model-sweep` on commit 6aa2395, with transistor points from
+`signoff run --release signoff/ldo.toml` on cae6bdf. At 5 mA the model's unity-gain frequency
+moves by a factor of 1.016 to 1.025 over the range with the PTAT bias, and by 1.43 with the
+fixed bias. At 0.5 mA and the smaller codes it moves by 1.021 to 1.061
+(`doc/ugf_codes_vs_temp.png`).
 
 ## Results
 
@@ -247,8 +248,9 @@ From `signoff run --release signoff/ldo.toml` on cae6bdf, which ended in SIGNOFF
 The noise figure is an estimate from ngspice's .noise analysis at 100 kHz and 5 mA. Rows
 below the model rows are our own: budgets of the plan, cases of the design review and the
 datasheet's regulation figures. Everything not met is listed in `signoff/pending`, which the
-sign-off run prints: the psrr stretch row, which gates nothing, and the control logic's rows,
-marked open in the table.
+sign-off run prints: the psrr stretch row, which gates nothing. The control logic's rows
+name what they run: ldo_ctrl's RTL in Icarus, its routed layout, or the five extracted blocks
+with the RTL in d_cosim.
 
 ![Load step](doc/load_step.png)
 
@@ -314,11 +316,15 @@ From `signoff run --release signoff/core.toml` on cae6bdf, which ended in SIGNOF
 <!-- core results: end -->
 
 The power-down and the load-range code are built on transistors and drawn, and their rows
-are in the first table (the rows from off_current down to pm_code2, and our own from
-ugf_ratio_codes on). Their control logic, ldo_ctrl, is not built yet: its rows stand open in
-`signoff/pending`, and it has no testbench, reset test, OpenROAD flow or planted fault yet.
-`doc/datasheet.rst` gives the characteristics and curves, and the design notes the modes'
-timing (Release 2: power-down and the load-range code).
+are in the first table (the rows from off_current down to modes_function, and our own from
+ugf_ratio_codes on). Their control logic, ldo_ctrl, has its self-checking testbench and reset
+test in Icarus, goes through the kit's stock OpenROAD flow, and runs as RTL in d_cosim with
+the five extracted blocks in modes_function. Its planted fault, a wake count that holds
+through a drop of bias_ok instead of restarting, is caught by ctrl_bench. `doc/datasheet.rst`
+gives the characteristics, the port timing and the curves, and the design notes the modes'
+design (Release 2: power-down and the load-range code).
+
+![The whole circuit with its logic](doc/modes_function.png)
 
 ## Sign-off
 
@@ -331,25 +337,24 @@ and rows of our own on its flat extraction with wire resistance. `signoff/core.t
 the five drawn blocks alone: DRC with zero errors, an LVS match, rows on each block, the
 measured layout rules and the planted layout fault.
 
-core.toml and top.toml are signed off. ldo.toml ends in SIGNOFF OPEN: everything that fails
-in it is the control logic's, which stands in `signoff/pending` until ldo_ctrl is built.
-`make release CONFIG=signoff/NAME.toml` runs `signoff run --release` on a clean work tree and
-writes build/signoff/NAME/record.toml with the command, the commit, the verdict and the wall
-time, from which the tables and the datasheet name their run. With `OPEN=1` it records a
-plain `signoff run` instead, as for ldo.toml while its logic rows are open:
+All three configurations are signed off. `make release CONFIG=signoff/NAME.toml` runs
+`signoff run --release` on a clean work tree and writes build/signoff/NAME/record.toml with
+the command, the commit, the verdict and the wall time, from which the tables and the
+datasheet name their run (`OPEN=1` records a plain `signoff run` instead, for a configuration
+with open rows):
 
 | Configuration | Command | Commit | Verdict | Wall time (8 cores) |
 |---|---|---|---|---|
-| core | `signoff run --release signoff/core.toml` | 7e6db84 | SIGNOFF PASS | 57 s |
-| top | `signoff run --release signoff/top.toml` | 7e6db84 | SIGNOFF PASS | 3 min 56 s; its log gives 78 s for the rc extraction and 235 s for the rows |
-| ldo | `signoff run signoff/ldo.toml` (`OPEN=1`) | 7e6db84 | SIGNOFF OPEN, the logic's rows alone open | 11 min 42 s, of which the rows 571 s and the three planted circuit faults 131 s |
+| core | `signoff run --release signoff/core.toml` | cae6bdf | SIGNOFF PASS | 60 s |
+| top | `signoff run --release signoff/top.toml` | cae6bdf | SIGNOFF PASS | 4 min 22 s; its log gives 84 s for the rc extraction and 261 s for the rows |
+| ldo | `signoff run --release signoff/ldo.toml` | cae6bdf | SIGNOFF PASS | 13 min 14 s, of which the rows 668 s and the four planted faults 126 s |
 
-The three ran one after the other in a clean clone of 7e6db84, and their folders were copied
+The three ran one after the other in a clean clone of cae6bdf, and their folders were copied
 into build/signoff/ for `make results`, `make datasheet` and `make plots`.
 
-Every binding row of the transistor regulator is met at the three corners. `signoff/pending`
-holds the supply-rejection stretch row, missed at tt (29.68 dB) and slow_cold (27.80 dB), which
-is printed and gates nothing, and the control logic's rows, cell and fault.
+Every binding row of the regulator and its logic is met at the three corners. `signoff/pending`
+holds only the supply-rejection stretch row, missed at tt (29.68 dB) and slow_cold (27.80 dB),
+which is printed and gates nothing.
 
 The kit's rule deck holds the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) as the
 specification gives them, and the DRC check of `signoff run` runs that deck. Its LU.b passes
@@ -369,17 +374,21 @@ space. Each runs as a bench of `signoff/core.toml` with a row on each cell, and 
 | `make lef` | writes `build/lef/ldo.lef` with Magic from the top's GDS and copies it to `lef/ldo.lef`; `make build/lef/ldo.lef` builds it alone, as CI does |
 | `signoff sim signoff/ldo.toml BENCH --corner tt` | one bench at one corner while designing. Run `make venv layout` first and put the venv first on the path (`export PATH=$PWD/build/venv/bin:$PATH`), because the benches' scripts run as python3 and the model bench needs the venv's packages; without them it stops and says so |
 | `make test` | what CI runs: the gm/ID tables, the layout and the LEF in build/, the tests in `tests/`, then `signoff run` on `signoff/core.toml`, then on `signoff/ldo.toml` (every core) and `signoff/top.toml` (two cores) side by side, whole, with their reports in a temporary folder that the run names |
-| `make crossings` | the short benches at the crossings of the specification's ranges, and the release-2 benches at the crossings of dvdd with vdd and with dvdd late, outside CI |
-| `make model-sweep` | the loop model alone from -20 to 110 C at 1, 2, 5 and 10 mA and the three corners, with the PTAT bias and with a fixed 5 uA, outside CI. It writes `doc/model_sweep.csv`, `doc/ugf_vs_temp.png` and `doc/droop_vs_temp.png`, and fails if any point failed |
+| `make ctrl` | ldo_ctrl's testbench and reset test in Icarus, outside signoff |
+| `make ctrl-flow` | ldo_ctrl through the kit's stock OpenROAD flow into build/ctrl_flow, with its violations, slack, cells and area |
+| `make crossings` | the short benches at the crossings of the specification's ranges, and the release-2 benches and modes_function at the crossings of dvdd with vdd and with dvdd late, outside CI |
+| `make model-sweep` | the loop model alone from -20 to 110 C at four loads of each code and the three corners, with the PTAT bias at every code and a fixed 5 uA at code 3, outside CI (`SWEEP_JOBS` sets the cores). It writes `doc/model_sweep.csv`, `doc/ugf_vs_temp.png`, `doc/droop_vs_temp.png` and `doc/ugf_codes_vs_temp.png`, and fails if any point failed |
 | `make release CONFIG=signoff/NAME.toml` | `signoff run --release` on a clean work tree, with its record in build/signoff/NAME/record.toml; `OPEN=1` records a plain `signoff run` |
 | `make overlap` | the worst phase margin with the extracted devices' gate overlap put back, recorded in `doc/overlap.txt`, outside CI |
 | `make results` | rewrites the three tables of results from the last release runs |
-| `make datasheet` | rewrites the characteristics, area and pin tables in `doc/datasheet.rst` from the last release runs and `lef/ldo.lef` |
-| `make plots` | redraws the datasheet's curves (load step, loop gain, supply rejection, start-up, noise) from the last release run of ldo.toml, and copies the gm/ID plot into `doc/` |
+| `make datasheet` | rewrites the characteristics, area, per-code, logic and pin tables in `doc/datasheet.rst` from the last release runs and `lef/ldo.lef` |
+| `make plots` | redraws the datasheet's curves (load step, loop gain, supply rejection, start-up, noise, wake-up, code change and the whole circuit with its logic) from the last release run of ldo.toml, and copies the gm/ID plot into `doc/` |
 | `.ci/run` | installs the apt packages it lacks, checks the tools and the kit, runs `make test`, and prints its run time and the three verdicts |
 
-The tools are ngspice 45, Magic, Netgen, KLayout with its Python module, xschem (for the
-symbol's test), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and `signoff`.
+The tools are ngspice 45 with its ivlng library for d_cosim, Icarus Verilog 13, Yosys with
+read_slang, OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen,
+KLayout with its Python module, xschem (for the symbol's test), the IHP SG13G2 kit under
+`$PDK_ROOT`, Python 3.11 and `signoff`.
 
 `.ci/run` on a fresh clone of 0aac7e3 with an empty HOME took 1038 s (17 min 18 s) on 8
 cores, within 20 minutes: the gm/ID tables, the layout, the
