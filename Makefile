@@ -73,8 +73,8 @@ test: gmid layout
 
 # ldo_ctrl: its Icarus testbench and reset test, and the stock OpenROAD flow into build/ctrl_flow
 ctrl:
-	sh benches/ctrl_bench.sh
-	sh benches/ctrl_reset.sh
+	sh benches/icarus.sh ctrl_bench failures benches/ctrl_bench.sv benches/regulator_model.sv rtl/ldo_ctrl.sv
+	sh benches/icarus.sh ctrl_reset unknown_outputs benches/ctrl_reset.sv rtl/ldo_ctrl.sv
 
 ctrl-flow:
 	sh flow/ctrl_flow.sh

@@ -61,7 +61,7 @@ unit = "deg"
 
 [[bench]]
 name = "ctrl_bench"
-command = "sh benches/ctrl_bench.sh"
+command = "sh benches/icarus.sh ctrl_bench failures benches/ctrl_bench.sv benches/regulator_model.sv rtl/ldo_ctrl.sv"
 no_corners = "a logic bench in Icarus"
 
 [[spec]]
