@@ -129,7 +129,7 @@ below are made from the GDS by `make layout-picture`.
 | GDS | `build/gds/*.gds`, built and never committed | `make layout` |
 | LEF | `lef/ldo.lef`, pins on TopMetal1, Metal4, Metal3 and Metal2, everything else OBS | `make lef` (Magic, `layout/lef.tcl`) |
 | symbol | `cells/ldo.sym`, xschem, the eleven pins in the schematic's order | written by hand |
-| control logic | `rtl/ldo_ctrl.sv`, with its testbench `benches/ctrl_bench.sv` around the behavioural regulator `benches/regulator_model.sv`, its reset test `benches/ctrl_reset.sv`, and the wrapper `benches/ldo_ctrl_cosim.sv` that modes_function runs in d_cosim | written by hand |
+| control logic | `rtl/ldo_ctrl.sv`, with its testbench `benches/ctrl_bench.sv` around the behavioural regulator `benches/regulator_model.sv`, its reset test `benches/ctrl_reset.sv` (both run by `benches/icarus.sh`), and the wrapper `benches/ldo_ctrl_cosim.sv` that modes_function runs in d_cosim | written by hand |
 | logic layout | `flow/ctrl_flow.sh` with `flow/config.mk`, `flow/constraint.sdc` and three short Tcl hooks; GDS and database in the run folder, never committed | the kit's stock OpenROAD flow (`make ctrl-flow`) |
 | datasheet | `doc/datasheet.rst` | written by hand; its tables by `make datasheet` |
 
