@@ -1277,6 +1277,15 @@ ldo_ctrl powered down after every reset
    and the wake-up after it. ctrl_bench's reset_wake.pd_low and dvdd_first.pd_low checks failed (two of each). The
    synchroniser now resets to 1, so only an en_req that stays low after reset powers down.
 
+modes_function voided by a time reversal in Icarus
+   d_cosim cuts the analog step back to the moment Icarus changed an output. When ngspice then
+   split the shortened step, Icarus was asked to run backwards, printed "Error: time reversal
+   in Icarus Shim VPI", and the run was voided; it happened three times at the wake-up's pd
+   edge with an output delay of 300 ps. The logic's outputs now leave d_cosim 25 ns after
+   their clock edge, above the 20 ns maximum step, so no output lands inside a step. ready
+   then rises 25 ns late, which ready_time includes and which flatters ready_margin by as
+   much.
+
 modes_function stopped at fast_logic_high
    Run at the crossings of dvdd with vdd (``make crossings``), ngspice stopped at 15.515 us
    at fast_logic_high with "timestep too small" (2.5e-20 s, cause unrecorded), the moment the
