@@ -390,17 +390,14 @@ read_slang, OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME`, Ma
 KLayout with its Python module, xschem (for the symbol's test), the IHP SG13G2 kit under
 `$PDK_ROOT`, Python 3.11 and `signoff`.
 
-`.ci/run` on a fresh clone of 0aac7e3 with an empty HOME took 1038 s (17 min 18 s) on 8
-cores, within 20 minutes: the gm/ID tables, the layout, the
-LEF and the 195 tests, then signoff/core.toml (about 1.5 min), then signoff/ldo.toml on every
-core with signoff/top.toml on two beside it. ldo.toml's rows took 778 s and its faults 145 s;
-top.toml's rc extraction took 115 s and its rows 635 s, beside ldo. The verdicts were
-SIGNOFF PASS for core and top and SIGNOFF OPEN for ldo, with only the control logic's rows
-open. Every figure equalled the runs' on b4f1619 except top_droop, which moved by 0.3 uV at
-each corner. The lock check is N/A in a clone with nothing beside it. With ldo.toml on six
-cores (clone of 5fd5ad5) CI took 1124 s. The release-2 rows added 97 runs to ldo.toml; the
-benches' shorter transients (design notes, Bench time) and the two configurations side by
-side keep the whole below the 1235 s that release 1 took.
+`.ci/run` on a fresh clone of 4386e33 with an empty HOME took 1119 s (18 min 39 s) on 8
+cores, within 30 minutes: the gm/ID tables, the layout, the LEF and the 256 tests, then
+signoff/core.toml, then signoff/ldo.toml on every core with signoff/top.toml on two beside it.
+ldo.toml's rows took 822 s, among them the logic's Icarus benches, its OpenROAD flow on one
+core and modes_function at the three corners, and its four planted faults 154 s; top.toml's
+rc extraction took 112 s and its rows 509 s, beside ldo. All three verdicts were SIGNOFF
+PASS, and every figure equalled the release runs' on cae6bdf. The lock check is N/A in a
+clone with nothing beside it.
 
 ## Documents
 
