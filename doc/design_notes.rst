@@ -983,11 +983,11 @@ before and after; among them the figures moved by 0.04 mV (code_change_excursion
 (wakeup_peak_idle) and 0.006 us (bias_ok_delay, wakeup_settle_idle) at most. make test runs
 core, then ldo on every core with top on two beside it.
 
-The logic and the whole circuit added 20 runs: ctrl_bench and ctrl_reset (a second or two
+The logic, the whole circuit and the rows of codes 0 to 2 added 17 runs: ctrl_bench and ctrl_reset (a second or two
 each), ctrl_flow (about 80 s on one core), modes_function at three corners (about 2 min each
 on one thread), the model at code 0 and 0.5 mA at three corners, load_step at codes 1 and 2
-at three corners and ground_current at codes 1 and 2 at tt, and the logic's fault, which
-reruns ctrl_bench. CI on a clean clone of 4386e33 took 1119 s (the README gives the parts),
+at three corners and ground_current at codes 1 and 2 at tt. The logic's fault reruns
+ctrl_bench once more. CI on a clean clone of 4386e33 took 1119 s (the README gives the parts),
 against 1038 s before them.
 
 Crossings
