@@ -968,7 +968,10 @@ the flow, one OpenROAD session for each corner loads that corner's Liberty alone
 worst slack with a 5% derate. On 564524d (``signoff sim signoff/ldo.toml ctrl_flow``, 81 s on
 one core) it routed with no violation, 258 cells (1664 with fill) on a die of 17515 um2, with
 setup and hold slack of 14.80 and 0.31 ns at the slow corner and 15.38 and 0.10 ns at the
-fast one. Half of the die is the platform's margin for its power ring.
+fast one. Half of the die is the platform's margin for its power ring. The plan reckoned on
+about 150 cells; synthesis gives 228, 44 of them flops (Yosys encodes the four states one-hot),
+and the flow's clock, port and hold buffers bring the count to 258. The area is small either
+way, so we kept the counters at their natural widths.
 
 Bench time
 ~~~~~~~~~~
