@@ -965,8 +965,8 @@ The logic goes through the kit's stock OpenROAD flow by ``flow/ctrl_flow.sh``, w
 both corners (1.08 V at 125 C and 1.32 V at -40 C) in the flow's repairs, the track pitches of
 0.48 by 0.42 um that cut the routing time to a third, and a clock tree in clusters of 8. After
 the flow, one OpenROAD session for each corner loads that corner's Liberty alone and reads the
-worst slack with a 5% derate. On 564524d (``signoff sim signoff/ldo.toml ctrl_flow``, 81 s on
-one core) it routed with no violation, 258 cells (1664 with fill) on a die of 17515 um2, with
+worst slack with a 5% derate. In ``signoff run --release signoff/ldo.toml`` on cae6bdf (81 s
+on one core in a run of its own on 564524d) it routed with no violation, 258 cells (1664 with fill) on a die of 17515 um2, with
 setup and hold slack of 14.80 and 0.31 ns at the slow corner and 15.38 and 0.10 ns at the
 fast one. Half of the die is the platform's margin for its power ring. The plan reckoned on
 about 150 cells; synthesis gives 228, 44 of them flops (Yosys encodes the four states one-hot),
