@@ -75,6 +75,7 @@ test: gmid layout
 ctrl:
 	sh benches/icarus.sh ctrl_bench failures benches/ctrl_bench.sv benches/regulator_model.sv rtl/ldo_ctrl.sv
 	sh benches/icarus.sh ctrl_reset unknown_outputs benches/ctrl_reset.sv rtl/ldo_ctrl.sv
+	sh benches/ctrl_outputs.sh
 
 ctrl-flow:
 	sh flow/ctrl_flow.sh
