@@ -377,9 +377,46 @@ def reset_window(time, dvdd, rst_n, ready):
     return loss, crossing(time, ready, LOGIC_LEVEL, release)
 
 
+# the load step the sequence must hold while ready is high: 1 to 10 mA
+LEAST_STEP = 8e-3
+
+
+def check_sequence(time, wave):
+    """Fail unless the run went through the sequence its figures stand for: code 0 reached and
+    left for code 3 while ready was high, the whole load step at code 3 with ready high, and a
+    power-down between en_req's fall and its return."""
+    ready = wave["ready"] >= LOGIC_LEVEL
+    sheds = np.array([wave[name] >= LOGIC_LEVEL for name in ("shed0", "shed1", "shed2")])
+    step = wave["step"]
+    if float(step.max()) < LEAST_STEP:
+        raise MeasureError(f"the load step reaches only {1e3 * float(step.max()):.3g} mA above the static load")
+    loaded = step > 0.01 * float(step.max())
+    step_start = float(time[np.flatnonzero(loaded)[0]])
+
+    code0 = np.flatnonzero(ready & sheds.all(axis=0) & (time < step_start))
+    if not code0.size:
+        raise MeasureError("the code never reached 0 while ready was high before the load step")
+    back = (time > time[code0[0]]) & (time < step_start) & ready & ~sheds.any(axis=0)
+    if not np.any(back):
+        raise MeasureError("the code never came back to 3 between code 0 and the load step")
+    if not np.all(ready[loaded]):
+        raise MeasureError("ready is low during part of the load step")
+    if np.any(sheds[:, loaded]):
+        raise MeasureError("the load step does not run at code 3")
+
+    falls = crossings(time, wave["en_req"], LOGIC_LEVEL, rising=False)
+    rises = crossings(time, wave["en_req"], LOGIC_LEVEL)
+    if falls.size != 1 or rises.size != 1 or rises[0] < falls[0]:
+        raise MeasureError("en_req does not fall once and return")
+    asleep = (time > falls[0]) & (time < rises[0])
+    if not np.any(wave["pd"][asleep] >= LOGIC_LEVEL):
+        raise MeasureError("pd never rises while en_req is low")
+
+
 def modes_function(path):
-    names = ["vout", "dvdd", "rst_n", "en_req", "ready", "shed0", "shed1", "shed2"]
+    names = ["vout", "dvdd", "rst_n", "en_req", "ready", "pd", "shed0", "shed1", "shed2", "step"]
     time, wave = read_waveform(path, names)
+    check_sequence(time, wave)
     vout, ready = wave["vout"], wave["ready"]
     sheds = [wave["shed0"], wave["shed1"], wave["shed2"]]
     loss, woken = reset_window(time, wave["dvdd"], wave["rst_n"], ready)

@@ -326,7 +326,8 @@ def modes_wave(ready_at=(16e-6, 50.5e-6, 72e-6), wake_at=45e-6, reset_at=58e-6, 
     """The sequence of the deck: reset until 1 us, the output up from 13 to 14 us, ready high at
     READY_AT[0] until en_req falls at 40 us, the output off, en_req rising at WAKE_AT and the output
     up from 47 to 48 us, ready at READY_AT[1]; rst_n low at RESET_AT, dvdd falling at 59 us and back
-    at 65 us, rst_n released at RELEASE_AT and ready at READY_AT[2]. Code 0 from 17 to 24 us."""
+    at 65 us, rst_n released at RELEASE_AT and ready at READY_AT[2]. Code 0 from 17 to 24 us, the
+    9 mA step from 29 to 36 us, pd high from 40.1 to 45.1 us."""
     time = np.arange(0, 76e-6, STEP)
     wave = {"time": time}
     wave["dvdd"] = 1.2 - ramp(time, 59e-6, 60e-6, 1.2) + ramp(time, 64e-6, 65e-6, 1.2)
@@ -338,6 +339,8 @@ def modes_wave(ready_at=(16e-6, 50.5e-6, 72e-6), wake_at=45e-6, reset_at=58e-6, 
         wave[name] = pulse(time, 17e-6, 24e-6, 1.0)
     wave["vout"] = (ramp(time, 13e-6, 14e-6, 1.2) - ramp(time, 40.1e-6, 40.3e-6, 1.2)
                     + ramp(time, 47e-6, 48e-6, 1.2))
+    wave["pd"] = pulse(time, 40.1e-6, 45.1e-6, 1.0)
+    wave["step"] = ramp(time, 29e-6, 30e-6, 9e-3) - ramp(time, 35e-6, 36e-6, 9e-3)
     return wave
 
 
@@ -476,3 +479,60 @@ def test_modes_missing_or_garbled_waveform_fails(tmp_path, monkeypatch):
     lines[100] = lines[100].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     assert measure.main(["measure.py", "modes_function"]) == 1
+
+
+# the sequence the figures stand for
+
+def test_modes_without_code_0_fails(tmp_path):
+    wave = modes_wave()
+    for name in ("shed0", "shed1", "shed2"):
+        wave[name] = np.zeros_like(wave["time"])
+    with pytest.raises(measure.MeasureError, match="never reached 0"):
+        modes_figures(tmp_path, wave)
+
+
+def test_modes_without_the_return_to_code_3_fails(tmp_path):
+    wave = modes_wave()
+    for name in ("shed0", "shed1", "shed2"):
+        wave[name] = pulse(wave["time"], 17e-6, 40e-6, 1.0)
+    with pytest.raises(measure.MeasureError, match="came back to 3"):
+        modes_figures(tmp_path, wave)
+
+
+def test_modes_with_the_step_at_code_0_fails(tmp_path):
+    wave = modes_wave()
+    for name in ("shed0", "shed1", "shed2"):
+        wave[name] = pulse(wave["time"], 17e-6, 24e-6, 1.0) + pulse(wave["time"], 33e-6, 34e-6, 1.0)
+    with pytest.raises(measure.MeasureError, match="code 3"):
+        modes_figures(tmp_path, wave)
+
+
+@pytest.mark.parametrize("height", [0.0, 4.5e-3])
+def test_modes_without_a_full_step_fails(tmp_path, height):
+    wave = modes_wave()
+    wave["step"] = ramp(wave["time"], 29e-6, 30e-6, height) - ramp(wave["time"], 35e-6, 36e-6, height)
+    with pytest.raises(measure.MeasureError, match="load step"):
+        modes_figures(tmp_path, wave)
+
+
+def test_modes_with_the_step_outside_ready_fails(tmp_path):
+    wave = modes_wave()
+    time = wave["time"]
+    wave["step"] = ramp(time, 37e-6, 38e-6, 9e-3) - ramp(time, 41e-6, 42e-6, 9e-3)
+    with pytest.raises(measure.MeasureError, match="ready is low"):
+        modes_figures(tmp_path, wave)
+
+
+def test_modes_without_a_power_down_fails(tmp_path):
+    wave = modes_wave()
+    wave["pd"] = np.zeros_like(wave["time"])
+    with pytest.raises(measure.MeasureError, match="pd never rises"):
+        modes_figures(tmp_path, wave)
+
+
+def test_modes_without_the_step_column_fails(tmp_path):
+    wave = modes_wave()
+    del wave["step"]
+    with pytest.raises(measure.MeasureError, match="no column step"):
+        modes_figures(tmp_path, wave)
+
