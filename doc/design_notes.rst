@@ -941,6 +941,14 @@ vdd alone. The en_req synchroniser also resets to 1, because a synchroniser that
 would read en_req as low on the first clock after reset and power the regulator down for
 0.5 us before waking it (Design failures, ldo_ctrl powered down after every reset).
 
+A reset wins over the power-down hold, so a reset during the hold ends pd at once, after as
+little as 3 to 4 cycles (about 70 ns); ctrl_bench's 25-cycle check of pd leaves out the
+cycles in which rst_n is low. Outside CI, rewake with pd held for 72 ns (``signoff sim
+signoff/ldo.toml rewake --corner tt,slow_cold,fast_hot --at wake=2.2072e-5`` on 82b58da)
+settles in 3.99 us at most (slow_cold) with a peak of 1.237 V (fast_hot), within the rewake
+rows' limits. The output is still within 2% when pd falls at fast_hot, so there it settles
+before bias_ok rises, which only adds to the margin of ready.
+
 The datasheet gives the timing at the ports (Modes).
 
 The self-checking testbench (``benches/ctrl_bench.sv``, ctrl_bench) puts the logic beside a
