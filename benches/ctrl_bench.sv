@@ -8,6 +8,8 @@ module ctrl_bench;
     localparam int STEP_CYCLES = 50;
     localparam int PD_HOLD_CYCLES = 25;
     // two synchroniser flops and the edge that acts on their output
+    // An input that changes between edges is acted on more than SYNC_CYCLES - 1 and at most
+    // SYNC_CYCLES cycles later.
     localparam int SYNC_CYCLES = 3;
     localparam real READY_LIMIT_NS = 12000.0;
     localparam real STEP_NS = STEP_CYCLES * CLOCK_NS;
@@ -279,8 +281,10 @@ module ctrl_bench;
             count_from = bias_rise_at;
             if (reset_release_at + 2 * CLOCK_NS > count_from)
                 count_from = reset_release_at + 2 * CLOCK_NS;
+            // the acting edge is the first of the count
             check_window({name, ".ready_count"}, ready_rise_at - count_from,
-                         WAKE_CYCLES * CLOCK_NS, (WAKE_CYCLES + SYNC_CYCLES) * CLOCK_NS);
+                         (WAKE_CYCLES + SYNC_CYCLES - 2) * CLOCK_NS,
+                         (WAKE_CYCLES + SYNC_CYCLES - 1) * CLOCK_NS);
             check_value({name, ".code_3"}, shed, 3'b000);
         end
     endtask
@@ -342,7 +346,8 @@ module ctrl_bench;
         en_req = 1'b0;
         wait_pd(1'b1, READY_LIMIT_NS, seen);
         check("power_down.pd", seen, "no pd");
-        check_window("power_down.ready_falls", ready_fall_at - start, CLOCK_NS, SYNC_CYCLES * CLOCK_NS);
+        check_window("power_down.ready_falls", ready_fall_at - start, (SYNC_CYCLES - 1) * CLOCK_NS,
+                     SYNC_CYCLES * CLOCK_NS);
         check_window("power_down.pd_delay", pd_rise_at - ready_fall_at, 2 * CLOCK_NS, 2 * CLOCK_NS);
         cycles(3);
         check_value("power_down.shed_off", shed, 3'b000);
@@ -355,7 +360,8 @@ module ctrl_bench;
         start = $realtime;
         en_req = 1'b1;
         wait_pd(1'b0, READY_LIMIT_NS, seen);
-        check_window("power_down.pd_falls", pd_fall_at - start, CLOCK_NS, SYNC_CYCLES * CLOCK_NS);
+        check_window("power_down.pd_falls", pd_fall_at - start, (SYNC_CYCLES - 1) * CLOCK_NS,
+                     SYNC_CYCLES * CLOCK_NS);
         expect_wake("power_down");
         cycles(STEP_CYCLES + 2);
         check_value("power_down.code_2", shed, 3'b001);
@@ -398,7 +404,8 @@ module ctrl_bench;
         en_req = 1'b0;
         wait_pd(1'b1, READY_LIMIT_NS, seen);
         check("abort.pd", seen, "no pd after the aborted wake-up");
-        check_window("abort.pd_delay", pd_rise_at - start, CLOCK_NS, (SYNC_CYCLES + 2) * CLOCK_NS);
+        check_window("abort.pd_delay", pd_rise_at - start, (SYNC_CYCLES + 1) * CLOCK_NS,
+                     (SYNC_CYCLES + 2) * CLOCK_NS);
         cycles(WAKE_CYCLES + 50);
         check("abort.no_ready", ready_rises == ready_count && ready === 1'b0, "ready after the abort");
         check("abort.pd_held", pd === 1'b1, "pd fell while en_req was low");
@@ -440,8 +447,8 @@ module ctrl_bench;
         #3.7 supply_up = 1'b0;
         start = $realtime;
         wait_ready_low(READY_LIMIT_NS, seen);
-        check_window("bias_drop_ready.ready_falls", ready_fall_at - start, CLOCK_NS,
-                     SYNC_CYCLES * CLOCK_NS);
+        check_window("bias_drop_ready.ready_falls", ready_fall_at - start,
+                     (SYNC_CYCLES - 1) * CLOCK_NS, SYNC_CYCLES * CLOCK_NS);
         cycles(2);
         check_value("bias_drop_ready.code_3_at_drop", shed, 3'b000);
         shed_count = shed_changes;
@@ -548,6 +555,64 @@ module ctrl_bench;
         disable watching;
         check("range_glitch.skew", !code_0_seen && shed === 3'b001 && shed_changes == shed_count + 1,
               $sformatf("shed %b after %0d changes", shed, shed_changes - shed_count));
+    endtask
+
+    // the first step edge after a time: one cycle after ready rose, then every STEP_CYCLES
+    function automatic real step_edge_after(input real after);
+        real edge_at;
+        edge_at = ready_rise_at + CLOCK_NS;
+        while (edge_at <= after) edge_at += STEP_NS;
+        return edge_at;
+    endfunction
+
+    // steps toward a distant code, each STEP_CYCLES after the last change of shed
+    task automatic expect_steps(input string name, input int count);
+        real last_at;
+        bit seen;
+        seen = 1'b1;
+        repeat (count)
+            if (seen) begin
+                last_at = shed_change_at;
+                wait_shed_change(2 * STEP_NS, seen);
+                check({name, ".step_seen"}, seen, "no step");
+                if (seen)
+                    check_window({name, ".step_period"}, shed_change_at - last_at, STEP_NS,
+                                 STEP_NS);
+            end
+    endtask
+
+    // range_req against the step edges
+    // A change is taken at the third edge after it is sampled and a step uses the code from
+    // before its edge, so a change 4.5 cycles ahead of a step edge is in time for it and one
+    // 3.5 cycles ahead waits for the next.
+    task automatic range_timing();
+        real step_at;
+        bit seen;
+        power_on(2'd3);
+
+        // in time, then on to code 0
+        step_at = step_edge_after($realtime + 5 * CLOCK_NS);
+        #(step_at - 4.5 * CLOCK_NS - $realtime);
+        range_req = 2'd0;
+        wait_shed_change(STEP_NS, seen);
+        check("range_timing.in_time_seen", seen, "no step");
+        check_window("range_timing.in_time", shed_change_at - step_at, CLOCK_NS, CLOCK_NS);
+        expect_steps("range_timing", 2);
+        check_value("range_timing.code_0", shed, 3'b111);
+
+        // too late, then on to code 3
+        step_at = step_edge_after($realtime + 5 * CLOCK_NS);
+        #(step_at - 3.5 * CLOCK_NS - $realtime);
+        range_req = 2'd3;
+        wait_shed_change(step_at + 1.5 * CLOCK_NS - $realtime, seen);
+        check("range_timing.too_late_held", !seen,
+              $sformatf("shed %b at the edge after the change", shed));
+        wait_shed_change(STEP_NS, seen);
+        check("range_timing.too_late_seen", seen, "no step");
+        check_window("range_timing.too_late_step", shed_change_at - step_at, STEP_NS + CLOCK_NS,
+                     STEP_NS + CLOCK_NS);
+        expect_steps("range_timing", 2);
+        check_value("range_timing.code_3", shed, 3'b000);
     endtask
 
     // the logic supply first, the regulator's supply after en_req
@@ -674,6 +739,7 @@ module ctrl_bench;
             range_waking();
             range_on();
             range_glitch();
+            range_timing();
             dvdd_first(1'b1);
             dvdd_first(1'b0);
             reset_states();
