@@ -190,8 +190,9 @@ A few rows need a word:
 - top_droop and top_output are droop and output_nominal again, on the flat rc-extracted top.
 - model_ugf_code0 and model_pm_code0 compare the model with the transistors at code 0 and
   0.5 mA, where one tail unit runs the loop.
-- ctrl_bench_failures and ctrl_reset_unknowns come from ldo_ctrl's RTL in Icarus, and the
-  ctrl rows of route violations and slack from its routed layout (ldo_ctrl, below).
+- ctrl_bench_failures and ctrl_reset_unknowns come from ldo_ctrl's RTL in Icarus,
+  ctrl_outputs_from_flops from a Yosys synthesis of it, and the ctrl rows of route violations
+  and slack from its routed layout (Modes, below).
 - modes_function_tt, modes_function, ready_margin, ready_time and reset_excursion run the five
   extracted blocks with ldo_ctrl's RTL in d_cosim through the whole sequence (The whole
   circuit with its logic, below). ready_time includes the bench's 25 ns output delay of the

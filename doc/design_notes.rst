@@ -961,7 +961,13 @@ count and while ready, range changes while waking and while on, one-sample range
 at every phase of the step timer, dvdd first with vdd late, and reset in seven states. Monitors
 run throughout: ready never high while the model's output is unsettled, pd high for at least
 25 cycles, shed always a thermometer code that moves one step at a time and at most once a
-microsecond, ready within 12 us of a wake-up request, and no unknown output after reset.
+microsecond, ready within 12 us of a wake-up request, and no unknown output after reset. The
+latencies are held to exact windows from the ports, so one synchroniser stage too few, a count
+one cycle short or a step one cycle long each fail: ready 151 to 152 cycles after bias_ok
+rises, ready 2 to 3 cycles after en_req or bias_ok falls, and steps exactly 50 cycles apart,
+with a range_req change 4.5 cycles before a step edge taken at that step and one 3.5 cycles
+before it only at the next. ctrl_outputs synthesises the RTL in Yosys and counts the output
+bits not driven straight from a flop.
 ctrl_reset (``benches/ctrl_reset.sv``) resets four copies of the logic, with the clock
 running, stopped low, stopped high and unknown, while every input is unknown, and counts the
 output bits left unknown. The planted fault (``tests/faults/ctrl_count_hold.patch``) lets the

@@ -12,7 +12,10 @@ without simulating (the five rows after that). A fifth review read the landed de
 every block drawn and ran the loop-gain deck twice on the extracted pass stage; it found no
 fault that makes the regulator miss its specification (the six rows after that). A sixth
 review read the plan for release 2 (power-down and the load-range code) and ran schematic
-sketches of the shed tail and of a power-down at the three corners (the last six rows).
+sketches of the shed tail and of a power-down at the three corners (the six rows after that).
+A seventh review read the control logic, its benches, its flow and the measure of the whole
+circuit with its logic once they had landed, and ran 15 mutants of ldo_ctrl against
+ctrl_bench and ctrl_reset and the flow in a copy (the last five rows).
 The last column names the bench or run that now covers each case. Figures quoted here
 come from the runs named in the README's table of results.
 
@@ -288,4 +291,37 @@ come from the runs named in the README's table of results.
        down for 0.5 us, the shortest pulse the logic makes.
      - rewake_settle and rewake_peak; ctrl_bench (en_pulse, a one-cycle low on en_req, and
        the pd_hold monitor in every scenario).
+   * - ctrl_bench passed single-flop synchronisers on en_req, bias_ok and range_req, alone and
+       together: its latency windows opened a cycle or more early.
+     - moderate
+     - The windows now follow the two synchroniser stages from the ports: ready falls 2 to 3
+       cycles after en_req or bias_ok, and a new range_timing scenario changes range_req
+       4.5 and 3.5 cycles before a step edge, so the agreeing samples decide whether that
+       step or the next one takes it.
+     - ctrl_bench: the one-flop mutants give 6 (en_req), 34 (bias_ok), 4 (range_req) and 44
+       (all three) failures in a copy.
+   * - ctrl_bench passed a wake count one cycle short and a step of 51 cycles.
+     - moderate
+     - ready must come 151 to 152 cycles after bias_ok rises, and steps exactly 50 cycles
+       apart.
+     - ctrl_bench: 32 failures with the short count, 12 with 51 cycles and 68 with 49.
+   * - Nothing checked that every output comes from a flop. A shed made by gates from the
+       code passed ctrl_bench and ctrl_reset; on the way from code 2 to 1 it could pass
+       through 111 and shed the tail to one unit for an instant.
+     - moderate
+     - A Yosys synthesis of the RTL counts the output bits not driven straight from a flop.
+     - ctrl_outputs_from_flops in signoff/ldo.toml (6 with the gated shed).
+   * - modes_function's measure did not check the sequence its figures stand for: with the
+       shed levels held low, or with no power-down, it gave the same figures.
+     - moderate
+     - The measure now fails unless code 0 is reached and left for code 3 while ready is
+       high, the whole 9 mA step runs at code 3 with ready high, and pd rises while en_req
+       is low.
+     - The sequence tests of tests/test_measure.py; modes_function's rows.
+   * - A reset during the power-down hold ends pd after 3 to 4 cycles, far shorter than the
+       25 cycles tested.
+     - note
+     - None: reset is the inactive state and wins over the hold. rewake with pd held for
+       72 ns settles in 3.99 us at most with a peak of 1.237 V.
+     - The run named in the design notes (Control logic), outside CI.
 
