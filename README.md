@@ -129,7 +129,7 @@ below are made from the GDS by `make layout-picture`.
 | GDS | `build/gds/*.gds`, built and never committed | `make layout` |
 | LEF | `lef/ldo.lef`, pins on TopMetal1, Metal4, Metal3 and Metal2, everything else OBS | `make lef` (Magic, `layout/lef.tcl`) |
 | symbol | `cells/ldo.sym`, xschem, the eleven pins in the schematic's order | written by hand |
-| control logic | `rtl/ldo_ctrl.sv`, with its testbench `benches/ctrl_bench.sv` around the behavioural regulator `benches/regulator_model.sv`, its reset test `benches/ctrl_reset.sv` (both run by `benches/icarus.sh`), and the wrapper `benches/ldo_ctrl_cosim.sv` that modes_function runs in d_cosim | written by hand |
+| control logic | `rtl/ldo_ctrl.sv`, with its testbench `benches/ctrl_bench.sv` around the behavioural regulator `benches/regulator_model.sv`, its reset test `benches/ctrl_reset.sv` (both run by `benches/icarus.sh`), the check that every output comes from a flop `benches/ctrl_outputs.sh` (Yosys), and the wrapper `benches/ldo_ctrl_cosim.sv` that modes_function runs in d_cosim | written by hand |
 | logic layout | `flow/ctrl_flow.sh` with `flow/config.mk`, `flow/constraint.sdc` and three short Tcl hooks; GDS and database in the run folder, never committed | the kit's stock OpenROAD flow (`make ctrl-flow`) |
 | datasheet | `doc/datasheet.rst` | written by hand; its tables by `make datasheet` |
 
@@ -374,7 +374,7 @@ space. Each runs as a bench of `signoff/core.toml` with a row on each cell, and 
 | `make lef` | writes `build/lef/ldo.lef` with Magic from the top's GDS and copies it to `lef/ldo.lef`; `make build/lef/ldo.lef` builds it alone, as CI does |
 | `signoff sim signoff/ldo.toml BENCH --corner tt` | one bench at one corner while designing. Run `make venv layout` first and put the venv first on the path (`export PATH=$PWD/build/venv/bin:$PATH`), because the benches' scripts run as python3 and the model bench needs the venv's packages; without them it stops and says so |
 | `make test` | what CI runs: the gm/ID tables, the layout and the LEF in build/, the tests in `tests/`, then `signoff run` on `signoff/core.toml`, then on `signoff/ldo.toml` (every core) and `signoff/top.toml` (two cores) side by side, whole, with their reports in a temporary folder that the run names |
-| `make ctrl` | ldo_ctrl's testbench and reset test in Icarus, outside signoff |
+| `make ctrl` | ldo_ctrl's testbench and reset test in Icarus and its outputs-from-flops check in Yosys, outside signoff |
 | `make ctrl-flow` | ldo_ctrl through the kit's stock OpenROAD flow into build/ctrl_flow, with its violations, slack, cells and area |
 | `make crossings` | the short benches at the crossings of the specification's ranges, and the release-2 benches and modes_function at the crossings of dvdd with vdd and with dvdd late, outside CI |
 | `make model-sweep` | the loop model alone from -20 to 110 C at four loads of each code and the three corners, with the PTAT bias at every code and a fixed 5 uA at code 3, outside CI (`SWEEP_JOBS` sets the cores). It writes `doc/model_sweep.csv`, `doc/ugf_vs_temp.png`, `doc/droop_vs_temp.png` and `doc/ugf_codes_vs_temp.png`, and fails if any point failed |
