@@ -419,8 +419,8 @@ powers the regulator down. The timing at the ports, in cycles of the 50 MHz cloc
 Event                              Response at 50 MHz
 =================================  ==========================================================
 bias_ok rises                      ready 151 to 152 cycles later (synchroniser and count)
-ready rises                        first code step one cycle later, then one a microsecond
-range_req changes while ready      first step within 1 us and 4 cycles, then one a microsecond
+ready rises                        shed's first step 2 cycles later, then one a microsecond
+range_req changes while ready      shed's first step within 55 cycles, then one a microsecond
 en_req falls                       ready low 2 to 3 cycles later, pd high 2 cycles after that
 pd rises                           held at least 25 cycles (0.5 us)
 en_req rises with pd high          pd low 2 to 3 cycles later, once the 25 cycles are over
