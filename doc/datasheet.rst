@@ -207,76 +207,77 @@ and its commit from the record that ``make release`` wrote beside it.
 =========================  ===================  =========  ==================  =========  =======  ================  ====================================================  ====================================================
 Row                        Limit                Min        Typ (tt)            Max        Unit     Status            Source                                                Run
 =========================  ===================  =========  ==================  =========  =======  ================  ====================================================  ====================================================
-function_tt                at most 100 mV       30.03      30.03               30.03      mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-function                   at most 100 mV       30.03      30.03               33.39      mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-phase_margin               at least 45 deg      58.62      63.46               80.97      deg      met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-ugf_ratio                  at most 1.5          1.016      1.019               1.026      none     met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-ugf_ratio_stretch          at most 1.3          1.016      1.019               1.026      none     met (stretch)     five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-droop                      at most 100 mV       28.41      28.41               29.82      mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-recovery                   at most 2 us         0.6794     0.8357              1.006      us       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-output_error               -25 to 25 mV         -2.082     -1.955              0.8134     mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-startup_settle             at most 20 us        0          0                   2.132      us       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-startup_peak               at most 1.32 V       1.205      1.223               1.231      V        met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-bias_startup_time          at most 20 us        0.0532     0.09219             0.09219    us       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-bias_startup_current       at least 1 uA        3.832      5.008               7.049      uA       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-ground_current             at most 60 uA        35.26      35.26               35.26      uA       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-noise                      at most 150 nV/rtHz  11.28      11.52               12.32      nV/rtHz  met               five extracted blocks, estimate from .noise           `signoff run --release signoff/ldo.toml` on cae6bdf
-psrr                       at least 30 dB       27.8       29.68               31.52      dB       missed (stretch)  five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-model_ugf                  at most 20 %         0.006532   0.04042             0.1087     %        met               model                                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-model_pm                   at most 8 deg        0.3365     0.3789              0.4442     deg      met               model                                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-off_current                at most 1 uA         0.0007196  0.0013              0.1805     uA       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-wakeup_settle_active       at most 10 us        1.174      2.58                4.488      us       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-wakeup_peak_active         at most 1.32 V       1.213      1.217               1.23       V        met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-wakeup_settle_idle         at most 10 us        1.587      2.722               4.704      us       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-wakeup_peak_idle           at most 1.32 V       1.228      1.241               1.263      V        met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-pm_code0                   at least 45 deg      52.67      57.8                82.97      deg      met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-pm_code1                   at least 45 deg      51.35      56.54               81.75      deg      met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-pm_code2                   at least 45 deg      58.55      63.36               81.93      deg      met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-ctrl_bench_failures        at most 0            0          0                   0          none     met               RTL in Icarus                                         `signoff run --release signoff/ldo.toml` on cae6bdf
-ctrl_reset_unknowns        at most 0            0          0                   0          none     met               RTL in Icarus                                         `signoff run --release signoff/ldo.toml` on cae6bdf
-ctrl_route_violations      at most 0            0          0                   0          none     met               routed ldo_ctrl (OpenROAD)                            `signoff run --release signoff/ldo.toml` on cae6bdf
-ctrl_setup_slack_slow      at least 0 ns        14.8       14.8                14.8       ns       met               routed ldo_ctrl (OpenROAD)                            `signoff run --release signoff/ldo.toml` on cae6bdf
-ctrl_hold_slack_slow       at least 0 ns        0.309      0.309               0.309      ns       met               routed ldo_ctrl (OpenROAD)                            `signoff run --release signoff/ldo.toml` on cae6bdf
-ctrl_setup_slack_fast      at least 0 ns        15.38      15.38               15.38      ns       met               routed ldo_ctrl (OpenROAD)                            `signoff run --release signoff/ldo.toml` on cae6bdf
-ctrl_hold_slack_fast       at least 0 ns        0.1        0.1                 0.1        ns       met               routed ldo_ctrl (OpenROAD)                            `signoff run --release signoff/ldo.toml` on cae6bdf
-modes_function_tt          at most 100 mV       30.03      30.03               30.03      mV       met               five extracted blocks with ldo_ctrl's RTL in d_cosim  `signoff run --release signoff/ldo.toml` on cae6bdf
-modes_function             at most 100 mV       29.8       30.03               33.39      mV       met               five extracted blocks with ldo_ctrl's RTL in d_cosim  `signoff run --release signoff/ldo.toml` on cae6bdf
-ramp_undershoot            at least -0.1 V      -0.02527   -0.02527            -0.006083  V        met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-startup_headroom           at most 1.24 V       1.099      1.148               1.18       V        met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-pair_inversion             at most 0.1          0.06574    0.06574             0.06574    none     met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-pass_headroom              at most 1.07 V       0.9659     not measured at tt  0.9659     V        met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-static_load_conductance    at most 1 uS         0.06145    0.6203              0.6218     uS       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-newton_nbias               at most 2 mV         7.523e-09  6.267e-05           0.002626   mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-newton_gate                at most 2 mV         5.516e-08  5.965e-07           1.516e-05  mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-newton_vout                at most 2 mV         2.558e-07  9.814e-05           0.001889   mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-model_ugf_code0            at most 20 %         0.07053    0.1152              0.2042     %        met               model                                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-model_pm_code0             at most 8 deg        0.3279     0.3598              0.4353     deg      met               model                                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-model_pm_1ma               at least 45 deg      59.1       66.3                71.14      deg      met               model                                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-output_nominal             -25 to 25 mV         -1.219     -1.085              -1.083     mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-dropout                    at most 420 mV       227.7      240.1               260.4      mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-load_regulation            -2.77 to 2.77 mV/mA  -0.1101    -0.09747            -0.09747   mV/mA    met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-line_regulation            -69.4 to 69.4 mV/V   0.5104     0.5104              0.57       mV/V     met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-ugf_ratio_codes            at most 1.5          1.021      1.045               1.062      none     met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-droop_code0                at most 100 mV       43.79      45.86               53.77      mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-recovery_code0             at most 2 us         1.118      1.168               1.264      us       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-droop_code1                at most 100 mV       33.89      34.58               39.22      mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-recovery_code1             at most 2 us         1.013      1.025               1.05       us       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-droop_code2                at most 100 mV       32.31      32.31               34.93      mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-recovery_code2             at most 2 us         0.9996     1.01                1.028      us       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-ground_current_code1       at most 25 uA        20.26      20.26               20.26      uA       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-ground_current_code2       at most 30 uA        25.26      25.26               25.26      uA       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-ground_current_code0       at most 20 uA        15.25      15.25               15.25      uA       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-code_change_excursion      at most 20 mV        2.046      2.691               3.906      mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-off_ramp_peak              at most 0.1 V        0.01689    0.02345             0.03563    V        met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-bias_ok_delay              at least 0 us        0.3066     0.4655              0.5067     us       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-rewake_settle              at most 10 us        1.017      2.194               4.337      us       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-rewake_peak                at most 1.32 V       1.223      1.235               1.244      V        met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-dvdd_loss_restart          at most 20 us        3.697      4.785               7.232      us       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-startup_settle_nodvdd      at most 20 us        0          0.7376              3.567      us       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-startup_peak_nodvdd        at most 1.32 V       1.202      1.213               1.234      V        met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on cae6bdf
-ready_margin               at least 0 us        1.512      2.264               2.486      us       met               five extracted blocks with ldo_ctrl's RTL in d_cosim  `signoff run --release signoff/ldo.toml` on cae6bdf
-ready_time                 at most 12 us        3.995      4.915               6.075      us       met               five extracted blocks with ldo_ctrl's RTL in d_cosim  `signoff run --release signoff/ldo.toml` on cae6bdf
-reset_excursion            at most 100 mV       0.03023    0.08529             0.1433     mV       met               five extracted blocks with ldo_ctrl's RTL in d_cosim  `signoff run --release signoff/ldo.toml` on cae6bdf
+function_tt                at most 100 mV       30.03      30.03               30.03      mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+function                   at most 100 mV       30.03      30.03               33.39      mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+phase_margin               at least 45 deg      58.62      63.46               80.97      deg      met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+ugf_ratio                  at most 1.5          1.016      1.019               1.026      none     met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+ugf_ratio_stretch          at most 1.3          1.016      1.019               1.026      none     met (stretch)     five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+droop                      at most 100 mV       28.41      28.41               29.82      mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+recovery                   at most 2 us         0.6794     0.8357              1.006      us       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+output_error               -25 to 25 mV         -2.082     -1.955              0.8134     mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+startup_settle             at most 20 us        0          0                   2.132      us       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+startup_peak               at most 1.32 V       1.205      1.223               1.231      V        met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+bias_startup_time          at most 20 us        0.0532     0.09219             0.09219    us       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+bias_startup_current       at least 1 uA        3.832      5.008               7.049      uA       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+ground_current             at most 60 uA        35.26      35.26               35.26      uA       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+noise                      at most 150 nV/rtHz  11.28      11.52               12.32      nV/rtHz  met               five extracted blocks, estimate from .noise           `signoff run --release signoff/ldo.toml` on 017d022
+psrr                       at least 30 dB       27.8       29.68               31.52      dB       missed (stretch)  five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+model_ugf                  at most 20 %         0.006532   0.04042             0.1087     %        met               model                                                 `signoff run --release signoff/ldo.toml` on 017d022
+model_pm                   at most 8 deg        0.3365     0.3789              0.4442     deg      met               model                                                 `signoff run --release signoff/ldo.toml` on 017d022
+off_current                at most 1 uA         0.0007196  0.0013              0.1805     uA       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+wakeup_settle_active       at most 10 us        1.174      2.58                4.488      us       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+wakeup_peak_active         at most 1.32 V       1.213      1.217               1.23       V        met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+wakeup_settle_idle         at most 10 us        1.587      2.722               4.704      us       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+wakeup_peak_idle           at most 1.32 V       1.228      1.241               1.263      V        met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+pm_code0                   at least 45 deg      52.67      57.8                82.97      deg      met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+pm_code1                   at least 45 deg      51.35      56.54               81.75      deg      met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+pm_code2                   at least 45 deg      58.55      63.36               81.93      deg      met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+ctrl_bench_failures        at most 0            0          0                   0          none     met               RTL in Icarus                                         `signoff run --release signoff/ldo.toml` on 017d022
+ctrl_reset_unknowns        at most 0            0          0                   0          none     met               RTL in Icarus                                         `signoff run --release signoff/ldo.toml` on 017d022
+ctrl_route_violations      at most 0            0          0                   0          none     met               routed ldo_ctrl (OpenROAD)                            `signoff run --release signoff/ldo.toml` on 017d022
+ctrl_setup_slack_slow      at least 0 ns        14.8       14.8                14.8       ns       met               routed ldo_ctrl (OpenROAD)                            `signoff run --release signoff/ldo.toml` on 017d022
+ctrl_hold_slack_slow       at least 0 ns        0.309      0.309               0.309      ns       met               routed ldo_ctrl (OpenROAD)                            `signoff run --release signoff/ldo.toml` on 017d022
+ctrl_setup_slack_fast      at least 0 ns        15.38      15.38               15.38      ns       met               routed ldo_ctrl (OpenROAD)                            `signoff run --release signoff/ldo.toml` on 017d022
+ctrl_hold_slack_fast       at least 0 ns        0.1        0.1                 0.1        ns       met               routed ldo_ctrl (OpenROAD)                            `signoff run --release signoff/ldo.toml` on 017d022
+modes_function_tt          at most 100 mV       30.03      30.03               30.03      mV       met               five extracted blocks with ldo_ctrl's RTL in d_cosim  `signoff run --release signoff/ldo.toml` on 017d022
+modes_function             at most 100 mV       29.8       30.03               33.39      mV       met               five extracted blocks with ldo_ctrl's RTL in d_cosim  `signoff run --release signoff/ldo.toml` on 017d022
+ramp_undershoot            at least -0.1 V      -0.02527   -0.02527            -0.006083  V        met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+startup_headroom           at most 1.24 V       1.099      1.148               1.18       V        met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+pair_inversion             at most 0.1          0.06574    0.06574             0.06574    none     met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+pass_headroom              at most 1.07 V       0.9659     not measured at tt  0.9659     V        met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+static_load_conductance    at most 1 uS         0.06145    0.6203              0.6218     uS       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+newton_nbias               at most 2 mV         7.523e-09  6.267e-05           0.002626   mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+newton_gate                at most 2 mV         5.516e-08  5.965e-07           1.516e-05  mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+newton_vout                at most 2 mV         2.558e-07  9.814e-05           0.001889   mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+model_ugf_code0            at most 20 %         0.07053    0.1152              0.2042     %        met               model                                                 `signoff run --release signoff/ldo.toml` on 017d022
+model_pm_code0             at most 8 deg        0.3279     0.3598              0.4353     deg      met               model                                                 `signoff run --release signoff/ldo.toml` on 017d022
+model_pm_1ma               at least 45 deg      59.1       66.3                71.14      deg      met               model                                                 `signoff run --release signoff/ldo.toml` on 017d022
+output_nominal             -25 to 25 mV         -1.219     -1.085              -1.083     mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+dropout                    at most 420 mV       227.7      240.1               260.4      mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+load_regulation            -2.77 to 2.77 mV/mA  -0.1101    -0.09747            -0.09747   mV/mA    met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+line_regulation            -69.4 to 69.4 mV/V   0.5104     0.5104              0.57       mV/V     met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+ugf_ratio_codes            at most 1.5          1.021      1.045               1.062      none     met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+droop_code0                at most 100 mV       43.79      45.86               53.77      mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+recovery_code0             at most 2 us         1.118      1.168               1.264      us       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+droop_code1                at most 100 mV       33.89      34.58               39.22      mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+recovery_code1             at most 2 us         1.013      1.025               1.05       us       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+droop_code2                at most 100 mV       32.31      32.31               34.93      mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+recovery_code2             at most 2 us         0.9996     1.01                1.028      us       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+ground_current_code1       at most 25 uA        20.26      20.26               20.26      uA       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+ground_current_code2       at most 30 uA        25.26      25.26               25.26      uA       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+ground_current_code0       at most 20 uA        15.25      15.25               15.25      uA       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+code_change_excursion      at most 20 mV        2.046      2.691               3.906      mV       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+off_ramp_peak              at most 0.1 V        0.01689    0.02345             0.03563    V        met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+bias_ok_delay              at least 0 us        0.3066     0.4655              0.5067     us       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+rewake_settle              at most 10 us        1.017      2.194               4.337      us       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+rewake_peak                at most 1.32 V       1.223      1.235               1.244      V        met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+dvdd_loss_restart          at most 20 us        3.697      4.785               7.232      us       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+startup_settle_nodvdd      at most 20 us        0          0.7376              3.567      us       met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+startup_peak_nodvdd        at most 1.32 V       1.202      1.213               1.234      V        met               five extracted blocks                                 `signoff run --release signoff/ldo.toml` on 017d022
+ready_margin               at least 0 us        1.512      2.264               2.486      us       met               five extracted blocks with ldo_ctrl's RTL in d_cosim  `signoff run --release signoff/ldo.toml` on 017d022
+ready_time                 at most 12 us        3.995      4.915               6.075      us       met               five extracted blocks with ldo_ctrl's RTL in d_cosim  `signoff run --release signoff/ldo.toml` on 017d022
+reset_excursion            at most 100 mV       0.03023    0.08529             0.1433     mV       met               five extracted blocks with ldo_ctrl's RTL in d_cosim  `signoff run --release signoff/ldo.toml` on 017d022
+ctrl_outputs_from_flops    at most 0            0          0                   0          none     met               RTL in Yosys                                          `signoff run --release signoff/ldo.toml` on 017d022
 top_droop                  at most 100 mV       28.7       28.7                30.15      mV       met               flat rc-extracted top                                 `signoff run --release signoff/top.toml` on cae6bdf
 top_output                 -25 to 25 mV         -1.228     -1.092              -1.09      mV       met               flat rc-extracted top                                 `signoff run --release signoff/top.toml` on cae6bdf
 top_vdd_path               at most 0.5 Ohm      0.2787     0.2787              0.2787     Ohm      met               flat rc-extracted top                                 `signoff run --release signoff/top.toml` on cae6bdf
@@ -316,13 +317,13 @@ the benches leave in the sign-off run's folders.
 
 .. figure:: load_step.png
 
-   Load step of 1 to 10 mA and back at the three corners (load_step, ``signoff run --release signoff/ldo.toml`` at cae6bdf).
+   Load step of 1 to 10 mA and back at the three corners (load_step, ``signoff run --release signoff/ldo.toml`` at 017d022).
 
 The droop is 28 to 30 mV and the output is back within 10 mV of its final value in 0.7 to 1.0 us.
 
 .. figure:: loop_gain.png
 
-   Loop gain at 1, 5 and 10 mA at tt and 27 C, and at fast_hot, 1 mA and 110 C (loop_gain, ``signoff run --release signoff/ldo.toml`` at cae6bdf).
+   Loop gain at 1, 5 and 10 mA at tt and 27 C, and at fast_hot, 1 mA and 110 C (loop_gain, ``signoff run --release signoff/ldo.toml`` at 017d022).
 
 The light load is the hard case for stability, because the pass device's gm and with it the
 second pole drop with the current. The worst phase margin at code 3 is 58.6 deg, at fast_hot,
@@ -333,7 +334,7 @@ and temperatures it spans 2.4 to 3.8 MHz.
 
 .. figure:: psrr.png
 
-   Supply rejection at 5 mA at the three corners, 30 dB dashed (psrr, ``signoff run --release signoff/ldo.toml`` at cae6bdf).
+   Supply rejection at 5 mA at the three corners, 30 dB dashed (psrr, ``signoff run --release signoff/ldo.toml`` at 017d022).
 
 Below 1 kHz the loop rejects 63 to 77 dB of the supply. From there the rejection falls by
 20 dB a decade with the loop gain and reaches its lowest, about -1 dB, near 8 MHz, above the
@@ -342,7 +343,7 @@ unity-gain frequency. There the output follows the input with a little peaking. 
 
 .. figure:: startup.png
 
-   Start-up from the 10 us input ramp at 1 mA (dashed) and 10 mA, input in light lines (startup, ``signoff run --release signoff/ldo.toml`` at cae6bdf).
+   Start-up from the 10 us input ramp at 1 mA (dashed) and 10 mA, input in light lines (startup, ``signoff run --release signoff/ldo.toml`` at 017d022).
 
 The start-up cell holds the pass gate at vdd until the bias runs, so vout stays near 0 V while
 the input rises. The output then rises to 1.2 V in 0.5 to 1.2 us, 7 to 12 us after the input
@@ -352,7 +353,7 @@ starts, so at slow_cold it settles 2.1 us after the ramp ends. The highest outpu
 .. figure:: noise.png
 
    Output noise density at 5 mA from 100 Hz to 10 MHz at the three corners, 150 nV/rtHz at
-   100 kHz dashed (noise, ``signoff run --release signoff/ldo.toml`` at cae6bdf).
+   100 kHz dashed (noise, ``signoff run --release signoff/ldo.toml`` at 017d022).
 
 The spectrum is ngspice's .noise estimate at the Newton operating point. It falls from 112 to
 127 nV/rtHz at 100 Hz, in the devices' 1/f region, to about 11 nV/rtHz from 30 kHz to
@@ -365,7 +366,7 @@ The spectrum is ngspice's .noise estimate at the Newton operating point. It fall
 The next two plots come from the loop model's sweep (``make model-sweep`` on 6aa2395), which
 runs the model with block simulations at twelve junction temperatures, at each corner, once with
 the PTAT bias and once with a fixed 5 uA in its place. Lines are the model and points the
-transistor benches of ``signoff run --release signoff/ldo.toml`` at cae6bdf. The design notes
+transistor benches of ``signoff run --release signoff/ldo.toml`` at 017d022. The design notes
 discuss both.
 
 .. figure:: ugf_vs_temp.png
@@ -431,7 +432,7 @@ rst_n falls                        pd 0, shed 000, ready 0 at once
 .. figure:: wakeup.png
 
    Wake-up from pd falling, at code 3 and 1 mA and into code 0 at 0.1 mA, bias_ok dotted
-   (wakeup, ``signoff run --release signoff/ldo.toml`` at cae6bdf).
+   (wakeup, ``signoff run --release signoff/ldo.toml`` at 017d022).
 
 The wakeup bench drives pd and the shed pins as ldo_ctrl does. bias_ok rises 0.3 to 0.5 us
 after the bias runs, and the output settles 1.2 to 4.7 us after pd falls, well inside the
@@ -440,7 +441,7 @@ count, so ready always comes after the output has settled.
 .. figure:: code_change.png
 
    The load-range code stepped from 3 to 0 and back at 1 mA, one step a microsecond
-   (code_change, ``signoff run --release signoff/ldo.toml`` at cae6bdf).
+   (code_change, ``signoff run --release signoff/ldo.toml`` at 017d022).
 
 Each step moves the output by 4 mV at most, so ready stays high through a range change.
 
@@ -450,7 +451,7 @@ range, all on the five extracted blocks.
 
 .. codes: generated by scripts/datasheet_table.py, do not edit by hand
 
-From `signoff run --release signoff/ldo.toml` on cae6bdf, five extracted blocks:
+From `signoff run --release signoff/ldo.toml` on 017d022, five extracted blocks:
 
 ====  ===========  ===========================================================  ===================================  ====================  =====================
 Code  Load range   Unity-gain frequency (MHz)                                   Lowest phase margin                  Largest droop         Ground current
@@ -474,16 +475,16 @@ read one corner at a time with a 5% derate:
 ==============================================================  =====  ===================================================
 Figure                                                          Value  Run
 ==============================================================  =====  ===================================================
-standard cells, clock and port buffers included, fill excluded  258    `signoff run --release signoff/ldo.toml` on cae6bdf
-standard cells with fill                                        1664   `signoff run --release signoff/ldo.toml` on cae6bdf
-die area (um2), the platform's ring margin included             17515  `signoff run --release signoff/ldo.toml` on cae6bdf
-core area (um2)                                                 9163   `signoff run --release signoff/ldo.toml` on cae6bdf
-cell area over core area (%)                                    45.8   `signoff run --release signoff/ldo.toml` on cae6bdf
-violations after detailed routing                               0      `signoff run --release signoff/ldo.toml` on cae6bdf
-worst setup slack, slow corner, 5% derate (ns)                  14.80  `signoff run --release signoff/ldo.toml` on cae6bdf
-worst hold slack, slow corner, 5% derate (ns)                   0.31   `signoff run --release signoff/ldo.toml` on cae6bdf
-worst setup slack, fast corner, 5% derate (ns)                  15.38  `signoff run --release signoff/ldo.toml` on cae6bdf
-worst hold slack, fast corner, 5% derate (ns)                   0.10   `signoff run --release signoff/ldo.toml` on cae6bdf
+standard cells, clock and port buffers included, fill excluded  258    `signoff run --release signoff/ldo.toml` on 017d022
+standard cells with fill                                        1664   `signoff run --release signoff/ldo.toml` on 017d022
+die area (um2), the platform's ring margin included             17515  `signoff run --release signoff/ldo.toml` on 017d022
+core area (um2)                                                 9163   `signoff run --release signoff/ldo.toml` on 017d022
+cell area over core area (%)                                    45.8   `signoff run --release signoff/ldo.toml` on 017d022
+violations after detailed routing                               0      `signoff run --release signoff/ldo.toml` on 017d022
+worst setup slack, slow corner, 5% derate (ns)                  14.80  `signoff run --release signoff/ldo.toml` on 017d022
+worst hold slack, slow corner, 5% derate (ns)                   0.31   `signoff run --release signoff/ldo.toml` on 017d022
+worst setup slack, fast corner, 5% derate (ns)                  15.38  `signoff run --release signoff/ldo.toml` on 017d022
+worst hold slack, fast corner, 5% derate (ns)                   0.10   `signoff run --release signoff/ldo.toml` on 017d022
 ==============================================================  =====  ===================================================
 
 .. logic: end
@@ -498,7 +499,7 @@ The whole circuit with its logic
 .. figure:: modes_function.png
 
    The five extracted blocks driven by ldo_ctrl's RTL through the whole sequence, the logic's
-   signals at tt (modes_function, ``signoff run --release signoff/ldo.toml`` at cae6bdf).
+   signals at tt (modes_function, ``signoff run --release signoff/ldo.toml`` at 017d022).
 
 modes_function runs ldo_ctrl's RTL in d_cosim under Icarus beside the five extracted blocks,
 with the logic's outputs reaching the pins through 1 ns edges and 1 kOhm at dvdd level, as a

@@ -577,7 +577,7 @@ Unless named otherwise, every figure below comes from ``make model-sweep SWEEP_J
 commit 6aa2395 (``signoff sim signoff/ldo.toml model_sweep_ptat --corner tt,slow_cold,fast_hot
 --at code=0,1,2,3 --at temp=-20,-7,6,19,27,32,45,58,71,84,97,110`` and the same for
 model_sweep_fixed without the codes, 180 runs, every point passed). The transistor figures come from ``signoff run --release
-signoff/ldo.toml`` on cae6bdf, whose netlist and model are the same.
+signoff/ldo.toml`` on 017d022, whose netlist and model are the same.
 
 Bandwidth
 ~~~~~~~~~
@@ -813,7 +813,7 @@ Code   shed2, shed1, shed0     Tail units  Tail (tt)   Range it serves
 0      1, 1, 1                 1           5 uA        0.1 to 1 mA, the tile idling
 =====  ======================  ==========  ==========  ====================================
 
-The figures below come from ``signoff run --release`` of signoff/ldo.toml and
+The figures below come from ``signoff run --release`` of signoff/ldo.toml on 017d022 and of
 signoff/core.toml on cae6bdf (the README's tables), with every block extracted.
 
 Level shifter
@@ -979,7 +979,7 @@ The logic goes through the kit's stock OpenROAD flow by ``flow/ctrl_flow.sh``, w
 both corners (1.08 V at 125 C and 1.32 V at -40 C) in the flow's repairs, the track pitches of
 0.48 by 0.42 um that cut the routing time to a third, and a clock tree in clusters of 8. After
 the flow, one OpenROAD session for each corner loads that corner's Liberty alone and reads the
-worst slack with a 5% derate. In ``signoff run --release signoff/ldo.toml`` on cae6bdf (81 s
+worst slack with a 5% derate. In ``signoff run --release signoff/ldo.toml`` on 017d022 (81 s
 on one core in a run of its own on 564524d) it routed with no violation, 258 cells (1664 with fill) on a die of 17515 um2, with
 setup and hold slack of 14.80 and 0.31 ns at the slow corner and 15.38 and 0.10 ns at the
 fast one. Half of the die is the platform's margin for its power ring. The plan reckoned on

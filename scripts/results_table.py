@@ -23,7 +23,8 @@ BLOCKS = [
 
 # what the logic's benches run, in place of a netlist; modes_function runs the RTL beside the
 # extracted regulator
-LOGIC = {"ctrl_bench": "RTL in Icarus", "ctrl_reset": "RTL in Icarus", "ctrl_flow": "routed ldo_ctrl (OpenROAD)"}
+LOGIC = {"ctrl_bench": "RTL in Icarus", "ctrl_reset": "RTL in Icarus", "ctrl_outputs": "RTL in Yosys",
+         "ctrl_flow": "routed ldo_ctrl (OpenROAD)"}
 WITH_RTL = {"modes_function": "with ldo_ctrl's RTL in d_cosim"}
 
 
