@@ -46,7 +46,7 @@ xmgp gate pd_b vdd vdd sg13_hv_pmos w=10u l=0.45u
 * few nanoseconds as pd_b rose ahead of the kick. With nbias in the stack, okn stays up until the
 * bias runs, and at L 4 um the bias current itself discharges okn: bias_ok rises 0.38 to 0.51 us
 * after the bias has settled within 10% at the three corners (0.24 us at ff, 110 C and 1.62 V),
-* and 0.31 us or more before the output settles (wakeup, code 3).
+* and 0.307 us or more before the output settles (wakeup, code 3).
 xmkn1 okn hold mid vss sg13_hv_nmos w=1u l=0.45u
 xmkn2 mid pd_b low vss sg13_hv_nmos w=1u l=0.45u
 xmkn3 low nbias vss vss sg13_hv_nmos w=1u l=4u

@@ -434,7 +434,7 @@ rst_n falls                        pd 0, shed 000, ready 0 at once
    Wake-up from pd falling, at code 3 and 1 mA and into code 0 at 0.1 mA, bias_ok dotted
    (wakeup, ``signoff run --release signoff/ldo.toml`` at 017d022).
 
-The wakeup bench drives pd and the shed pins as ldo_ctrl does. bias_ok rises 0.3 to 0.5 us
+The wakeup bench drives pd and the shed pins as ldo_ctrl does. bias_ok rises 0.38 to 0.51 us
 after the bias runs, and the output settles 1.2 to 4.7 us after pd falls, well inside the
 count, so ready always comes after the output has settled.
 

@@ -882,8 +882,8 @@ nbias in its stack at L 4 um, the bias current itself discharges the node, and o
 pulses as pd_b rises ahead of the kick.
 
 Powered down, vdd and dvdd draw 0.18 uA at fast_hot (off_current, 1 uA), and the output stays
-below 36 mV through the input ramp with pd high (off_ramp_peak). bias_ok rises 0.31 us or more
-after the bias runs and before the output settles (bias_ok_delay).
+below 36 mV through the input ramp with pd high (off_ramp_peak). bias_ok rises 0.38 to 0.51 us
+after the bias runs, and 0.307 us or more before the output settles (bias_ok_delay).
 
 The wake-up follows the logic's sequence (finding 31): code 3 from pd falling until a count of
 150 cycles of 50 MHz (3.0 us) from bias_ok rising has ended, then one code step a microsecond
