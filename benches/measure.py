@@ -274,13 +274,17 @@ def rewake(path):
     return figures
 
 
+def fall_start(time, supply):
+    """Start of a supply's first fall: the last sample still at its initial level before it
+    crosses 99% of that level."""
+    falling = crossing(time, supply, 0.99 * float(supply[0]), 0, rising=False)
+    level = np.flatnonzero((time < falling) & (supply >= supply[0] - 1e-6))
+    return float(time[level[-1]])
+
+
 def dvdd_loss(path):
     time, wave = read_waveform(path, ["vout", "dvdd", "source"])
-    dvdd = wave["dvdd"]
-    # the fall starts at the last sample still at the initial level before it crosses 99%
-    falling = crossing(time, dvdd, 0.99 * float(dvdd[0]), 0, rising=False)
-    level = np.flatnonzero((time < falling) & (dvdd >= dvdd[0] - 1e-6))
-    loss = float(time[level[-1]])
+    loss = fall_start(time, wave["dvdd"])
     if value_at(time, wave["vout"], loss) > HELD_OFF:
         raise MeasureError("the output was not held off before dvdd fell")
     restart = settle_time(time, wave["vout"], loss, time[-1] + 1e-12, WAKE_BAND * VREF, VREF)
@@ -361,12 +365,12 @@ def wake_time(time, en_req, ready, sheds):
 
 
 def reset_window(time, dvdd, rst_n, ready):
-    """From dvdd's fall to ready rising after rst_n's release, with rst_n low from before the
-    fall until dvdd is back."""
+    """From the start of dvdd's fall to ready rising after rst_n's release, with rst_n low from
+    before the fall until dvdd is back."""
     supply = float(dvdd[0])
     if supply <= 0:
         raise MeasureError("dvdd is not present at the start")
-    loss = crossing(time, dvdd, 0.99 * supply, 0, rising=False)
+    loss = fall_start(time, dvdd)
     if value_at(time, rst_n, loss) >= LOGIC_LEVEL:
         raise MeasureError("rst_n is not low when dvdd falls")
     release = crossing(time, rst_n, LOGIC_LEVEL, loss)

@@ -536,3 +536,13 @@ def test_modes_without_the_step_column_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="no column step"):
         modes_figures(tmp_path, wave)
 
+
+
+def test_reset_window_starts_where_dvdd_starts_to_fall(tmp_path):
+    """dvdd falls from 59 us; a dip on the sample at 59 us, before the 99% crossing at 59.01 us,
+    still counts."""
+    wave = modes_wave()
+    time = wave["time"]
+    assert measure.fall_start(time, wave["dvdd"]) == pytest.approx(59e-6, abs=STEP / 2)
+    wave["vout"] += pulse(time, 59e-6 - STEP / 2, 59e-6 + STEP / 2, -0.070)
+    assert modes_figures(tmp_path, wave)["reset_excursion_mv"] == pytest.approx(70, abs=0.1)
