@@ -218,44 +218,25 @@ module ctrl_bench;
     endtask
 
     // Each wait ends 1 ps after its event, so that the event records above are up to date.
-    task automatic wait_ready(input real limit_ns, output bit seen);
-        fork : waiting
-            wait (ready === 1'b1);
-            #(limit_ns);
-        join_any
-        disable waiting;
-        #0.001;
-        seen = ready === 1'b1;
-    endtask
+    // The ports are arguments, so that the wait wakes on each of them.
+    typedef enum {READY, PD, BIAS_OK} port_t;
 
-    task automatic wait_ready_low(input real limit_ns, output bit seen);
-        fork : waiting
-            wait (ready === 1'b0);
-            #(limit_ns);
-        join_any
-        disable waiting;
-        #0.001;
-        seen = ready === 1'b0;
-    endtask
+    function automatic logic level_of(input port_t port, input logic ready_now, pd_now, bias_ok_now);
+        case (port)
+            READY:   return ready_now;
+            PD:      return pd_now;
+            default: return bias_ok_now;
+        endcase
+    endfunction
 
-    task automatic wait_pd(input logic level, input real limit_ns, output bit seen);
+    task automatic wait_for(input port_t port, input logic level, input real limit_ns, output bit seen);
         fork : waiting
-            wait (pd === level);
+            wait (level_of(port, ready, pd, bias_ok) === level);
             #(limit_ns);
         join_any
         disable waiting;
         #0.001;
-        seen = pd === level;
-    endtask
-
-    task automatic wait_bias(input real limit_ns, output bit seen);
-        fork : waiting
-            wait (bias_ok === 1'b1);
-            #(limit_ns);
-        join_any
-        disable waiting;
-        #0.001;
-        seen = bias_ok === 1'b1;
+        seen = level_of(port, ready, pd, bias_ok) === level;
     endtask
 
     task automatic wait_shed_change(input real limit_ns, output bit seen);
@@ -274,7 +255,7 @@ module ctrl_bench;
     task automatic expect_wake(input string name);
         realtime count_from;
         bit seen;
-        wait_ready(READY_LIMIT_NS, seen);
+        wait_for(READY, 1'b1, READY_LIMIT_NS, seen);
         check({name, ".ready"}, seen, "no ready");
         if (seen) begin
             // the reset synchroniser holds the logic in reset for two more edges
@@ -299,7 +280,7 @@ module ctrl_bench;
         supply_up = 1'b1;
         cycles(4);
         rst_n = 1'b1;
-        wait_ready(READY_LIMIT_NS, seen);
+        wait_for(READY, 1'b1, READY_LIMIT_NS, seen);
         cycles((3 - code) * STEP_CYCLES + 4);
     endtask
 
@@ -307,7 +288,7 @@ module ctrl_bench;
         bit seen;
         @(negedge clk);
         en_req = 1'b0;
-        wait_pd(1'b1, READY_LIMIT_NS, seen);
+        wait_for(PD, 1'b1, READY_LIMIT_NS, seen);
         cycles(PD_HOLD_CYCLES + 10);
     endtask
 
@@ -344,7 +325,7 @@ module ctrl_bench;
         power_on(2'd2);
         start = $realtime;
         en_req = 1'b0;
-        wait_pd(1'b1, READY_LIMIT_NS, seen);
+        wait_for(PD, 1'b1, READY_LIMIT_NS, seen);
         check("power_down.pd", seen, "no pd");
         check_window("power_down.ready_falls", ready_fall_at - start, (SYNC_CYCLES - 1) * CLOCK_NS,
                      SYNC_CYCLES * CLOCK_NS);
@@ -359,7 +340,7 @@ module ctrl_bench;
 
         start = $realtime;
         en_req = 1'b1;
-        wait_pd(1'b0, READY_LIMIT_NS, seen);
+        wait_for(PD, 1'b0, READY_LIMIT_NS, seen);
         check_window("power_down.pd_falls", pd_fall_at - start, (SYNC_CYCLES - 1) * CLOCK_NS,
                      SYNC_CYCLES * CLOCK_NS);
         expect_wake("power_down");
@@ -375,11 +356,11 @@ module ctrl_bench;
         en_req = 1'b0;
         cycles(1);
         en_req = 1'b1;
-        wait_pd(1'b1, READY_LIMIT_NS, seen);
+        wait_for(PD, 1'b1, READY_LIMIT_NS, seen);
         check("en_pulse.pd", seen, "the one-cycle power-down request was lost");
         check("en_pulse.ready_falls", ready_falls == ready_count + 1 && ready_fall_at < pd_rise_at,
               "ready did not fall ahead of pd");
-        wait_pd(1'b0, READY_LIMIT_NS, seen);
+        wait_for(PD, 1'b0, READY_LIMIT_NS, seen);
         check_window("en_pulse.pd_length", pd_fall_at - pd_rise_at,
                      PD_HOLD_CYCLES * CLOCK_NS, (PD_HOLD_CYCLES + 1) * CLOCK_NS);
         expect_wake("en_pulse");
@@ -394,7 +375,7 @@ module ctrl_bench;
         power_on(2'd0);
         power_off();
         en_req = 1'b1;
-        wait_bias(READY_LIMIT_NS, seen);
+        wait_for(BIAS_OK, 1'b1, READY_LIMIT_NS, seen);
         check("abort.bias", seen, "no bias_ok");
 
         // drop en_req 1 us into the count
@@ -402,7 +383,7 @@ module ctrl_bench;
         ready_count = ready_rises;
         start = $realtime;
         en_req = 1'b0;
-        wait_pd(1'b1, READY_LIMIT_NS, seen);
+        wait_for(PD, 1'b1, READY_LIMIT_NS, seen);
         check("abort.pd", seen, "no pd after the aborted wake-up");
         check_window("abort.pd_delay", pd_rise_at - start, (SYNC_CYCLES + 1) * CLOCK_NS,
                      (SYNC_CYCLES + 2) * CLOCK_NS);
@@ -422,7 +403,7 @@ module ctrl_bench;
         power_on(2'd3);
         power_off();
         en_req = 1'b1;
-        wait_bias(READY_LIMIT_NS, seen);
+        wait_for(BIAS_OK, 1'b1, READY_LIMIT_NS, seen);
         pd_count = pd_rises;
         shed_count = shed_changes;
 
@@ -446,7 +427,7 @@ module ctrl_bench;
 
         #3.7 supply_up = 1'b0;
         start = $realtime;
-        wait_ready_low(READY_LIMIT_NS, seen);
+        wait_for(READY, 1'b0, READY_LIMIT_NS, seen);
         check_window("bias_drop_ready.ready_falls", ready_fall_at - start,
                      (SYNC_CYCLES - 1) * CLOCK_NS, SYNC_CYCLES * CLOCK_NS);
         cycles(2);
@@ -473,7 +454,7 @@ module ctrl_bench;
         en_req = 1'b1;
         cycles(20);
         range_req = 2'd0;
-        wait_bias(READY_LIMIT_NS, seen);
+        wait_for(BIAS_OK, 1'b1, READY_LIMIT_NS, seen);
         cycles(30);
         range_req = 2'd2;
         cycles(40);
@@ -639,7 +620,7 @@ module ctrl_bench;
         check({name, ".no_ready"}, ready === 1'b0, "ready without the supply");
         #3.3 supply_up = 1'b1;
         supply_at = $realtime;
-        wait_bias(READY_LIMIT_NS, seen);
+        wait_for(BIAS_OK, 1'b1, READY_LIMIT_NS, seen);
         check({name, ".bias"}, seen, "no bias_ok");
         check({name, ".pd_low"}, pd_rises == pd_count && pd === 1'b0, "pd high while waiting for the supply");
         expect_wake(name);
@@ -672,7 +653,7 @@ module ctrl_bench;
         power_on(2'd3);
         power_off();
         en_req = 1'b1;
-        wait_bias(READY_LIMIT_NS, seen);
+        wait_for(BIAS_OK, 1'b1, READY_LIMIT_NS, seen);
         cycles(WAKE_CYCLES / 2);
         @(negedge clk);
         reset_now("wake");
@@ -681,7 +662,7 @@ module ctrl_bench;
         power_on(2'd3);
         power_off();
         en_req = 1'b1;
-        wait_pd(1'b0, READY_LIMIT_NS, seen);
+        wait_for(PD, 1'b0, READY_LIMIT_NS, seen);
         cycles(2);
         reset_now("wake_no_bias");
 
