@@ -24,6 +24,12 @@ if [ "$status" -ne 0 ]; then
     exit 1
 fi
 
+# vvp goes on after a run-time error and still exits 0
+if grep -Eq '^(VVP ERROR|ERROR:)' "$bench.log"; then
+    echo "vvp reported an error in $bench.log" >&2
+    exit 1
+fi
+
 if [ "$(grep -Ec "^$figure = [0-9]+\$" "$bench.log")" -ne 1 ]; then
     echo "no $figure line in $bench.log" >&2
     exit 1
