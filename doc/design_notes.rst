@@ -1318,6 +1318,19 @@ modes_function stopped at fast_logic_high
    through in 105 s. It adds 1 pA at 1 V, and it moved the three sign-off corners' figures by
    0.002 mV at most (excursion_mv 30.031 to 30.033 mV at tt).
 
+A run-time error in vvp passed as a figure
+   Found reading the change as at a design review, while ctrl_bench's four wait tasks were
+   merged into one. A first version chose the port by a string argument, which Icarus lost
+   inside the task's fork: vvp printed "VVP ERROR: %cmp/u operand width mismatch", went on,
+   printed a failures line and exited 0, so only the count it printed (20) showed that
+   anything was wrong. icarus.sh now fails on any "VVP ERROR" or "ERROR:" line, and the merged
+   task takes an enum; the bench runs the same checks as before and the same mutants fail.
+
+reset_excursion counted from 10 ns into dvdd's fall
+   Found at the same reading. modes_function's window began at dvdd's 99% crossing, the start
+   that dvdd_loss had already given up. Both now take the start of the fall from one function
+   (fall_start). The release runs' waveforms give the same figures with either start.
+
 Measurement limits
 ------------------
 
